@@ -1,0 +1,18 @@
+* lna_core: input protection, rail clamp, amplifier and the T-coil bridge capacitor
+.include esd_diodes.spice
+.include rail_clamp.spice
+.include lna_amp.spice
+
+.subckt lna_core PAD CT IN OUT VBP VBC VDD VSS
+xdiodes CT VDD VSS esd_diodes
+xclamp VDD VSS rail_clamp
+xamp IN OUT VBP VBC VDD VSS lna_amp
+
+* C_B for cd = 200 fF (20.3 fF)
+xcb PAD IN cap_cmim w=3.7u l=3.7u
+
+* wire loads until drawn
+xwire_in IN VSS cparasitic c=20f
+xwire_ct CT VSS cparasitic c=20f
+xwire_out OUT VSS cparasitic c=20f
+.ends lna_core
