@@ -1,0 +1,71 @@
+"""Figures that a bench's deck leaves in its run folder, printed as 'name = value' for signoff."""
+
+import os
+import sys
+from pathlib import Path
+
+from tcoil_lna import measure
+
+BAND = (1e9, 4e9)
+STABILITY_BAND = (0.1e9, 10e9)
+CENTRE = 2.4e9
+S21_MIN_DB = 9.0
+S11_MAX_DB = -9.0
+
+
+def sp(folder):
+    network = measure.read_touchstone(folder / "sp.s2p")
+    measure.check_forward(network, *BAND)
+    s21_centre = measure.at_db(network, 2, 1, CENTRE)
+    s11_centre = measure.at_db(network, 1, 1, CENTRE)
+    return {
+        "s21_min_db": measure.band_min_db(network, 2, 1, *BAND),
+        "s11_max_db": measure.band_max_db(network, 1, 1, *BAND),
+        "k_min": measure.k_min(network, *STABILITY_BAND),
+        "s21_2g4_db": s21_centre,
+        "s11_2g4_db": s11_centre,
+        "pass_2g4": int(s21_centre >= S21_MIN_DB and s11_centre <= S11_MAX_DB),
+    }
+
+
+def noise(folder):
+    columns = measure.read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
+    frequency, density = columns["frequency"], columns["inoise_spectrum"]
+    if len(frequency) != 1 or abs(frequency[0] - CENTRE) > 1e3:
+        raise measure.MeasurementError(f"noise.txt holds {list(frequency)} Hz, not the single point {CENTRE:g} Hz")
+    return {"nf_db": measure.noise_figure_db(float(density[0]))}
+
+
+def esd(folder):
+    positive = measure.signed_peak(measure.read_wrdata(folder / "esd_pos.txt", ["vgs"])["vgs"])
+    negative = measure.signed_peak(measure.read_wrdata(folder / "esd_neg.txt", ["vgs"])["vgs"])
+    return {
+        "vgs_pos_v": positive,
+        "vgs_neg_v": negative,
+        "vgs_peak_v": measure.worst_magnitude([positive, negative]),
+    }
+
+
+BENCHES = {"sp": sp, "noise": noise, "esd": esd}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tcoil_lna.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](Path(folder))
+    except measure.MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,144 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tcoil_lna import measure, post
+
+CASES = Path(__file__).parent / "cases"
+
+
+# S-parameters
+
+def test_pad_s21_recovered():
+    network = measure.read_touchstone(CASES / "pad6db.s2p")
+    assert measure.band_min_db(network, 2, 1, 1e9, 4e9) == pytest.approx(-6.0206, abs=0.01)
+    assert measure.at_db(network, 2, 1, 2.4e9) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_pad_rollett_k():
+    # S11 = S22 = 0 and S21 = S12 = 0.5 give K = (1 + 0.25**2) / (2 * 0.25)
+    network = measure.read_touchstone(CASES / "pad6db.s2p")
+    assert measure.k_min(network, 0.1e9, 10e9) == pytest.approx(2.125, rel=1e-3)
+
+
+def test_amplifier_forward_gain():
+    network = measure.read_touchstone(CASES / "amp.s2p")
+    measure.check_forward(network, 1e9, 4e9)
+    assert measure.band_min_db(network, 2, 1, 1e9, 4e9) == pytest.approx(20 * math.log10(5.0812), abs=0.01)
+
+
+def test_swapped_ports_caught():
+    network = measure.read_touchstone(CASES / "amp_swapped.s2p")
+    with pytest.raises(measure.MeasurementError, match="swapped"):
+        measure.check_forward(network, 1e9, 4e9)
+
+
+@pytest.mark.parametrize("name", ["truncated.s2p", "garbled.s2p", "missing.s2p"])
+def test_broken_touchstone_fails(name):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_touchstone(CASES / name)
+
+
+def test_band_outside_sweep_fails():
+    network = measure.read_touchstone(CASES / "pad6db.s2p")
+    with pytest.raises(measure.MeasurementError, match="span"):
+        measure.band_max_db(network, 1, 1, 1e9, 20e9)
+
+
+def test_band_worst_in_both_orders():
+    network = measure.read_touchstone(CASES / "pad6db.s2p")
+    rising = np.linspace(0.1, 0.3, len(network.f))
+    for values in (rising, rising[::-1]):
+        network.s[:, 0, 0] = values
+        inside = (network.f >= 1e9) & (network.f <= 4e9)
+        assert measure.band_max_db(network, 1, 1, 1e9, 4e9) == pytest.approx(20 * np.log10(values[inside].max()))
+        assert measure.band_min_db(network, 1, 1, 1e9, 4e9) == pytest.approx(20 * np.log10(values[inside].min()))
+
+
+# noise figure
+
+def test_pad_noise_figure():
+    columns = measure.read_wrdata(CASES / "pad_noise.txt", ["inoise_spectrum"])
+    assert measure.noise_figure_db(columns["inoise_spectrum"][0]) == pytest.approx(6.0206, abs=0.02)
+
+
+def test_noise_figure_of_noiseless_network_is_zero_db():
+    assert measure.noise_figure_db(1e-15) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9, float("nan")])
+def test_bad_noise_density_fails(value):
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_figure_db(value)
+
+
+# pulse peak
+
+def test_pulse_peaks():
+    positive = measure.signed_peak(measure.read_wrdata(CASES / "pulse_pos.txt", ["vgs"])["vgs"])
+    negative = measure.signed_peak(measure.read_wrdata(CASES / "pulse_neg.txt", ["vgs"])["vgs"])
+    assert positive == pytest.approx(2.1, abs=1e-6)
+    assert negative == pytest.approx(-1.3, abs=1e-6)
+
+
+def test_worst_peak_in_both_orders():
+    assert measure.worst_magnitude([2.1, -1.3]) == pytest.approx(2.1)
+    assert measure.worst_magnitude([-1.3, 2.1]) == pytest.approx(2.1)
+    assert measure.worst_magnitude([-2.6, 2.1]) == pytest.approx(2.6)
+    assert measure.worst_magnitude([2.1, -2.6]) == pytest.approx(2.6)
+
+
+def test_waveform_with_nan_fails():
+    with pytest.raises(measure.MeasurementError, match="NaN"):
+        measure.read_wrdata(CASES / "pulse_nan.txt", ["vgs"])
+
+
+def test_waveform_without_the_vector_fails():
+    with pytest.raises(measure.MeasurementError, match="no column"):
+        measure.read_wrdata(CASES / "pulse_pos.txt", ["v_gate"])
+
+
+# post-processing as signoff calls it
+
+def _run_post(monkeypatch, capsys, folder, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main(["post", bench])
+    return code, capsys.readouterr()
+
+
+def test_post_sp_prints_figures(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "amp.s2p", tmp_path / "sp.s2p")
+    code, output = _run_post(monkeypatch, capsys, tmp_path, "sp")
+    assert code == 0
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(figures["s21_min_db"]) == pytest.approx(14.12, abs=0.01)
+    assert figures["pass_2g4"] == "1"
+
+
+def test_post_sp_refuses_swapped_ports(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "amp_swapped.s2p", tmp_path / "sp.s2p")
+    code, output = _run_post(monkeypatch, capsys, tmp_path, "sp")
+    assert code == 1 and output.out == "" and "swapped" in output.err
+
+
+def test_post_esd_needs_both_polarities(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "pulse_pos.txt", tmp_path / "esd_pos.txt")
+    code, output = _run_post(monkeypatch, capsys, tmp_path, "esd")
+    assert code == 1 and output.out == ""
+    shutil.copy(CASES / "pulse_neg.txt", tmp_path / "esd_neg.txt")
+    code, output = _run_post(monkeypatch, capsys, tmp_path, "esd")
+    assert code == 0 and "vgs_peak_v = 2.1" in output.out
+
+
+def test_post_noise_prints_nf(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "pad_noise.txt", tmp_path / "noise.txt")
+    code, output = _run_post(monkeypatch, capsys, tmp_path, "noise")
+    assert code == 0 and output.out.startswith("nf_db = 6.0")
+
+
+def test_post_without_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "sp"]) == 2
