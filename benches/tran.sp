@@ -1,0 +1,94 @@
+* tran: bias start-up, supply power and 2.4 GHz gain of tcoil_lna after a supply ramp
+.include $ROOT/spice/tcoil_lna.spice
+.include $ROOT/spice/tcoil.spice
+
+* 10 us supply ramp through the bond wire
+vsupply supply 0 pwl(0 0 10u {vdd})
+lbond supply bond 1n
+rbond bond vdd_ip 0.2
+
+xdut rfin rfout vdd_ip 0 tcoil_lna
+
+* -30 dBm available at 2.4 GHz (20 mV EMF, 10 mV into a matched load), from 11 us on
+vtone tone 0 sin(0 20m 2.4g 11u)
+rsource tone port 50
+cblock port rfin 100p
+xpad rfin 0 cparasitic c=40f
+rload rfout 0 50
+
+* Step pacing for the gain window. Its corners every 10 ps are breakpoints, which hold the step
+* near 10 ps over the last 5 ns of the tone without slowing the ramp. It drives nothing else.
+vpace pace 0 pwl(0 0 11.025u 0 11.02501u 1 11.02502u 0) r=11.025u
+rpace pace 0 1meg
+
+* bias hold, open during the ramp run
+* In the release run the switch pins the beta multiplier's NMOS gate line to VSS at full VDD,
+* so only the start-up device can bring the loop up once it opens. Note that at tt leakage alone
+* restarts the loop in about 1 us, while at ss_cold it stays off without the start-up device.
+vhold hold 0 pwl(0 0 1 0)
+shold xdut.xbias.vn 0 hold 0 swhold
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+.control
+set num_threads=1
+save v(vdd_ip) vsupply#branch v(xdut.xbias.ns) v(rfout)
+
+* ramp run
+tran 1n 11.03u 0 1n
+
+* I_ref flows through R_S, so V(xdut.xbias.ns) is I_ref times a fixed resistance and settles
+* exactly as the reference current does.
+meas tran vdd_final avg v(vdd_ip) from=10.5u to=11u
+meas tran ns_final avg v(xdut.xbias.ns) from=10.5u to=11u
+let vdd_90 = 0.9*vdd_final
+meas tran t_vdd90 when v(vdd_ip)=$&vdd_90 rise=1
+let outside = abs(v(xdut.xbias.ns) - ns_final) gt 0.05*ns_final
+let last_out = vecmax(outside*(time lt 11u)*time)
+let t_ramp_us = 1e6*(last_out - t_vdd90)
+if t_ramp_us < 0
+  let t_ramp_us = 0
+end
+
+* power over the settled window before the tone
+let pvdd = -v(vdd_ip)*vsupply#branch
+meas tran p_avg avg pvdd from=10.5u to=11u
+let p_mw = 1e3*p_avg
+
+* gain from the 2.4 GHz Fourier component over the last 12 cycles (5 ns)
+let wt = 2*pi*2.4e9*time
+let vcos = v(rfout)*cos(wt)
+let vsin = v(rfout)*sin(wt)
+meas tran int_cos integ vcos from=11.025u to=11.03u
+meas tran int_sin integ vsin from=11.025u to=11.03u
+let amp_out = 2*sqrt(int_cos^2 + int_sin^2)/5n
+let gain_db = 20*log10(amp_out/10m)
+set ramp_figures = ( $&ns_final $&vdd_final $&t_ramp_us $&p_mw $&gain_db )
+
+* release run
+* The supply is steady at its final value and the operating point is taken with the hold on.
+* The hold opens at 0.2 us and the run goes on for 10.8 us after that, so a dead start-up reads
+* above the limit. Steps of 10 ns are fine enough here because there is no tone. The run must end
+* before the pacing source starts at 11.025 us.
+alter @vsupply[pwl] = [ 0 $ramp_figures[2] 1 $ramp_figures[2] ]
+alter @vhold[pwl] = [ 0 1 0.2u 1 0.201u 0 2 0 ]
+tran 1n 11u 0 10n
+let ns_final = $ramp_figures[1]
+let outside = abs(v(xdut.xbias.ns) - ns_final) gt 0.05*ns_final
+let last_out = vecmax(outside*time)
+let t_release_us = 1e6*(last_out - 0.2u)
+
+let t_ramp_us = $ramp_figures[3]
+let p_mw = $ramp_figures[4]
+let gain_db = $ramp_figures[5]
+let t_start_us = t_ramp_us
+if t_release_us > t_ramp_us
+  let t_start_us = t_release_us
+end
+
+echo "t_ramp_us = $&t_ramp_us"
+echo "t_release_us = $&t_release_us"
+echo "t_start_us = $&t_start_us"
+echo "p_mw = $&p_mw"
+echo "gain_db = $&gain_db"
+.endc
+.end

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers had only the specification
+and the plan, worked concrete cases through them by hand and with small calculations, and ran no
+circuit simulation. A second round of cases came later from a reading of the plan. Each finding
+below is in the plan now. The last column names the run that shows it, with the figure where the
+run has been made; the runs are of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - One wide sg13_hv gated diode at 0.3 A: the kit's junction model turns linear above IMAX (about
+       2 mA a device, then about 13 ohm), so a single stripe drops 2 to 3 V and V(CT) passes 2.5 V.
+     - serious
+     - Each diode is at least 50 separate short devices.
+     - Row esd at every corner; ``make diode`` records each diode's forward voltage at 0.3 A.
+       RESULT_R1
+   * - R2
+     - The rail clamp with its gate at a 0.9 V rail conducts only a few uA/um at ss_cold, so 0.3 A
+       needs 40 to 150 mm of width; the old budget also counted L1 and summed to exactly 2.5 V.
+     - serious
+     - V_rail budget 1.3 V at 0.3 A (width near 5 mm, gate near 10 pF, tapered driver); D_up 1.05 V;
+       L1 out of the sum, V(CT) at most 2.35 V.
+     - Row esd at ss_cold; ``make diode`` records the clamp's V_rail at 0.3 A. RESULT_R2
+   * - R3
+     - The S11 budget left out the capacitance on OUT. With about 220 fF there, Z_in at 4 GHz is near
+       55 + j49 ohm and S11 reaches -7.6 to -8.7 dB at ss_hot.
+     - serious
+     - S11 budgeted from Z_in(f); g_m1 near 70 mS, R_L 180 to 200 ohm, C_OUT at most 220 fF, C_in at
+       most 330 fF.
+     - Row s11 at every corner; the ``amp`` bench prints lna_amp's S11 at 4 GHz and C_OUT. RESULT_R3
+   * - R4
+     - With OUT at V_GS1 (0.55 V at ss_cold and 1.08 V) the output can swing only 0.13 V up and
+       0.17 V down, short of the 0.24 V that IIP3 = -12 dBm needs.
+     - serious
+     - R_G2 from IN to VSS lifts OUT near 0.6 V; PMOS load at g_m/I_D near 8; OUT must swing
+       0.25 V each way at ss_cold; the model's two-tone test at -40 dBm a tone.
+     - The ``amp`` bench prints OUT's level and both headrooms at ss_cold and 1.08 V. RESULT_R4
+       Row iip3 is planned with the model.
+   * - R5
+     - The row s11 cannot catch a reversed coil coupling: the whole IP still passes with the wrong
+       sign, though the coil alone reaches only about -22 dB.
+     - serious
+     - Bench ``cd`` prints the coil's own match into an ideal 50 ohm, held at -30 dB by the project's
+       row coil_match; the planted fault reverses the sign.
+     - Row coil_match and the fault coil_sign. RESULT_R5
+   * - R6
+     - R_D's current was left out of M1's bias, the match and the power: 1.75 mA more in M1 moves R_in
+       to 40 ohm at tt and 35 ohm at ff_cold.
+     - moderate
+     - I_D1 = I_P + I_RD, only I_P mirrored, R_in checked at 1.08 V and 1.32 V.
+     - Row s11 at ss_cold and ff_cold; row power at tt. RESULT_R6
+   * - R7
+     - The NF budget undercounted R_F (noise gain near 1.46) and a PMOS load at 40 % of g_m1: 3.8 to
+       4.5 dB at ss_hot.
+     - moderate
+     - Budget as added noise factor, g_m1 near 70 mS, g_mP at most 0.2 g_m1.
+     - Row nf at ss_hot; the noise bench names its five largest contributors. RESULT_R7
+   * - S1
+     - Beyond IMAX each device is a fixed resistance whatever its width, so splitting the diode cuts
+       the simulated drop without any wider junction; well, contact and rail resistance were not in
+       the budget, and 1 ohm of them would put V_GS at 2.65 V in silicon.
+     - serious
+     - A minimum junction width a diode from its pulse current density, and estimated well, contact
+       and rail resistance in the esd simulation.
+     - Row esd at every corner, with the estimated resistances in place. RESULT_S1
+   * - S2
+     - A 10 us supply ramp kicks the bias loop through the mirror's gate capacitance, so a dead start-up
+       device passes the startup row; with a slow ramp the loop can stay off.
+     - serious
+     - Bench ``tran`` also releases the bias from a forced zero-current state with the supply steady,
+       and prints the worse of the two start-up times.
+     - Row startup at every corner. RESULT_S2

@@ -1,0 +1,58 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are
+from the schematic, in the runs named.
+
+## T-coil parameters would not evaluate
+ngspice 45 has no `pi` in `.param` expressions, so `tcoil.spice` stopped with "Undefined parameter
+[pi]". The coil now defines its own constant `pi_` and the equations read as before.
+
+## Touchstone output was missing
+`wrs2p` refuses to write without a vector named `Rbase`, and `.sp` does not make one. The sp bench
+sets `let Rbase = 50` before `wrs2p`.
+
+## One RF instance carries 40 ohm of gate resistance
+The kit's rfmode=1 model adds a fixed gate resistance (`rgo`, 40 ohm) to every instance, whatever its
+width. A single 400 um M1 therefore had 40 ohm in series with its gate, which cost gain above 2 GHz
+and added noise. M1 and M2 are now built from 40 um cells of 20 fingers, which brings the
+resistance down to a few ohm. The layout has to draw them as separate RF cells.
+
+## Bias gates followed OUT
+Without a capacitor at the device end of their RC filters, VBP and VBC followed OUT through the load's
+and the cascode's gate-drain capacitance and the gain fell from about 0.3 GHz. Every bias filter in
+bias_cgm ends in a cap_cmim at the gate line.
+
+## The input capacitance budget cannot hold with g_m1 = 70 mS
+One 40 um RF cell of sg13_lv_nmos at l = 0.13 um loads its gate with 55 fF and gives 4.95 mS at
+0.38 mA (g_m/I_D 13), so C_in/g_m is about 11 fF/mS. The plan's g_m1 = 70 mS then puts about 770 fF
+on IN, against a budget of 330 fF. Reaching 70 mS within 330 fF would take about 10 mA in M1, which
+the power row does not allow. At 480 to 520 um of M1 the input is near 96 ohm in parallel with
+about 550 fF at 1 GHz (tt), and S11 of the whole IP stays between -3 and -6 dB over the band. The
+s11 row is missed at every corner and stays pending. The fix needs a change of the input network
+(for example letting the coil absorb part of C_in), which goes through a design review first.
+
+## The cascode and the load loaded OUT
+At the first finger currents (M2 at 25 uA and the PMOS load at 15 uA a finger, l = 0.25 um) M2 alone
+put about 200 fF on OUT and the whole node carried 420 fF at 1 GHz, so the OUT pole sat near 2.5 GHz.
+M2 now runs near 50 uA a finger (four cells) and the load is an l = 0.13 um device at 37.5 uA a
+finger. OUT carries about 300 fF at 1 GHz, of which the follower's gate through C_I is about 160 fF.
+
+## Start-up device leaked at ff_cold
+An sg13_lv start-up device still carried about 80 nA once the loop ran at ff_cold, where the lv
+threshold is near 0.25 V. The start-up device is now an sg13_hv_nmos, which leaks about 1e-13 A
+there and still injects 22 uA into the held loop at ss_cold.
+
+## Follower tail short of current
+The first M6 (100 fingers at 25 uA/um) gave 4.3 mA instead of 5 mA, because it ran at V_DS 0.23 V
+against a V_DSsat of 0.21 V. The tail now runs at half that density (a four-finger VBN diode and 224
+fingers in M6), and the VBSF replica drop rose to 0.3 V, which puts VBSF near 0.93 V at tt.
+
+## Transient gain read low
+With the step left to the error control, the 2.4 GHz component read 0.1 dB low against a fixed
+10 ps step. A bench-only PWL source with a breakpoint every 10 ps holds the step over the 5 ns
+Fourier window alone, so the 10 us ramp still runs at about 1 ns.
+
+## Release run took minutes
+When the release run reached the pacing window its breakpoints made it take 222 s. It now ends at
+11 us, before the pacing starts. Values from the first `tran` are lost after the second one, so the
+bench carries them across in a list variable.
