@@ -1,6 +1,7 @@
 """S-parameter, noise-figure and pulse-peak measurements on ngspice output."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -140,6 +141,37 @@ def noise_figure_db(input_noise, source_ohms=50.0):
         raise MeasurementError(f"input noise {input_noise!r} V/sqrt(Hz) is not a positive number")
     source = 4 * BOLTZMANN * T0 * source_ohms
     return 10 * math.log10(1 + input_noise**2 / source)
+
+
+def noise_contributors(path, prefix="xdut."):
+    """Output noise power by block instance, largest first, from ngspice's 'print all' of a noise
+    plot. Totals are the names that no other name extends with '_'; cells named X_0, X_1 ... are
+    summed as X."""
+    path = _existing(path)
+    densities = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.startswith("onoise_") or "." not in line.partition(" = ")[0]:
+            continue
+        name, _, value = line.partition(" = ")
+        try:
+            densities[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    names = sorted(densities)
+    totals = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
+    if not totals:
+        raise MeasurementError(f"{path}: no device noise")
+    powers = {}
+    for name in totals:
+        instance = name.split(".", 1)[1].rsplit(".", 1)[0]
+        instance = instance.removeprefix(prefix)
+        instance = ".".join(part.rstrip("0123456789").rstrip("_") if re.fullmatch(r"x\w+_\d+", part) else part
+                            for part in instance.split("."))
+        powers[instance] = powers.get(instance, 0.0) + densities[name] ** 2
+    whole = sum(powers.values())
+    if not whole > 0:
+        raise MeasurementError(f"{path}: total device noise is zero")
+    return sorted(((instance, power / whole) for instance, power in powers.items()), key=lambda item: -item[1])
 
 
 # pulse peak

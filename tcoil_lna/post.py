@@ -33,6 +33,8 @@ def noise(folder):
     frequency, density = columns["frequency"], columns["inoise_spectrum"]
     if len(frequency) != 1 or abs(frequency[0] - CENTRE) > 1e3:
         raise measure.MeasurementError(f"noise.txt holds {list(frequency)} Hz, not the single point {CENTRE:g} Hz")
+    for instance, share in measure.noise_contributors(folder / "noise_parts.txt")[:5]:
+        print(f"contributor {instance}: {100 * share:.1f} % of the output noise")
     return {"nf_db": measure.noise_figure_db(float(density[0]))}
 
 

@@ -135,10 +135,34 @@ def test_post_esd_needs_both_polarities(tmp_path, monkeypatch, capsys):
 
 def test_post_noise_prints_nf(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "pad_noise.txt", tmp_path / "noise.txt")
+    shutil.copy(CASES / "noise_parts.txt", tmp_path / "noise_parts.txt")
     code, output = _run_post(monkeypatch, capsys, tmp_path, "noise")
-    assert code == 0 and output.out.startswith("nf_db = 6.0")
+    assert code == 0 and "nf_db = 6.0" in output.out and "contributor xcore.xamp.xm1: 60.0 %" in output.out
 
 
 def test_post_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["post", "sp"]) == 2
+
+
+# noise contributors
+
+def test_noise_contributors_ranked_and_cells_summed():
+    # powers: xm1 cells 9 + 9, xm5 6, xrf 4, coil 1 + 1, of 30 in all
+    ranked = measure.noise_contributors(CASES / "noise_parts.txt")
+    assert [name for name, _ in ranked] == ["xcore.xamp.xm1", "xbuffer.xm5", "xcore.xamp.xrf", "xcoil"]
+    assert [share for _, share in ranked] == pytest.approx([0.6, 0.2, 4 / 30, 2 / 30], rel=1e-6)
+
+
+def test_noise_contributors_in_both_orders(tmp_path):
+    lines = (CASES / "noise_parts.txt").read_text().splitlines()
+    reordered = tmp_path / "noise_parts.txt"
+    reordered.write_text("\n".join(lines[:3] + lines[:2:-1]) + "\n")
+    assert measure.noise_contributors(reordered) == measure.noise_contributors(CASES / "noise_parts.txt")
+
+
+def test_noise_contributors_need_devices(tmp_path):
+    empty = tmp_path / "noise_parts.txt"
+    empty.write_text("frequency = 2.4e9\nonoise_spectrum = 1e-9\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_contributors(empty)
