@@ -25,7 +25,7 @@ signoff:
 # block benches, recorded at every corner
 diode amp:
 	@mkdir -p $(RECORDS)
-	@{ echo "# $@ bench, schematic, made by 'make $@'"; \
+	@{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
 	  for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner | grep -v '^Not a sign-off'; done; \
 	} | tee $(RECORDS)/$@.txt
 

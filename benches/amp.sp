@@ -1,13 +1,13 @@
-* amp: lna_amp alone, ideal bias, follower input as its load
+* amp: lna_amp with ideal bias, loaded by the follower
 .include $ROOT/spice/lna_amp.spice
 
 vsupply vdd 0 {vdd}
 
 * bias replicas with ideal currents, as bias_cgm builds them
-iref_p vbp 0 15u
-xrep_p vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
+iref_p vbp 0 37.5u
+xrep_p vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 vdrop cas 0 0.3
-iref_c vdd vbc 25u
+iref_c vdd vbc 50u
 xrep_c vbc vbc cas 0 sg13_lv_nmos w=2u l=0.13u ng=1
 cfilter_p vbp vdd 20p
 cfilter_c vbc 0 20p
@@ -16,11 +16,14 @@ xamp in out vbp vbc vdd 0 lna_amp
 xwire_in in 0 cparasitic c=20f
 xwire_out out 0 cparasitic c=20f
 
-* follower input: C_I into the gate with its wire
-xci out gate cap_cmim w=39u l=39u
-xwire_gate gate 0 cparasitic c=10f
-cgate gate 0 30f
-rbias gate 0 10k
+* the follower as the next stage, biased like bias_cgm biases it
+vsupply_buffer vdd_buffer 0 {vdd}
+xbuffer out rfout vbsf vbn vdd_buffer 0 sf_buffer
+rload rfout 0 50
+vbsf vbsf 0 0.93
+iref_n vdd_buffer vbn 100u
+xrep_n vbn vbn 0 0 sg13_lv_nmos w=8u l=0.25u ng=4
+cfilter_n vbn 0 20p
 
 * 50 ohm drive through the DC block
 vsrc drive 0 dc 0 ac 1
@@ -36,7 +39,7 @@ let vx = v(xamp.x)
 let vdsat_cascode = abs(@n.xamp.xm2_0.nsg13_lv_nmos[vdss])
 let vdsat_input = abs(@n.xamp.xm1_0.nsg13_lv_nmos[vdss])
 let vdsat_load = abs(@n.xamp.xmp.nsg13_lv_pmos[vdss])
-let idd = -i(vsupply) - 40u
+let idd = -i(vsupply) - 87.5u
 
 * OUT may fall to V(x) + V_DSsat2 and rise to VDD - |V_DSsat,P|; M1 keeps V(x) - V_DSsat1
 let low = vout - vx - vdsat_cascode
