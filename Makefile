@@ -4,7 +4,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 TYPICAL_BENCHES := cd sp noise esd tran
 RECORDS := doc/records
 
-.PHONY: all sim test diode amp tables cases signoff clean
+.PHONY: all sim test diode amp tables cases signoff plots clean
 
 all: test
 
@@ -39,3 +39,7 @@ cases:
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last sign-off run
+plots:
+	python3 -m tcoil_lna.plots doc

@@ -22,28 +22,28 @@ run has been made; the runs are of the schematic.
      - serious
      - Each diode is at least 50 separate short devices.
      - Row esd at every corner; ``make diode`` records each diode's forward voltage at 0.3 A.
-       RESULT_R1
+       First cut: 4.09 to 4.75 V, missed at every corner; D_up drops 3.12 V and D_dn 4.23 V at 0.3 A (tt). The split into 50 devices is in place, but the kit's model has a larger limit than this case assumed (case F1).
    * - R2
      - The rail clamp with its gate at a 0.9 V rail conducts only a few uA/um at ss_cold, so 0.3 A
        needs 40 to 150 mm of width; the old budget also counted L1 and summed to exactly 2.5 V.
      - serious
      - V_rail budget 1.3 V at 0.3 A (width near 5 mm, gate near 10 pF, tapered driver); D_up 1.05 V;
        L1 out of the sum, V(CT) at most 2.35 V.
-     - Row esd at ss_cold; ``make diode`` records the clamp's V_rail at 0.3 A. RESULT_R2
+     - Row esd at ss_cold; ``make diode`` records the clamp's V_rail at 0.3 A. First cut: the clamp alone settles at 1.28 V (tt), 1.41 V (ss_hot) and 1.33 V (ss_cold) at 0.3 A, over the 1.3 V budget at the slow corners; inside the IP the rail peaks near 1.9 V during the edge.
    * - R3
      - The S11 budget left out the capacitance on OUT. With about 220 fF there, Z_in at 4 GHz is near
        55 + j49 ohm and S11 reaches -7.6 to -8.7 dB at ss_hot.
      - serious
      - S11 budgeted from Z_in(f); g_m1 near 70 mS, R_L 180 to 200 ohm, C_OUT at most 220 fF, C_in at
        most 330 fF.
-     - Row s11 at every corner; the ``amp`` bench prints lna_amp's S11 at 4 GHz and C_OUT. RESULT_R3
+     - Row s11 at every corner; the ``amp`` bench prints lna_amp's S11 at 4 GHz and C_OUT. First cut: S11 of the whole IP -3.2 to -4.0 dB, missed; lna_amp alone -3.5 dB at 4 GHz with 223 fF on OUT and 815 fF at IN (tt). C_OUT holds near its budget, C_in cannot (case F2).
    * - R4
      - With OUT at V_GS1 (0.55 V at ss_cold and 1.08 V) the output can swing only 0.13 V up and
        0.17 V down, short of the 0.24 V that IIP3 = -12 dBm needs.
      - serious
      - R_G2 from IN to VSS lifts OUT near 0.6 V; PMOS load at g_m/I_D near 8; OUT must swing
        0.25 V each way at ss_cold; the model's two-tone test at -40 dBm a tone.
-     - The ``amp`` bench prints OUT's level and both headrooms at ss_cold and 1.08 V. RESULT_R4
+     - The ``amp`` bench prints OUT's level and both headrooms at ss_cold and 1.08 V. First cut at ss_cold and 1.08 V: OUT at 0.73 V with 0.25 V to the cascode and 0.15 V to the load, so the upward swing is short; at tt 0.17 V and 0.31 V.
        Row iip3 is planned with the model.
    * - R5
      - The row s11 cannot catch a reversed coil coupling: the whole IP still passes with the wrong
@@ -51,19 +51,19 @@ run has been made; the runs are of the schematic.
      - serious
      - Bench ``cd`` prints the coil's own match into an ideal 50 ohm, held at -30 dB by the project's
        row coil_match; the planted fault reverses the sign.
-     - Row coil_match and the fault coil_sign. RESULT_R5
+     - Row coil_match and the fault coil_sign. First cut: coil_match -41.0 to -43.6 dB, met at every corner; the reversed sign reads -20.3 dB at tt and the fault is caught.
    * - R6
      - R_D's current was left out of M1's bias, the match and the power: 1.75 mA more in M1 moves R_in
        to 40 ohm at tt and 35 ohm at ff_cold.
      - moderate
      - I_D1 = I_P + I_RD, only I_P mirrored, R_in checked at 1.08 V and 1.32 V.
-     - Row s11 at ss_cold and ff_cold; row power at tt. RESULT_R6
+     - Row s11 at ss_cold and ff_cold; row power at tt. First cut: lna_amp draws 4.68 mA at tt and 3.43 mA at ss_cold; power 12.08 mW at tt, met. S11 is missed for the reason of case F2.
    * - R7
      - The NF budget undercounted R_F (noise gain near 1.46) and a PMOS load at 40 % of g_m1: 3.8 to
        4.5 dB at ss_hot.
      - moderate
      - Budget as added noise factor, g_m1 near 70 mS, g_mP at most 0.2 g_m1.
-     - Row nf at ss_hot; the noise bench names its five largest contributors. RESULT_R7
+     - Row nf at ss_hot; the noise bench names its five largest contributors. First cut: 4.17 dB at tt, 5.30 dB at ss_hot, missed there. At tt M1 makes 37 % of the output noise, the PMOS load 31 %, M5 9 %, R_F 8 % and M2 6 %; the load's share is the largest miss against this budget.
    * - S1
      - Beyond IMAX each device is a fixed resistance whatever its width, so splitting the diode cuts
        the simulated drop without any wider junction; well, contact and rail resistance were not in
@@ -71,11 +71,29 @@ run has been made; the runs are of the schematic.
      - serious
      - A minimum junction width a diode from its pulse current density, and estimated well, contact
        and rail resistance in the esd simulation.
-     - Row esd at every corner, with the estimated resistances in place. RESULT_S1
+     - Row esd at every corner, with the estimated resistances in place. Partly wrong: the kit's model does not let the row pass, because each hv device has a body resistance of about 5 mohm.m over its width (case F1). The rest held. The diodes are at least 60 um each (5 mA/um for 100 ns), and estimated well, contact, rail and return resistances (0.05 to 0.1 ohm) are in the esd run, where they add 0.03 V at tt. The row stays open.
    * - S2
      - A 10 us supply ramp kicks the bias loop through the mirror's gate capacitance, so a dead start-up
        device passes the startup row; with a slow ramp the loop can stay off.
      - serious
      - Bench ``tran`` also releases the bias from a forced zero-current state with the supply steady,
        and prints the worse of the two start-up times.
-     - Row startup at every corner. RESULT_S2
+     - Row startup at every corner. Held: with the start-up device removed in a scratch run, the release case never starts at ss_cold, while the ramp still starts the loop. The tran bench now prints the worse of the two times; 0.03 to 1.02 us, met at every corner.
+   * - F1
+     - Found in the first cut. The kit's sg13_hv models put a body resistance network behind each
+       junction (rjund = 5000 l/w and rbulk = 0.002 ng/w), so a gated diode's forward drop at 0.3 A is
+       set by its total width, not its device count. Holding V_GS at 2.5 V needs millimetres of diode,
+       well over a picofarad at CT against the 300 fF that the coil plan allows.
+     - serious
+     - None in this cut. A scratch run at tt with ten times the diode width (C_D 2.1 pF, coil re-sized)
+       reached +2.75 V and -1.51 V, limited then by the clamp, with S11 -6.9 dB and NF 5.2 dB. A larger
+       C_D, a larger clamp, or another primary device is an architecture change for the next review.
+     - Row esd at every corner; ``make diode``.
+   * - F2
+     - Found in the first cut. An sg13_lv_nmos RF cell at l = 0.13 um carries about 11 fF of gate per mS
+       of g_m near g_m/I_D 13, so g_m1 = 70 mS puts about 770 fF on IN; the 330 fF budget would need
+       about 10 mA in M1, beyond the power row.
+     - serious
+     - None in this cut: M1 is 520 um (65 mS nominal) as the best S21 found. A change of the input
+       network, for example letting the coil absorb part of C_in, goes through review first.
+     - Row s11 at every corner; ``python3 -m tcoil_lna.sizing`` prints the conflict.

@@ -4,7 +4,7 @@
 xci IN g cap_cmim w=39u l=39u
 * R_G, 10 kohm at bcs
 xrg g VBSF VSS rppd w=0.5u l=22u
-* M5, about 36 mS at 5 mA; a wider M5 gains little and loads OUT
+* M5, 38 mS at 4.9 mA; a wider M5 gains little and loads OUT
 xm5 VDD g s VSS sg13_lv_nmos w=120u l=0.13u ng=60 rfmode=1
 * M6, 56x the VBN diode, which makes up for its lower V_DS
 xm6 s VBN VSS VSS sg13_lv_nmos w=448u l=0.25u ng=224

@@ -56,3 +56,37 @@ Fourier window alone, so the 10 us ramp still runs at about 1 ns.
 When the release run reached the pacing window its breakpoints made it take 222 s. It now ends at
 11 us, before the pacing starts. Values from the first `tran` are lost after the second one, so the
 bench carries them across in a list variable.
+
+## Pad diodes cannot carry 0.3 A within the coil's capacitance
+The kit's sg13_hv models carry a body resistance network behind each junction (rjund = 5000 l/w,
+rbulk = 0.002 ng/w, rwell = 0.001 ng/w), about 5 mohm.m divided by the device width in all. The
+forward drop at 0.3 A is therefore set by the total width of a diode and not by how many devices it
+is split into: a 7.6 um device reads 3.1 V at 6 mA and a 76 um device 5.4 V at 60 mA (tt). With
+D_up at 380 um and D_dn at 230 um (C_D 252 fF), V_GS of M1 reaches 4.1 to 4.8 V against 2.5 V. The
+esd row stays pending. Holding the row would take several millimetres of diode and a larger clamp,
+which is a change of the plan's 300 fF limit and goes through review first.
+
+## Pulse runs stalled
+With 50 reverse-biased hv diodes and the clamp on one node, the esd and diode decks stopped with
+'timestep too small' or ran for minutes once the pulse was flat. Both decks set reltol to 1e-3,
+which moved the peaks by less than 0.1 % against a run at the tighter setting (ss_cold) and cut the
+run from 290 s to 25 s.
+
+## No wire resistance device
+The kit's Rparasitic is not an ngspice subcircuit, so signoff refuses it in a schematic. The
+estimated well, contact, rail and return resistances of the protection path (0.05 to 0.1 ohm) are
+plain resistors named rwire_* beside the cparasitic wire loads. They are estimates and go when
+lna_core is extracted, because LVS refuses ideal elements.
+
+## Attempts on the missed rows
+Each attempt below is a whole-IP run of the schematic at the corners named.
+
+| row | attempt | change | result |
+|---|---|---|---|
+| s21, s11, nf, function | 1 | plan sizes: M1 400 um, M2 at 25 uA a finger, PMOS load l = 0.25 um at 15 uA a finger, R_F 450 ohm | tt: S21 4.0 dB at 4 GHz and 7.5 dB at 2.4 GHz, S11 -4.6 dB, NF 4.63 dB |
+| s21, s11, nf, function | 2 | M2 cut to four cells at 50 uA a finger, load at l = 0.13 um, then a search over M1 cells, load fingers, R_D, R_F, R_G2 and M5 (about 150 runs at tt) | tt: S21 6.7 dB at 4 GHz and 10.8 dB at 2.4 GHz, S11 -3.6 dB, NF 4.17 dB; worst corner in the table of the README |
+| esd | 1 | diodes of 50 devices within C_D 252 fF, estimated wire resistance | 4.43 V at tt, 4.75 V at ss_hot |
+| esd | 2 | scratch only, not kept: ten times the diode width (C_D 2.1 pF), coil re-sized | +2.75 V and -1.51 V at tt, clamp-limited; S11 -6.9 dB, NF 5.2 dB |
+
+A third attempt on each needs the input-network and protection changes above, so each row stays
+pending and is not yet shown out of reach.
