@@ -4,7 +4,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 TYPICAL_BENCHES := cd sp noise esd tran
 RECORDS := doc/records
 
-.PHONY: all sim test diode amp tables cases signoff plots clean
+.PHONY: all sim test diode amp rppd_noise tables cases signoff plots clean
 
 all: test
 
@@ -23,7 +23,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # block benches, recorded at every corner
-diode amp:
+diode amp rppd_noise:
 	@mkdir -p $(RECORDS)
 	@{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
 	  for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner | grep -v '^Not a sign-off'; done; \

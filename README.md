@@ -71,7 +71,7 @@ make sim     # the typical-corner benches: cd, sp, noise, esd, tran
 make test    # what CI runs: the pytest suite, then signoff run on signoff/tcoil_lna.toml
 ```
 
-`make diode` and `make amp` run the block benches at every corner and record them in
+`make diode`, `make amp` and `make rppd_noise` run the block benches at every corner and record them in
 `doc/records/`; `make tables` rebuilds the g_m/I_D tables; `make plots` redraws the datasheet's
 plots from the last sign-off run; `make cases` rebuilds the ngspice outputs that the measurement
 tests read. `.ci/run` installs what CI needs and runs `make test`.

@@ -41,6 +41,8 @@ corner meets S21 >= 9 dB and S11 <= -9 dB at 2.4 GHz, because the nominal design
 already. IIP3 and the model's agreement with the transistors come with the Verilog-A model, which is
 not built yet.
 
+The two plots are drawn by `make plots` from that run's folders.
+
 ![S-parameters at the four corners](sparameters.png)
 
 The gain peaks near 13 dB below 1 GHz and falls above 2 GHz, because OUT carries about 300 fF
@@ -70,7 +72,8 @@ leaks about 0.1 pA once the loop runs.
 
 ## Block benches
 
-The diode and amplifier block benches are recorded in `records/diode.txt` and `records/amp.txt`
-(`make diode`, `make amp`). At tt the pad diodes drop 3.12 V (D_up) and 4.23 V (D_dn) at 0.3 A, and
+The diode, amplifier and rppd noise block benches are recorded in `records/` (`make diode`,
+`make amp`, `make rppd_noise`). An rppd of 810 ohm (at tt) makes 0.9999 of 4kT/R of noise at
+every corner. At tt the pad diodes drop 3.12 V (D_up) and 4.23 V (D_dn) at 0.3 A, and
 the clamp alone settles at 1.28 V at 0.3 A. The amplifier with the follower as its load holds OUT at
 0.65 V, with 0.17 V of headroom to the cascode and 0.31 V to the PMOS load.
