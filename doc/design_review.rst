@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the specification
-and the plan, worked concrete cases through them by hand and with small calculations, and ran no
-circuit simulation. A second round of cases came later from a reading of the plan. Each finding
-below is in the plan now. The last column names the run that shows it, with the figure where the
-run has been made; the runs are of the schematic.
+The architecture was reviewed before any circuit was designed. The reviewers had only the
+specification and the architecture, worked concrete cases through them by hand and with small
+calculations, and ran no circuit simulation. A second round of cases (S1 and S2) came later from a
+reading of the architecture. The fixes of both rounds are in the architecture now. F1 and F2 were
+found while building the first cut and have no fix yet. The last column names the run that shows
+each case, with its figure where the run has been made; every run is of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,7 @@ run has been made; the runs are of the schematic.
      - Found in the first cut. The kit's sg13_hv models put a body resistance network behind each
        junction (rjund = 5000 l/w and rbulk = 0.002 ng/w), so a gated diode's forward drop at 0.3 A is
        set by its total width, not its device count. Holding V_GS at 2.5 V needs millimetres of diode,
-       well over a picofarad at CT against the 300 fF that the coil plan allows.
+       well over a picofarad at CT against the 300 fF that the coil sizing allows.
      - serious
      - None in this cut. A scratch run at tt with ten times the diode width (C_D 2.1 pF, coil re-sized)
        reached +2.75 V and -1.51 V, limited then by the clamp, with S11 -6.9 dB and NF 5.2 dB. A larger

@@ -24,7 +24,7 @@ bias_cgm ends in a cap_cmim at the gate line.
 
 ## The input capacitance budget cannot hold with g_m1 = 70 mS
 One 40 um RF cell of sg13_lv_nmos at l = 0.13 um loads its gate with 55 fF and gives 4.95 mS at
-0.38 mA (g_m/I_D 13), so C_in/g_m is about 11 fF/mS. The plan's g_m1 = 70 mS then puts about 770 fF
+0.38 mA (g_m/I_D 13), so C_in/g_m is about 11 fF/mS. The budgeted g_m1 = 70 mS then puts about 770 fF
 on IN, against a budget of 330 fF. Reaching 70 mS within 330 fF would take about 10 mA in M1, which
 the power row does not allow. At 480 to 520 um of M1 the input is near 96 ohm in parallel with
 about 550 fF at 1 GHz (tt), and S11 of the whole IP stays between -3 and -6 dB over the band. The
@@ -64,7 +64,7 @@ forward drop at 0.3 A is therefore set by the total width of a diode and not by 
 is split into: a 7.6 um device reads 3.1 V at 6 mA and a 76 um device 5.4 V at 60 mA (tt). With
 D_up at 380 um and D_dn at 230 um (C_D 252 fF), V_GS of M1 reaches 4.1 to 4.8 V against 2.5 V. The
 esd row stays pending. Holding the row would take several millimetres of diode and a larger clamp,
-which is a change of the plan's 300 fF limit and goes through review first.
+which breaks the 300 fF limit of the coil sizing and goes through review first.
 
 ## Pulse runs stalled
 With 50 reverse-biased hv diodes and the clamp on one node, the esd and diode decks stopped with
@@ -83,7 +83,7 @@ Each attempt below is a whole-IP run of the schematic at the corners named.
 
 | row | attempt | change | result |
 |---|---|---|---|
-| s21, s11, nf, function | 1 | plan sizes: M1 400 um, M2 at 25 uA a finger, PMOS load l = 0.25 um at 15 uA a finger, R_F 450 ohm | tt: S21 4.0 dB at 4 GHz and 7.5 dB at 2.4 GHz, S11 -4.6 dB, NF 4.63 dB |
+| s21, s11, nf, function | 1 | budgeted sizes: M1 400 um, M2 at 25 uA a finger, PMOS load l = 0.25 um at 15 uA a finger, R_F 450 ohm | tt: S21 4.0 dB at 4 GHz and 7.5 dB at 2.4 GHz, S11 -4.6 dB, NF 4.63 dB |
 | s21, s11, nf, function | 2 | M2 cut to four cells at 50 uA a finger, load at l = 0.13 um, then a search over M1 cells, load fingers, R_D, R_F, R_G2 and M5 (about 150 runs at tt) | tt: S21 6.7 dB at 4 GHz and 10.8 dB at 2.4 GHz, S11 -3.6 dB, NF 4.17 dB; worst corner in the table of the README |
 | esd | 1 | diodes of 50 devices within C_D 252 fF, estimated wire resistance | 4.43 V at tt, 4.75 V at ss_hot |
 | esd | 2 | scratch only, not kept: ten times the diode width (C_D 2.1 pF), coil re-sized | +2.75 V and -1.51 V at tt, clamp-limited; S11 -6.9 dB, NF 5.2 dB |
