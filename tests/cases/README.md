@@ -1,0 +1,13 @@
+# Test inputs
+
+The ngspice outputs here (`*.s2p`, `pad_noise.txt`, `pulse_*.txt`) are made by `generate.sh` from
+the decks beside them, which also writes the broken copies (`truncated.s2p`, `garbled.s2p`,
+`pulse_nan.txt`) that the tests must refuse. `noise_parts.txt` was written by hand in the form of
+ngspice's `print all` of a noise plot, with round numbers whose shares are easy to check.
+
+| input | known answer |
+|---|---|
+| `pad6db.s2p` | matched 6 dB pi pad: S21 = S12 = 0.5, S11 = S22 = 0, Rollett K = 2.125 |
+| `amp.s2p`, `amp_swapped.s2p` | an amplifier with 14.1 dB forward gain, and the same one measured from its output |
+| `pad_noise.txt` | the 6 dB pad at 290 K between noiseless 50 ohm terminations: NF = 6.02 dB |
+| `pulse_pos.txt`, `pulse_neg.txt` | peaks of +2.1 V and -1.3 V |
