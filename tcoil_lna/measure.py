@@ -57,13 +57,18 @@ def read_touchstone(path):
     return network
 
 
-def _band(network, low, high):
+def _span(network, low, high):
     tolerance = 1e-6 * high
+    if network.f[0] > low + tolerance or network.f[-1] < high - tolerance:
+        raise MeasurementError(f"the sweep {network.f[0]:g} to {network.f[-1]:g} Hz does not span {low:g} to {high:g} Hz")
+    return tolerance
+
+
+def _band(network, low, high):
+    tolerance = _span(network, low, high)
     inside = (network.f >= low - tolerance) & (network.f <= high + tolerance)
     if not inside.any():
         raise MeasurementError(f"no frequency point between {low:g} and {high:g} Hz")
-    if network.f[0] > low + tolerance or network.f[-1] < high - tolerance:
-        raise MeasurementError(f"the sweep {network.f[0]:g} to {network.f[-1]:g} Hz does not span {low:g} to {high:g} Hz")
     return inside
 
 
@@ -82,7 +87,7 @@ def band_max_db(network, to_port, from_port, low, high):
 
 def at_db(network, to_port, from_port, frequency):
     """|S| in dB at one frequency, interpolated linearly between the two nearest points."""
-    _band(network, frequency, frequency)
+    _span(network, frequency, frequency)
     return float(np.interp(frequency, network.f, s_db(network, to_port, from_port)))
 
 
@@ -111,6 +116,8 @@ def read_wrdata(path, names):
     """Columns of a wrdata file by vector name; the scale comes first."""
     path = _existing(path)
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: no header")
     header = lines[0].split()
     missing = [name for name in names if name not in header]
     if missing:
@@ -157,8 +164,10 @@ def noise_contributors(path, prefix="xdut."):
             densities[name.strip()] = float(value)
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    names = sorted(densities)
-    totals = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
+    def extends_another(name):
+        return any(name[:index] in densities for index, letter in enumerate(name) if letter == "_")
+
+    totals = [name for name in densities if not extends_another(name)]
     if not totals:
         raise MeasurementError(f"{path}: no device noise")
     powers = {}

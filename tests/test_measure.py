@@ -58,6 +58,16 @@ def test_band_worst_in_both_orders():
         assert measure.band_min_db(network, 1, 1, 1e9, 4e9) == pytest.approx(20 * np.log10(values[inside].min()))
 
 
+def test_single_frequency_interpolated_between_points():
+    network = measure.read_touchstone(CASES / "pad6db.s2p")
+    network.s[:, 1, 0] = np.linspace(0.1, 1.0, len(network.f))
+    between = (network.f[23] + network.f[24]) / 2
+    expected = (20 * np.log10(network.s[23, 1, 0]) + 20 * np.log10(network.s[24, 1, 0])) / 2
+    assert measure.at_db(network, 2, 1, between) == pytest.approx(expected)
+    with pytest.raises(measure.MeasurementError, match="span"):
+        measure.at_db(network, 2, 1, 12e9)
+
+
 # noise figure
 
 def test_pad_noise_figure():
@@ -158,7 +168,9 @@ def test_noise_contributors_in_both_orders(tmp_path):
     lines = (CASES / "noise_parts.txt").read_text().splitlines()
     reordered = tmp_path / "noise_parts.txt"
     reordered.write_text("\n".join(lines[:3] + lines[:2:-1]) + "\n")
-    assert measure.noise_contributors(reordered) == measure.noise_contributors(CASES / "noise_parts.txt")
+    forward, backward = measure.noise_contributors(CASES / "noise_parts.txt"), measure.noise_contributors(reordered)
+    assert [name for name, _ in backward] == [name for name, _ in forward]
+    assert [share for _, share in backward] == pytest.approx([share for _, share in forward], rel=1e-12)
 
 
 def test_noise_contributors_need_devices(tmp_path):
