@@ -40,6 +40,7 @@ tran 1n 11.03u 0 1n
 * exactly as the reference current does.
 meas tran vdd_final avg v(vdd_ip) from=10.5u to=11u
 meas tran ns_final avg v(xdut.xbias.ns) from=10.5u to=11u
+meas tran ns_drift pp v(xdut.xbias.ns) from=10.5u to=11u
 let vdd_90 = 0.9*vdd_final
 meas tran t_vdd90 when v(vdd_ip)=$&vdd_90 rise=1
 let outside = abs(v(xdut.xbias.ns) - ns_final) gt 0.05*ns_final
@@ -62,7 +63,7 @@ meas tran int_cos integ vcos from=11.025u to=11.03u
 meas tran int_sin integ vsin from=11.025u to=11.03u
 let amp_out = 2*sqrt(int_cos^2 + int_sin^2)/5n
 let gain_db = 20*log10(amp_out/10m)
-set ramp_figures = ( $&ns_final $&vdd_final $&t_ramp_us $&p_mw $&gain_db )
+set ramp_figures = ( $&ns_final $&vdd_final $&t_ramp_us $&p_mw $&gain_db $&ns_drift )
 
 * release run
 * The supply is steady at its final value and the operating point is taken with the hold on.
@@ -80,6 +81,18 @@ let t_release_us = 1e6*(last_out - 0.2u)
 let t_ramp_us = $ramp_figures[3]
 let p_mw = $ramp_figures[4]
 let gain_db = $ramp_figures[5]
+
+* A reference that never left its held level, or still moves at the end of the ramp record, has
+* not started within the record, so both times read as the whole release record (10.8 us).
+meas tran ns_held find v(xdut.xbias.ns) at=0.1u
+let drift = $ramp_figures[6]
+if ns_final < 10*ns_held + 1m
+  let t_ramp_us = 10.8
+  let t_release_us = 10.8
+end
+if drift > 0.05*ns_final
+  let t_ramp_us = 10.8
+end
 let t_start_us = t_ramp_us
 if t_release_us > t_ramp_us
   let t_start_us = t_release_us

@@ -90,3 +90,11 @@ Each attempt below is a whole-IP run of the schematic at the corners named.
 
 A third attempt on each needs the input-network and protection changes above, so each row stays
 pending and is not yet shown out of reach.
+
+## Start-up time could read short for a dead reference
+The ramp record ends 2 us after the supply reaches 90 %, and the tran bench took the reference's
+final value from that record itself. A reference that never started, or one still rising at the
+end, would then have read as settled within 2 us. The bench now reads both times as the whole
+release record (10.8 us, over the 10 us limit) when the reference never left its held level, and
+the ramp time so when it still moves by more than 5 % over the last 0.5 us. With the start-up
+device removed in a scratch run at ss_cold it reads 10.8 us.
