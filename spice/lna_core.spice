@@ -8,8 +8,8 @@ xdiodes CT VDD VSS esd_diodes
 xclamp VDD VSS rail_clamp
 xamp IN OUT VBP VBC VDD VSS lna_amp
 
-* C_B = cd/pi^2 for cd = 252 fF (25.6 fF)
-xcb PAD IN cap_cmim w=4.08u l=4.08u
+* C_B = cd/pi^2 for cd = 1.36 pF (138 fF)
+xcb PAD IN cap_cmim w=9.53u l=9.53u
 
 * wire loads until drawn
 xwire_in IN VSS cparasitic c=20f

@@ -2,7 +2,7 @@
 * Benches include this file and tcoil.spice; the listed cells come from signoff.
 .subckt tcoil_lna RFIN RFOUT VDD VSS
 * coil sized for the schematic C_D (bench cd)
-xcoil RFIN CT IN tcoil cd=252f
+xcoil RFIN CT IN tcoil cd=1360f
 xcore RFIN CT IN OUT VBP VBC VDD VSS lna_core
 xbuffer OUT RFOUT VBSF VBN VDD VSS sf_buffer
 xbias VBP VBC VBSF VBN VDD VSS bias_cgm
