@@ -4,7 +4,10 @@ CORNERS := tt ss_hot ss_cold ff_cold
 TYPICAL_BENCHES := cd sp noise esd tran
 RECORDS := doc/records
 
-.PHONY: all sim test diode amp rppd_noise tables cases signoff plots clean
+CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := diode cd amp tran
+
+.PHONY: all sim test diode amp rppd_noise crossings tables cases signoff plots clean
 
 all: test
 
@@ -22,12 +25,32 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# block benches, recorded at every corner
-diode amp rppd_noise:
+# block benches, recorded at every corner; amp also at both ends of the supply range
+diode rppd_noise:
 	@mkdir -p $(RECORDS)
 	@{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
 	  for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner | grep -v '^Not a sign-off'; done; \
 	} | tee $(RECORDS)/$@.txt
+
+amp:
+	@mkdir -p $(RECORDS)
+	@{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
+	  for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) $@ --corner $$corner | grep -v '^Not a sign-off'; \
+		signoff sim $(CONFIG) $@ --corner $$corner --at vdd=1.08,1.32 | grep -v '^Not a sign-off'; \
+	  done; \
+	} | tee $(RECORDS)/$@.txt
+
+# each block's shortest bench at the crossings of the ranges, failures recorded too
+crossings:
+	@mkdir -p $(RECORDS)
+	@{ echo "# crossing corners, schematic, made by 'make crossings' on $$(date -u +%F)"; \
+	  for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		output=$$(signoff sim crossings/tcoil_lna.toml $$bench --corner $$corner --samples 0 2>&1); status=$$?; \
+		echo "$$output" | grep -v '^Not a sign-off'; \
+		[ $$status -eq 0 ] || echo "$$bench $$corner: signoff sim exited with $$status"; \
+	  done; done; \
+	} | tee $(RECORDS)/crossings.txt
 
 # g_m/I_D tables of the kit's devices
 tables:

@@ -102,6 +102,18 @@ def k_min(network, low, high):
     return float(np.min(rollett_k(network)[_band(network, low, high)]))
 
 
+def edwards_sinsky_mu(network):
+    """The load-side geometric stability factor; above 1 is unconditionally stable, alone."""
+    s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
+    s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def mu_min(network, low, high):
+    return float(np.min(edwards_sinsky_mu(network)[_band(network, low, high)]))
+
+
 def check_forward(network, low, high):
     """An amplifier gains forward: reverse gain well above forward gain means the ports are swapped."""
     inside = _band(network, low, high)

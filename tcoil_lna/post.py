@@ -22,6 +22,7 @@ def sp(folder):
         "s21_min_db": measure.band_min_db(network, 2, 1, *BAND),
         "s11_max_db": measure.band_max_db(network, 1, 1, *BAND),
         "k_min": measure.k_min(network, *STABILITY_BAND),
+        "mu_min": measure.mu_min(network, *STABILITY_BAND),
         "s21_2g4_db": s21_centre,
         "s11_2g4_db": s11_centre,
         "pass_2g4": int(s21_centre >= S21_MIN_DB and s11_centre <= S11_MAX_DB),

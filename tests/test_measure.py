@@ -24,6 +24,30 @@ def test_pad_rollett_k():
     assert measure.k_min(network, 0.1e9, 10e9) == pytest.approx(2.125, rel=1e-3)
 
 
+def test_pad_mu_factor():
+    # S11 = S22 = 0 and S21 = S12 = 0.5 give mu = 1 / |S12 S21| = 4
+    network = measure.read_touchstone(CASES / "pad6db.s2p")
+    assert measure.mu_min(network, 0.1e9, 10e9) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_conditionally_stable_fet():
+    # mu and K from the FET's Y-matrix in closed form: least at 10 GHz, and mu crosses 1 near 1.28 GHz
+    network = measure.read_touchstone(CASES / "fet.s2p")
+    assert measure.mu_min(network, 0.1e9, 10e9) == pytest.approx(0.4432, abs=1e-3)
+    assert measure.k_min(network, 0.1e9, 10e9) == pytest.approx(0.1898, abs=1e-3)
+    assert measure.mu_min(network, 0.1e9, 1e9) == pytest.approx(1.0445, abs=1e-3)
+
+
+def test_mu_worst_in_both_orders():
+    network = measure.read_touchstone(CASES / "pad6db.s2p")
+    rising = np.linspace(0.2, 0.6, len(network.f))
+    for values in (rising, rising[::-1]):
+        network.s[:, 0, 1] = values
+        network.s[:, 1, 0] = values
+        # matched ports leave mu = 1 / S21^2, least where S21 is largest
+        assert measure.mu_min(network, 0.1e9, 10e9) == pytest.approx(1 / values.max() ** 2)
+
+
 def test_amplifier_forward_gain():
     network = measure.read_touchstone(CASES / "amp.s2p")
     measure.check_forward(network, 1e9, 4e9)
@@ -125,7 +149,15 @@ def test_post_sp_prints_figures(tmp_path, monkeypatch, capsys):
     assert code == 0
     figures = dict(line.split(" = ") for line in output.out.splitlines())
     assert float(figures["s21_min_db"]) == pytest.approx(14.12, abs=0.01)
+    assert float(figures["mu_min"]) > 1
     assert figures["pass_2g4"] == "1"
+
+
+def test_post_sp_prints_least_mu(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "fet.s2p", tmp_path / "sp.s2p")
+    code, output = _run_post(monkeypatch, capsys, tmp_path, "sp")
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert code == 0 and float(figures["mu_min"]) == pytest.approx(0.4432, abs=1e-3)
 
 
 def test_post_sp_refuses_swapped_ports(tmp_path, monkeypatch, capsys):

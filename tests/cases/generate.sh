@@ -3,7 +3,7 @@
 # and the broken copies that the tests must refuse.
 set -e
 cd "$(dirname "$0")"
-for deck in pad6db amp amp_swapped pad_noise pulse; do
+for deck in pad6db amp amp_swapped fet pad_noise pulse; do
     ngspice -b "$deck.cir" > /dev/null
 done
 { head -n 8 pad6db.s2p; sed -n 9p pad6db.s2p | cut -c 1-45; } > truncated.s2p

@@ -7,7 +7,8 @@ ngspice's `print all` of a noise plot, with round numbers whose shares are easy 
 
 | input | known answer |
 |---|---|
-| `pad6db.s2p` | matched 6 dB pi pad: S21 = S12 = 0.5, S11 = S22 = 0, Rollett K = 2.125 |
+| `pad6db.s2p` | matched 6 dB pi pad: S21 = S12 = 0.5, S11 = S22 = 0, Rollett K = 2.125, mu = 1/(S12 S21) = 4 |
+| `fet.s2p` | an intrinsic FET (C_gs 0.5 pF, C_gd 50 fF, g_m 50 mS, 200 ohm in, 500 ohm out): from its Y-matrix in closed form, mu is least at 10 GHz (0.4432, K 0.1898) and crosses 1 near 1.28 GHz, so mu over 0.1 to 1 GHz is 1.0445 |
 | `amp.s2p`, `amp_swapped.s2p` | an amplifier with 14.1 dB forward gain, and the same one measured from its output |
 | `pad_noise.txt` | the 6 dB pad at 290 K between noiseless 50 ohm terminations: NF = 6.02 dB |
 | `pulse_pos.txt`, `pulse_neg.txt` | peaks of +2.1 V and -1.3 V |
