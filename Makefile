@@ -7,7 +7,7 @@ RECORDS := doc/records
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := diode cd amp tran
 
-.PHONY: all sim test diode amp rppd_noise crossings tables cases signoff plots clean
+.PHONY: all sim test diode amp rppd_noise crossings compression tables cases signoff plots clean
 
 all: test
 
@@ -51,6 +51,16 @@ crossings:
 		[ $$status -eq 0 ] || echo "$$bench $$corner: signoff sim exited with $$status"; \
 	  done; done; \
 	} | tee $(RECORDS)/crossings.txt
+
+# gain against input power at 2.4 GHz, transistors, at the corner of least headroom
+compression:
+	@mkdir -p $(RECORDS)
+	@{ echo "# compression bench, schematic, made by 'make compression' on $$(date -u +%F)"; \
+	  for corner in tt ss_cold; do \
+		signoff sim $(CONFIG) $@ --corner $$corner | grep -v '^Not a sign-off'; \
+		grep '^step' build/signoff/tcoil_lna.sim.$@/spec/$@/$$corner/run.log | sed "s/^/$$corner /"; \
+	  done; \
+	} | tee $(RECORDS)/$@.txt
 
 # g_m/I_D tables of the kit's devices
 tables:
