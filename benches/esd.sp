@@ -20,11 +20,13 @@ let vgs = v(xdut.in)
 wrdata esd_pos.txt vgs
 meas tran vgs_max_v max vgs
 meas tran vdd_max_v max v(vdd)
+meas tran ct_max_v max v(xdut.ct)
 
 alter @ipad[pulse] = [ 0 -0.3 5n 2n 2n 100n 1 ]
 tran 0.1n 130n
 let vgs = v(xdut.in)
 wrdata esd_neg.txt vgs
 meas tran vgs_min_v min vgs
+meas tran ct_min_v min v(xdut.ct)
 .endc
 .end

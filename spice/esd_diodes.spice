@@ -2,17 +2,16 @@
 
 .subckt esd_diodes CT VDD VSS
 
-* Each diode needs at least 60 um of junction width. We allow 5 mA/um for the 100 ns pulse,
-* well under the 13 mA/um that STI-bound and gated diodes reach (Thijs, section 3.5).
-* The kit's PSP junction sits behind its body network (rjundo = 5000 l/w, rbulko = 0.002 ng/w),
-* about 2.5 kohm um, so the forward drop at 0.3 A depends on total width alone and C_D sets it here.
-* ng = 2 shares the drain between two gates, which halves the CT junction for the same width.
+* The kit's hv junctions sit behind a body network (rjundo = 5000 l/w, rbulko = 0.002 ng/w), so at
+* a fixed ng the forward drop at 0.3 A falls with total width alone. ng = 2 shares the drain between
+* two gates, which halves the CT junction for the same width. Each diode is the narrowest that holds
+* its drop at the worst corner (D_up 1.25 V, D_dn 1.8 V), because every picofarad at CT costs noise.
 
-* D_up, p+ drain at CT in the n-well at VDD, 2.8 mm in 50 um fingers
-xup CT up_well up_well up_well sg13_hv_pmos w=100u l=0.4u ng=2 m=28
+* D_up, p+ drain at CT in the n-well at VDD, 2.7 mm in 50 um fingers
+xup CT up_well up_well up_well sg13_hv_pmos w=100u l=0.4u ng=2 m=27
 
-* D_dn, n+ drain at CT in the p-well at VSS, 1 mm in 50 um fingers
-xdn CT dn_well dn_well dn_well sg13_hv_nmos w=100u l=0.45u ng=2 m=10
+* D_dn, n+ drain at CT in the p-well at VSS, 1.1 mm in 50 um fingers
+xdn CT dn_well dn_well dn_well sg13_hv_nmos w=100u l=0.45u ng=2 m=11
 
 * well taps, contacts and rails, estimated until extraction
 rwire_up up_well VDD 0.05

@@ -1,4 +1,4 @@
-* rail_clamp: RC-triggered sg13_hv supply clamp
+* rail_clamp: RC-triggered sg13_hv supply clamp with gate coupling
 
 .subckt rail_clamp VDD VSS
 
@@ -6,16 +6,46 @@
 xrtrig VDD sense VSS rppd w=0.5u l=385u
 xctrig sense VSS cap_cmim w=58u l=58u
 
-* tapered inverter chain, about 5x a stage
-xn1 stage1 sense VSS VSS sg13_hv_nmos w=4u l=0.45u
-xp1 stage1 sense VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
-xn2 stage2 stage1 VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
-xp2 stage2 stage1 VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
-xn3 gate stage2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10
-xp3 gate stage2 VDD VDD sg13_hv_pmos w=400u l=0.4u ng=40
+* inverter chain
+* The hv devices are too weak below 1 V to switch within a 2 ns edge, so each node is held toward
+* its pulse state by a capacitor (stage1 to VDD, stage2 to VSS) and the edge finds the last PMOS
+* already on. A resistor returns each held node within about 100 ns. Without it a slow supply
+* ramp, which the chain cannot follow while it is still in subthreshold, presets the nodes too and
+* the clamp fires during power-up.
+xn1 stage1 sense VSS VSS sg13_hv_nmos w=100u l=0.45u ng=2
+xp1 stage1 sense VDD VDD sg13_hv_pmos w=100u l=0.4u ng=2 m=2
+xhold1 VDD stage1 cap_cmim w=58u l=58u
+xrhold1 stage1 VSS VSS rppd w=1u l=38u
 
-* clamp, 5 mm and about 10 pF of gate
-xclamp drain gate source VSS sg13_hv_nmos w=5000u l=0.45u ng=500
+xn2 stage2 stage1 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=2 m=10
+xp2 stage2 stage1 VDD VDD sg13_hv_pmos w=100u l=0.4u ng=2
+xhold2_0 stage2 VSS cap_cmim w=100u l=100u
+xhold2_1 stage2 VSS cap_cmim w=100u l=100u
+xhold2_2 stage2 VSS cap_cmim w=100u l=100u
+xhold2_3 stage2 VSS cap_cmim w=100u l=100u
+xhold2_4 stage2 VSS cap_cmim w=100u l=100u
+xhold2_5 stage2 VSS cap_cmim w=100u l=100u
+xrhold2 VDD stage2 VSS rppd w=2u l=7.5u
+
+* last stage, 10 mm of PMOS for about 80 pF of clamp gate
+xn3 gate stage2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=2 m=4
+xp3 gate stage2 VDD VDD sg13_hv_pmos w=100u l=0.4u ng=2 m=100
+
+* gate coupling, 120 pF, returned to VSS in about 200 ns
+* The chain can only drive the gate once the rail is past the hv thresholds, so these capacitors
+* lift the gate with the rail from the start of the edge.
+xcouple_0 VDD gate cap_cmim w=100u l=100u
+xcouple_1 VDD gate cap_cmim w=100u l=100u
+xcouple_2 VDD gate cap_cmim w=100u l=100u
+xcouple_3 VDD gate cap_cmim w=100u l=100u
+xcouple_4 VDD gate cap_cmim w=100u l=100u
+xcouple_5 VDD gate cap_cmim w=100u l=100u
+xcouple_6 VDD gate cap_cmim w=100u l=100u
+xcouple_7 VDD gate cap_cmim w=100u l=100u
+xrgate gate VSS VSS rppd w=2u l=7.5u
+
+* clamp, 40 mm in 50 um fingers
+xclamp drain gate source VSS sg13_hv_nmos w=100u l=0.45u ng=2 m=400
 
 * rail and return wiring to the pad diodes, estimated until extraction
 rwire_rail VDD drain 0.1
