@@ -23,13 +23,21 @@ vct ct_bias 0 dc 0.5
 rct ct_bias ct 1meg
 iprobe 0 ct dc 0 ac 1
 
-* coil from tcoil.spice with an ideal C_D and C_B, into ideal 50 ohm ports
+* equations and sign: a lossless coil sized for the C_D measured here, into ideal 50 ohm ports
 vport port 0 dc 0 ac 1
 rport port a 50
-xtest a tap b tcoil cd={cd_top}
+xideal a tap b tcoil cd={cd_measured} q=0
 ctap tap 0 {cd_measured}
-cbridge a b {cd_top/(3.14159265358979*3.14159265358979)}
+cbridge a b {cd_measured/(3.14159265358979*3.14159265358979)}
 rterm b 0 50
+
+* the top's coil as built, with its Q and C_B, loaded by the measured C_D
+vport_lossy port_lossy 0 dc 0 ac 1
+rport_lossy port_lossy a_lossy 50
+xlossy a_lossy tap_lossy b_lossy tcoil cd={cd_top}
+ctap_lossy tap_lossy 0 {cd_measured}
+cbridge_lossy a_lossy b_lossy {cd_top/(3.14159265358979*3.14159265358979)}
+rterm_lossy b_lossy 0 50
 
 .control
 set num_threads=1
@@ -51,6 +59,8 @@ let cd = imag(1/v(ct))/(2*pi*2.4e9)
 let cd_ff = cd*1e15
 set cd = "$&cd"
 echo "cd_ff = $&cd_ff"
+let cd_drift_pct = 100*(cd - $cd_coil)/$cd_coil
+echo "cd_drift_pct = $&cd_drift_pct"
 
 alterparam cd_top = $cd_coil
 alterparam cd_measured = $cd
@@ -59,5 +69,12 @@ ac lin 301 1G 4G
 let s11_db = db(2*v(a) - 1)
 let coil_s11_db = vecmax(s11_db)
 echo "coil_s11_db = $&coil_s11_db"
+let s11_lossy_db = db(2*v(a_lossy) - 1)
+let coil_s11_lossy_db = vecmax(s11_lossy_db)
+echo "coil_s11_lossy_db = $&coil_s11_lossy_db"
+* two-port loss of the lossy coil at 2.4 GHz, S21 into 50 ohm
+meas ac coil_s21_lossy find vm(b_lossy) at=2.4G
+let coil_loss_db = -20*log10(2*coil_s21_lossy)
+echo "coil_loss_db = $&coil_loss_db"
 .endc
 .end

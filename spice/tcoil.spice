@@ -1,6 +1,7 @@
 * tcoil: bridged T-coil model, constant-resistance design for Z_C = 50 ohm
 * Not drawn. C_B itself is a cap_cmim inside lna_core; cb below is the value it must hold.
-.subckt tcoil A CT B cd=200f
+* q is the coil's Q at 2.4 GHz, and q = 0 gives a lossless coil.
+.subckt tcoil A CT B cd=200f q=10
 .param zc = 50
 .param pi_ = 3.14159265358979
 .param tau = {zc*cd}
@@ -9,8 +10,8 @@
 .param kcoil = {mcoil/lcoil}
 .param cb = {tau/(zc*pi_*pi_)}
 
-* series loss for Q = 10 at 2.4 GHz
-.param rloss = {2*pi_*2.4e9*lcoil/10}
+* series loss, a micro-ohm when lossless because ngspice refuses a zero resistor
+.param rloss = {q > 0 ? 2*pi_*2.4e9*lcoil/q : 1e-6}
 
 * coupling aids a current flowing A to CT to B
 l1 A n1 {lcoil}
