@@ -8,8 +8,8 @@ xdiodes CT VDD VSS esd_diodes
 xclamp VDD VSS rail_clamp
 xamp IN OUT VBP VBC VDD VSS lna_amp
 
-* C_B = cd/pi^2 for cd = 1.36 pF (138 fF)
-xcb PAD IN cap_cmim w=9.53u l=9.53u
+* C_B = cd/pi^2 for cd = 1.388 pF (141 fF)
+xcb PAD IN cap_cmim w=9.63u l=9.63u
 
 * wire loads until drawn
 xwire_in IN VSS cparasitic c=20f
