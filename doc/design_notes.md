@@ -66,11 +66,56 @@ D_up at 380 um and D_dn at 230 um (C_D 252 fF), V_GS of M1 reaches 4.1 to 4.8 V 
 esd row stays pending. Holding the row would take several millimetres of diode and a larger clamp,
 which breaks the 300 fF limit of the coil sizing and goes through review first.
 
+## Diodes and clamp sized by width, not by count
+Once the body network was known, the diodes became millimetres of 50 um fingers (ng = 2, so two
+gates share each drain and the CT junction is halved): D_up 2.7 mm and D_dn 1.1 mm. D_up is set by
+its own 1.25 V budget (2.5 mm read 1.267 V at ss_cold, 2.7 mm reads 1.241 V with 15 mV of wire), and
+D_dn by V(CT) >= -1.8 V (1.0 mm reached -1.82 V at ss_hot, 1.1 mm reaches -1.74 V). C_D rose to
+1.39 pF, and the coil and C_B were re-sized for it.
+
+## Clamp turned on late
+A 40 mm clamp behind a three-inverter chain, with no coupling, let the rail peak at 2.37 V at
+ss_hot. The sg13_hv devices are too weak below 1 V to switch inside the 2 ns edge, and the last
+PMOS's own gate capacitance pulled stage 2 up. Stage 1 is now held toward VDD and stage 2 toward
+VSS by capacitors, so the edge finds the last PMOS already on, and 120 pF couples the clamp gate to
+the rail.
+
+## Coupling alone left the rail high
+With the coupling capacitor and a weak chain, the rail sat near 1.2 V for several nanoseconds,
+because the falling rail drags the gate down through the same capacitor. The last PMOS is 10 mm
+(the hv PMOS gives only 5 to 14 uA/um at 1.0 to 1.3 V at ss_hot), which finishes charging the
+gate.
+
+## Clamp fired during the supply ramp
+The holding capacitors also preset the chain during the 10 us ramp, while its devices are still in
+subthreshold, and the clamp drew 0.14 to 0.26 A at ss_cold and ff_cold. A 200 um first PMOS against
+a 4 um NMOS also lifted stage 1 above the lagging RC node. A resistor now returns each held node
+within 60 to 200 ns, and the first NMOS is 100 um. In a scratch run of the ramp the clamp gate stayed
+below 18 mV at every corner and at ff, 1.32 V and 85 C, and a 0.15 V supply step with 0.1 V of
+0.6 GHz ripple lifted it to 0.13 V at most.
+
+## Rail budget missed by the wire estimate
+The clamp settles at 0.973 V on VDD at ss_cold (diode bench), against the 0.95 V budget. The clamp
+itself drops about 0.93 V and the estimated rail and return resistors the rest. Wider clamps were
+tried: 48 mm settled at 0.952 V and 50 mm at 0.948 V, but their overshoot rose to 0.13 and 0.14 V,
+against 0.09 V at 40 mm. The clamp stays at 40 mm, and V(CT) still peaks at 2.30 V against its
+2.35 V budget.
+
+## IN rises above CT after the edge
+When the 2 ns ramp stops, the coil's mutual inductance steps and IN rises 0.06 to 0.08 V above CT.
+The esd row reads V(IN), so the plan's V(CT) budget does not hold that part. It is inside the
+row's margin at every corner.
+
 ## Pulse runs stalled
 With 50 reverse-biased hv diodes and the clamp on one node, the esd and diode decks stopped with
 'timestep too small' or ran for minutes once the pulse was flat. Both decks set reltol to 1e-3,
 which moved the peaks by less than 0.1 % against a run at the tighter setting (ss_cold) and cut the
 run from 290 s to 25 s.
+
+The diode bench also stalled on the clamp's inner source node near 48 ns (tt and ss_hot) once the
+powered cores for the leakage figure were added. It now integrates the pulse run with the
+trapezoidal rule, which reads the same peaks within 2 mV where both methods run, and sets the powered
+cores to 0 V after their operating point.
 
 ## No wire resistance device
 The kit's Rparasitic is not an ngspice subcircuit, so signoff refuses it in a schematic. The
@@ -87,6 +132,7 @@ Each attempt below is a whole-IP run of the schematic at the corners named.
 | s21, s11, nf, function | 2 | M2 cut to four cells at 50 uA a finger, load at l = 0.13 um, then a search over M1 cells, load fingers, R_D, R_F, R_G2 and M5 (about 150 runs at tt) | tt: S21 6.7 dB at 4 GHz and 10.8 dB at 2.4 GHz, S11 -3.6 dB, NF 4.17 dB; worst corner in the table of the README |
 | esd | 1 | diodes of 50 devices within C_D 252 fF, estimated wire resistance | 4.43 V at tt, 4.75 V at ss_hot |
 | esd | 2 | scratch only, not kept: ten times the diode width (C_D 2.1 pF), coil re-sized | +2.75 V and -1.51 V at tt, clamp-limited; S11 -6.9 dB, NF 5.2 dB |
+| esd | 3 | D_up 2.7 mm and D_dn 1.1 mm in 50 um fingers (C_D 1.39 pF), 40 mm clamp with gate coupling, held chain nodes and a 10 mm last PMOS | met: 2.23 V at tt, 2.37 V at ss_cold |
 
 A third attempt on each needs the input-network and protection changes above, so each row stays
 pending and is not yet shown out of reach.
