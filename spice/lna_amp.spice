@@ -1,38 +1,50 @@
 * lna_amp: cascoded common-source stage with resistive shunt feedback
 .subckt lna_amp IN OUT VBP VBC VDD VSS
 
-* M1, 520 um in thirteen RF cells
-* The RF model puts a fixed 40 ohm gate resistance (rgo) on every instance, so M1 and M2
-* are split into 40 um cells to keep that resistance and its noise near 3 ohm.
-* Wider M1 buys g_m but its gate capacitance (about 1.4 fF/um) spoils S11 above 2 GHz.
-xm1_0 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_1 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_2 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_3 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_4 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_5 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_6 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_7 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_8 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_9 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_10 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_11 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm1_12 x IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+* M1, twenty RF cells of 12 um (240 um, about 6.2 mA at tt)
+* The RF model puts 40 ohm of gate resistance (rgo) on every instance, so M1 is split into
+* cells to bring it near 2 ohm. The cells match the unit device of bias_cgm finger for finger.
+xm1_0 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_1 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_2 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_3 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_4 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_5 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_6 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_7 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_8 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_9 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_10 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_11 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_12 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_13 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_14 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_15 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_16 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_17 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_18 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+xm1_19 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 
-* M2 cascode, 80 fingers near 50 uA each
-* fewer fingers keep its drain capacitance off OUT
-xm2_0 OUT VBC x VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm2_1 OUT VBC x VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm2_2 OUT VBC x VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
-xm2_3 OUT VBC x VSS sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
+* M2 cascode, six cells of 20 um
+xm2_0 OUT VBC x VSS sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xm2_1 OUT VBC x VSS sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xm2_2 OUT VBC x VSS sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xm2_3 OUT VBC x VSS sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xm2_4 OUT VBC x VSS sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xm2_5 OUT VBC x VSS sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 
-* PMOS load, 80 fingers of 37.5 uA (3 mA, g_m/I_D near 8)
-xmp OUT VBP VDD VDD sg13_lv_pmos w=160u l=0.13u ng=80
+* PMOS load, 60 fingers of 4 um at l = 0.5 um (about 2.2 mA)
+xmp OUT VBP VDD VDD sg13_lv_pmos w=240u l=0.5u ng=60
 
-* R_D about 300 ohm, 8 um wide for 1.8 mA
-xrd VDD OUT VSS rppd w=8u l=9u
-* R_F about 810 ohm
-xrf OUT IN VSS rppd w=2u l=6u
-* R_G2 about 4.3 kohm lifts OUT to about 0.66 V
-xrg2 IN VSS VSS rppd w=0.5u l=8u
+* Bleed into the cascode node, 40 fingers of the load's own device (about 1.5 mA)
+* It lets M1 run near 6 mA while OUT carries less, so R_L can stay near 200 ohm without a
+* wider load on OUT. It shares VBP with the load.
+xmb x VBP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=40
+
+* R_D about 260 ohm
+xrd VDD OUT VSS rppd w=6u l=5.78u
+* R_F about 420 ohm
+xrf OUT IN VSS rppd w=2u l=2.98u
+* R_PU about 4 kohm into IN, which sets OUT about 60 mV under V_GS1
+xrpu VDD IN VSS rppd w=0.5u l=7.48u
 .ends lna_amp

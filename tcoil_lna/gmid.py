@@ -13,8 +13,9 @@ TABLES = pathlib.Path(__file__).parent / "tables"
 DEVICES = [
     ("nmos_l013", "sg13_lv_nmos", 1, 0.13, 2.0, 5, 0.3, 1),
     ("pmos_l013", "sg13_lv_pmos", -1, 0.13, 2.0, 5, 0.5, 0),
+    ("pmos_l050", "sg13_lv_pmos", -1, 0.5, 4.0, 5, 0.5, 0),
 ]
-VGS = np.round(np.arange(0.20, 1.0001, 0.02), 3)
+VGS = np.round(np.arange(0.20, 1.1001, 0.02), 3)
 FREQ = 1e9
 COLUMNS = "vgs_v,id_ua_um,gm_us_um,gds_us_um,gm_id_per_v,cgg_ff_um,cdd_ff_um,cgd_ff_um,vdsat_v"
 

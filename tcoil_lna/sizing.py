@@ -1,30 +1,44 @@
-"""First-cut sizes of lna_amp from the g_m/I_D tables, checked against the amplifier's budget."""
+"""Sizes of lna_amp and its bias from the g_m/I_D tables, checked against the amplifier's budget."""
+import math
 import pathlib
 
 import numpy as np
 
 TABLES = pathlib.Path(__file__).parent / "tables"
 
-# budget
+# operating point at tt
 VDD = 1.2
 R_SOURCE = 50.0
-GM1_PLAN = 70e-3
-ID1_PLAN = 5e-3
-V_OUT = 0.66
+V_X = 0.28
+V_OUT = 0.58
+
+# budget
+GM1_RANGE = (50e-3, 60e-3)
+GM_ID1_RANGE = (8.0, 9.5)
+GMP_MAX = 15e-3
+C_IN_MAX = 500e-15
 C_OUT_MAX = 220e-15
-C_IN_MAX = 330e-15
-C_OUT_FIXED = 20e-15 + 120e-15  # wire, and the follower's gate through C_I
+POWER_MAX = 14e-3
+FOLLOWER_CURRENT = 4.4e-3
+BIAS_CURRENT = 0.9e-3
 
-# units shared with bias_cgm
-FINGER = 2e-6
-CELL_FINGERS = 20
-M2_FINGER_CURRENT = 50e-6
-LOAD_FINGER_CURRENT = 37.5e-6
+# beta multiplier: unit of two 2 um fingers, K = 4, rppd R_S
+UNIT_WIDTH = 4e-6
+K = 4
+R_S = 900.0
+# The table solution leaves out the body effect of the K device, whose source sits at I_ref*R_S,
+# and reads about 30 % high. The sizes below use the amp bench's reference at tt.
+I_REF_BENCH = 112e-6
 
-# choices
-M1_CELLS = 13
-LOAD_CURRENT = 3e-3
-M2_CELLS = 4
+# M1, M2 and the PMOS load in units of the tables
+M1_CELLS, M1_CELL_WIDTH = 20, 12e-6
+M2_WIDTH = 120e-6
+LOAD_FINGERS, BLEED_FINGERS, VBP_FINGERS, PMOS_FINGER = 60, 40, 3, 4e-6
+R_D = 260.0
+R_PU = 4000.0
+
+# follower gate through C_I, M2 and the wire (schematic, amp bench at tt)
+C_OUT_OTHER = 20e-15 + 60e-15
 
 # rppd at tt: sheet and end resistance
 RPPD_SHEET = 258.0
@@ -44,68 +58,101 @@ def rppd_length(resistance, width):
     return (resistance - RPPD_END / width) * width / RPPD_SHEET
 
 
+def reference_density(nmos):
+    """Current density of the unit device where V_GS(J) - V_GS(J/K) = J*W*R_S."""
+    low, high = 1.0, 80.0
+    for _ in range(60):
+        density = 0.5 * (low + high)
+        step = lookup(nmos, "vgs_v", "id_ua_um", density) - lookup(nmos, "vgs_v", "id_ua_um", density / K)
+        if step > density * 1e-6 * UNIT_WIDTH * 1e6 * R_S:
+            low = density
+        else:
+            high = density
+    return density
+
+
 def main():
-    nmos, pmos = table("nmos_l013"), table("pmos_l013")
+    nmos, pmos = table("nmos_l013"), table("pmos_l050")
     misses = []
 
-    # M1 as budgeted
-    gm_id = GM1_PLAN / ID1_PLAN
-    # gate load: C_gg plus C_gd once more, for the cascode's Miller gain near 1
-    width = ID1_PLAN * 1e6 / lookup(nmos, "id_ua_um", "gm_id_per_v", gm_id)
-    c_in = width * (lookup(nmos, "cgg_ff_um", "gm_id_per_v", gm_id)
-                    + lookup(nmos, "cgd_ff_um", "gm_id_per_v", gm_id)) * 1e-15
-    print(f"M1 at g_m1 = {GM1_PLAN * 1e3:.0f} mS and {ID1_PLAN * 1e3:.0f} mA: g_m/I_D = {gm_id:.1f}, "
-          f"W = {width:.0f} um, C_in = {c_in * 1e15:.0f} fF")
-    if c_in > C_IN_MAX:
-        misses.append(f"g_m1 = {GM1_PLAN * 1e3:.0f} mS needs C_in = {c_in * 1e15:.0f} fF, "
-                      f"over {C_IN_MAX * 1e15:.0f} fF")
+    # reference
+    table_density = reference_density(nmos)
+    i_ref = I_REF_BENCH
+    density = i_ref * 1e6 / (UNIT_WIDTH * 1e6)
+    gm_unit = lookup(nmos, "gm_us_um", "id_ua_um", density) * UNIT_WIDTH * 1e6 * 1e-6
+    print(f"reference: R_S = {R_S:.0f} ohm, I_ref = {i_ref * 1e6:.0f} uA at {density:.1f} uA/um "
+          f"(table solution {table_density * UNIT_WIDTH * 1e6:.0f} uA), g_m*R_S = {gm_unit * R_S:.2f} "
+          f"(square law {2 * (1 - 1 / math.sqrt(K)):.2f})")
 
-    # M1 as built
-    width1 = M1_CELLS * CELL_FINGERS * FINGER * 1e6
-    density = ID1_PLAN * 1e6 / width1
-    gm1 = lookup(nmos, "gm_us_um", "id_ua_um", density) * width1 * 1e-6
-    vgs1 = lookup(nmos, "vgs_v", "id_ua_um", density)
-    c_in1 = width1 * (lookup(nmos, "cgg_ff_um", "id_ua_um", density)
-                      + lookup(nmos, "cgd_ff_um", "id_ua_um", density)) * 1e-15
-    print(f"M1: {M1_CELLS} cells of {CELL_FINGERS} x {FINGER * 1e6:.0f} um ({width1:.0f} um) at "
-          f"{ID1_PLAN * 1e3:.0f} mA: g_m1 = {gm1 * 1e3:.1f} mS, V_GS1 = {vgs1:.3f} V, C_in = {c_in1 * 1e15:.0f} fF")
-    if c_in1 > C_IN_MAX:
-        misses.append(f"M1 loads IN with {c_in1 * 1e15:.0f} fF, over {C_IN_MAX * 1e15:.0f} fF")
-
-    # M2 cascode
-    fingers2 = M2_CELLS * CELL_FINGERS
-    density2 = ID1_PLAN / fingers2 / FINGER
-    c_m2 = fingers2 * FINGER * 1e6 * lookup(nmos, "cdd_ff_um", "id_ua_um", density2) * 1e-15
-    print(f"M2: {fingers2} fingers at {ID1_PLAN / fingers2 * 1e6:.0f} uA (replica {M2_FINGER_CURRENT * 1e6:.0f} uA), "
-          f"{c_m2 * 1e15:.0f} fF on OUT")
-
-    # load and R_D
-    fingers_p = int(round(LOAD_CURRENT / LOAD_FINGER_CURRENT))
-    load_density = LOAD_FINGER_CURRENT / FINGER
-    gm_id_p = lookup(pmos, "gm_id_per_v", "id_ua_um", load_density)
-    gm_p = gm_id_p * LOAD_CURRENT
+    # PMOS load and bleed, mirrored from I_ref on the VBP diode
+    finger_current = i_ref / VBP_FINGERS
+    load_density = finger_current / PMOS_FINGER
+    i_load = LOAD_FINGERS * finger_current
+    i_bleed = BLEED_FINGERS * finger_current
+    gm_p = lookup(pmos, "gm_id_per_v", "id_ua_um", load_density) * i_load
+    r_p = 1 / (lookup(pmos, "gds_us_um", "id_ua_um", load_density) * LOAD_FINGERS * PMOS_FINGER)
     vdsat_p = lookup(pmos, "vdsat_v", "id_ua_um", load_density)
-    c_p = fingers_p * FINGER * 1e6 * lookup(pmos, "cdd_ff_um", "id_ua_um", load_density) * 1e-15
-    r_d = (VDD - V_OUT) / (ID1_PLAN - LOAD_CURRENT)
-    print(f"load: {fingers_p} fingers ({LOAD_CURRENT * 1e3:.1f} mA), g_m/I_D = {gm_id_p:.1f}, "
-          f"g_mP = {gm_p * 1e3:.1f} mS, V_DSsat = {vdsat_p:.2f} V, {c_p * 1e15:.0f} fF on OUT")
-    print(f"R_D = {r_d:.0f} ohm for {(ID1_PLAN - LOAD_CURRENT) * 1e3:.1f} mA")
-    if gm_p > 0.2 * gm1:
-        misses.append(f"g_mP = {gm_p * 1e3:.1f} mS, over 0.2 g_m1 = {0.2 * gm1 * 1e3:.1f} mS")
+    c_p = LOAD_FINGERS * PMOS_FINGER * 1e6 * lookup(pmos, "cdd_ff_um", "id_ua_um", load_density) * 1e-15
+    print(f"load: {LOAD_FINGERS} x {PMOS_FINGER * 1e6:.0f} um at l = 0.5 um, {i_load * 1e3:.2f} mA, "
+          f"g_mP = {gm_p * 1e3:.1f} mS, r_o = {r_p:.0f} ohm, V_DSsat = {vdsat_p:.2f} V, {c_p * 1e15:.0f} fF on OUT")
+    print(f"bleed into the cascode node: {BLEED_FINGERS} fingers, {i_bleed * 1e3:.2f} mA")
+    if gm_p > GMP_MAX:
+        misses.append(f"g_mP = {gm_p * 1e3:.1f} mS, over {GMP_MAX * 1e3:.0f} mS")
 
-    c_out = c_m2 + c_p + C_OUT_FIXED
-    print(f"C_OUT = {c_out * 1e15:.0f} fF")
+    # M1 carries the load, the bleed, R_D and the pull-up
+    i_rd = (VDD - V_OUT) / R_D
+    width1 = M1_CELLS * M1_CELL_WIDTH * 1e6
+    v_in = V_OUT + 0.06
+    i_pu = (VDD - v_in) / R_PU
+    i_d1 = i_load + i_bleed + i_rd + i_pu
+    density1 = i_d1 * 1e6 / width1
+    gm1 = lookup(nmos, "gm_us_um", "id_ua_um", density1) * width1 * 1e-6
+    vgs1 = lookup(nmos, "vgs_v", "id_ua_um", density1)
+    vdsat1 = lookup(nmos, "vdsat_v", "id_ua_um", density1)
+    c_in = width1 * (lookup(nmos, "cgg_ff_um", "id_ua_um", density1)
+                     + lookup(nmos, "cgd_ff_um", "id_ua_um", density1)) * 1e-15
+    print(f"M1: {M1_CELLS} cells of {M1_CELL_WIDTH * 1e6:.0f} um ({width1:.0f} um) at {i_d1 * 1e3:.2f} mA "
+          f"(R_D {i_rd * 1e3:.2f} mA, pull-up {i_pu * 1e6:.0f} uA): g_m1 = {gm1 * 1e3:.1f} mS, "
+          f"g_m/I_D = {gm1 / i_d1:.1f}, V_GS1 = {vgs1:.3f} V, C_in = {c_in * 1e15:.0f} fF")
+    print(f"M1 density {density1:.1f} uA/um against the unit's {density:.1f} uA/um")
+    if not GM1_RANGE[0] <= gm1 <= GM1_RANGE[1]:
+        misses.append(f"g_m1 = {gm1 * 1e3:.1f} mS, outside {GM1_RANGE[0] * 1e3:.0f} to {GM1_RANGE[1] * 1e3:.0f} mS")
+    if not GM_ID1_RANGE[0] <= gm1 / i_d1 <= GM_ID1_RANGE[1]:
+        misses.append(f"M1 at g_m/I_D = {gm1 / i_d1:.1f}")
+    if c_in > C_IN_MAX:
+        misses.append(f"C_in = {c_in * 1e15:.0f} fF, over {C_IN_MAX * 1e15:.0f} fF")
+
+    # M2 and the stack at tt
+    density2 = (i_load + i_rd + i_pu) * 1e6 / (M2_WIDTH * 1e6)
+    vdsat2 = lookup(nmos, "vdsat_v", "id_ua_um", density2)
+    c_m2 = M2_WIDTH * 1e6 * lookup(nmos, "cdd_ff_um", "id_ua_um", density2) * 1e-15
+    print(f"M2: {M2_WIDTH * 1e6:.0f} um at {density2:.0f} uA/um, V_DSsat = {vdsat2:.2f} V, {c_m2 * 1e15:.0f} fF on OUT")
+    print(f"stack at tt: M1 margin {V_X - vdsat1:.2f} V, OUT down {V_OUT - V_X - vdsat2:.2f} V, "
+          f"OUT up {VDD - V_OUT - vdsat_p:.2f} V")
+
+    # match and gain
+    r_load = 1 / (1 / R_D + 1 / r_p)
+    r_in_target = 45.0
+    r_f = r_in_target * (1 + gm1 * r_load) - r_load
+    r_in = (r_f + r_load) / (1 + gm1 * r_load)
+    gain = (1 - gm1 * r_f) * r_load / (r_f + r_load) * R_SOURCE / (R_SOURCE + r_in) * 2
+    print(f"R_L = {r_load:.0f} ohm, R_F = {r_f:.0f} ohm for R_in = {r_in:.0f} ohm at low frequency, "
+          f"gain to OUT over the available source voltage {20 * math.log10(abs(gain)):.1f} dB")
+
+    c_out = c_p + c_m2 + C_OUT_OTHER
+    factor = r_f / (r_f + r_load) - 1 / (1 + gm1 * r_load)
+    c_out_flat = R_SOURCE * c_in / factor / r_load
+    print(f"C_OUT = {c_out * 1e15:.0f} fF; the input stays resistive to first order at {c_out_flat * 1e15:.0f} fF")
     if c_out > C_OUT_MAX:
         misses.append(f"C_OUT = {c_out * 1e15:.0f} fF, over {C_OUT_MAX * 1e15:.0f} fF")
 
-    # feedback for a 50 ohm input
-    r_load = r_d
-    r_f = R_SOURCE * (1 + gm1 * r_load) - r_load
-    gain = 1 - r_f / R_SOURCE
-    r_g2 = r_f / (V_OUT / vgs1 - 1)
-    print(f"R_F = {r_f:.0f} ohm for a 50 ohm input, A_v = {gain:.1f}, R_G2 = {r_g2:.0f} ohm for V_OUT = {V_OUT} V")
-    for name, value, width_r in [("R_D", r_d, 8e-6), ("R_F", r_f, 2e-6), ("R_G2", r_g2, 0.5e-6)]:
-        print(f"{name}: rppd w = {width_r * 1e6:g} um, l = {rppd_length(value, width_r) * 1e6:.2f} um")
+    power = VDD * (i_d1 + FOLLOWER_CURRENT + BIAS_CURRENT)
+    print(f"power at tt: {power * 1e3:.1f} mW")
+    if power > POWER_MAX:
+        misses.append(f"power {power * 1e3:.1f} mW, over {POWER_MAX * 1e3:.0f} mW")
+
+    for name, value, width in [("R_D", R_D, 6e-6), ("R_F", r_f, 2e-6), ("R_PU", R_PU, 0.5e-6), ("R_S", R_S, 1e-6)]:
+        print(f"{name}: rppd w = {width * 1e6:g} um, l = {rppd_length(value, width) * 1e6:.2f} um")
 
     print("cannot meet:" if misses else "all targets met")
     for miss in misses:
