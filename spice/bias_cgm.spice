@@ -16,10 +16,11 @@ xmp4 vp vp VDD VDD sg13_lv_pmos w=64u l=1u ng=16
 
 * start-up
 * While the loop is off, vp floats near VDD and these devices push current into vn and into the
-* cascode line. Once the loop runs, vp sits near vn and below bc, far under the sg13_hv threshold,
-* so they carry leakage only.
-xms1 VDD vp vn VSS sg13_hv_nmos w=2u l=0.5u
-xms2 VDD vp bc VSS sg13_hv_nmos w=2u l=0.5u
+* cascode line, which both must rise before any current flows. Once the loop runs, vp sits 0.35 to
+* 0.47 V under bc and within 0.2 V of vn, so they carry at most about 1 nA (ff_cold). sg13_hv
+* devices here left the loop off at ss_cold, because their threshold is above vp - vn there.
+xms1 VDD vp vn VSS sg13_lv_nmos w=1u l=1u
+xms2 VDD vp bc VSS sg13_lv_nmos w=1u l=1u
 
 * VBC, replica of one M2 finger at 1.4 I_ref
 * V(x) is I*R_C, which tracks M1's V_DSsat because the reference holds g_m
