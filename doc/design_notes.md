@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures are
-from the schematic, in the runs named.
+Each entry is a failure met while building the design, with its cause and the fix. Figures are
+from the schematic, in the runs named, unless an entry says that they come from the extracted
+layout.
 
 ## T-coil parameters would not evaluate
 ngspice 45 has no `pi` in `.param` expressions, so `tcoil.spice` stopped with "Undefined parameter
@@ -117,6 +118,42 @@ powered cores for the leakage figure were added. It now integrates the pulse run
 trapezoidal rule, which reads the same peaks within 2 mV where both methods run, and sets the powered
 cores to 0 V after their operating point.
 
+## Beta multiplier moved with the supply
+The reference pair is now M1's own l = 0.13 um cell, so that g_m1 follows R_S. Bare, that pair
+moved g_m*R_S by -10 % to +10 % between 1.08 and 1.32 V, because the K device's drain follows VDD
+through the mirror. A longer or wider PMOS mirror did not help. Both NMOS devices are now cascoded
+from the cascode line, so the pair sits at M1's own V_DS.
+
+## The hv start-up device could not start the cascoded reference
+Once the reference was cascoded, the sg13_hv start-up device left the loop off at ss_cold (0.6 uW
+drawn) and started it late at ss_hot (10.8 us). Its threshold lies above vp - vn there. Two
+sg13_lv devices now push current into vn and into the cascode line while the loop is off. Every
+corner starts within 1.5 us (bench tran), and once running they leak at most about 1 nA
+(ff_cold).
+
+## M1 left saturation
+A one-finger VBC replica that ran at a lower density than M2 put M1 0.03 to 0.07 V into triode.
+The replica now runs at 1.4 I_ref over a trimmed R_C, and M1 keeps 0.04 to 0.07 V of margin at the
+four corners (bench amp).
+
+## The pull-up current pushed M2 into triode
+A 3 kohm pull-up into IN set OUT at 0.53 V with no headroom left to the cascode, and R_L
+collapsed. The pull-up is 4 kohm now and VBC lower. The model's V_DSsat values (M1 0.19 to 0.22 V,
+M2 0.23 to 0.25 V, the PMOS load 0.29 V) put the centre of OUT's window near 0.69 V at tt, above
+V_GS1 (0.64 V), so OUT cannot sit below V_GS1 and still centre its window. At ss_hot the whole
+window is about 0.31 V.
+
+## S11 at 4 GHz follows the loop's lag
+Re(Z_in) of lna_amp climbs from 61 ohm at 1 GHz to 88 ohm at 4 GHz at tt (bench amp). The cascode
+node's pole (near 10 GHz, with M1's drain, M2's source and the bleed on it) and the OUT pole both lag
+the loop, so the input is not a capacitance alone, and cutting C_in does not fix it.
+
+## g_m1 does not hold within 10 % of tt
+The reference holds its own g_m*R_S within about 4 %, but g_m1 reads 45.8 mS at ss_hot and 70.0 mS
+at ff_cold against 57.6 mS at tt (bench amp). R_S itself moves about 10 % with the passive corner,
+and R_D's share of M1's current follows the supply. At tt alone g_m1 reads 52.8 mS at 1.08 V and
+61.4 mS at 1.32 V.
+
 ## No wire resistance device
 The kit's Rparasitic is not an ngspice subcircuit, so signoff refuses it in a schematic. The
 estimated well, contact, rail and return resistances of the protection path (0.05 to 0.1 ohm) are
@@ -130,12 +167,18 @@ Each attempt below is a whole-IP run of the schematic at the corners named.
 |---|---|---|---|
 | s21, s11, nf, function | 1 | budgeted sizes: M1 400 um, M2 at 25 uA a finger, PMOS load l = 0.25 um at 15 uA a finger, R_F 450 ohm | tt: S21 4.0 dB at 4 GHz and 7.5 dB at 2.4 GHz, S11 -4.6 dB, NF 4.63 dB |
 | s21, s11, nf, function | 2 | M2 cut to four cells at 50 uA a finger, load at l = 0.13 um, then a search over M1 cells, load fingers, R_D, R_F, R_G2 and M5 (about 150 runs at tt) | tt: S21 6.7 dB at 4 GHz and 10.8 dB at 2.4 GHz, S11 -3.6 dB, NF 4.17 dB; worst corner in the table of the README |
+| s21, s11, nf, function | 3 | revised plan, stage alone with ideal bias: about 80 points over M1 192 to 240 um, a PMOS load at l = 0.5 um with 2.5 to 3.5 mA, R_D 250 to 330 ohm, R_F 400 to 450 ohm | stage alone at tt: S11 -6 to -8 dB at 4 GHz, NF 3.6 to 4.8 dB with the follower; at ss_hot S11 -3.6 to -6.8 dB, NF 4.4 to 6.0 dB |
+| s21, s11, nf, function | 4 | whole IP with the cascoded constant-g_m reference and C_D 1.39 pF, no bleed: load 60 to 110 fingers, R_D 230 to 800 ohm, R_F 400 to 450 ohm, pull-up 0 to 4 kohm | tt: S21 5.0 to 7.0 dB, S11 -5.3 to -7.5 dB, NF 4.7 to 5.9 dB; ss_hot: S11 -4.3 to -5.5 dB, NF 6.1 to 7.8 dB |
+| s21, s11, nf, function | 5 | whole IP with a PMOS bleed into the cascode node: bleed 40 to 70 fingers, load 40 to 80 fingers, R_D 260 to 550 ohm, R_S 900 to 1000 ohm; the best point is kept | tt: S21 7.9 dB, S11 -7.2 dB, NF 4.63 dB; ss_hot: S21 5.6 dB, S11 -5.4 dB, NF 5.88 dB |
 | esd | 1 | diodes of 50 devices within C_D 252 fF, estimated wire resistance | 4.43 V at tt, 4.75 V at ss_hot |
 | esd | 2 | scratch only, not kept: ten times the diode width (C_D 2.1 pF), coil re-sized | +2.75 V and -1.51 V at tt, clamp-limited; S11 -6.9 dB, NF 5.2 dB |
 | esd | 3 | D_up 2.7 mm and D_dn 1.1 mm in 50 um fingers (C_D 1.39 pF), 40 mm clamp with gate coupling, held chain nodes and a 10 mm last PMOS | met: 2.23 V at tt, 2.37 V at ss_cold |
 
-A third attempt on each needs the input-network and protection changes above, so each row stays
-pending and is not yet shown out of reach.
+Attempts 1 and 2 were made on the first plan, and 3 to 5 on the revised one. After attempt 5,
+s21, s11 and nf still miss at ss_hot, and the revised plan itself had flagged S11 at 4 GHz and NF
+at ss_hot as pulling against each other in this topology. These rows stay pending with their best
+figures. The known cure for S11, an asymmetric coil that also absorbs C_in (Thijs, section 5.2.3),
+is a change of architecture and needs its own review first.
 
 ## Start-up time could read short for a dead reference
 The ramp record ends 2 us after the supply reaches 90 %, and the tran bench took the reference's
