@@ -31,6 +31,9 @@ shold xdut.xbias.vn 0 hold 0 swhold
 
 .control
 set num_threads=1
+* Gear stalls on the bond wire node about 0.2 us into the ramp at ff, -40 C with wcs passives.
+* The trapezoidal rule runs there, and at tt and ss_hot it reads the gain within 0.02 dB of gear.
+option method=trap
 save v(vdd_ip) vsupply#branch v(xdut.xbias.ns) v(rfout)
 
 * ramp run
