@@ -1,12 +1,17 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed. The reviewers had only the
-specification and the architecture, worked concrete cases through them by hand and with small
-calculations, and ran no circuit simulation. A second round of cases (S1 and S2) came later from a
-reading of the architecture. The fixes of both rounds are in the architecture now. F1 and F2 were
-found while building the first cut and have no fix yet. The last column names the run that shows
-each case, with its figure where the run has been made; every run is of the schematic.
+The architecture was reviewed twice. The first round came before any circuit was designed: the
+reviewers had only the specification and the architecture, worked concrete cases through them by hand
+and with small calculations, and ran no circuit simulation. Two more cases (P1 and P2) came later from
+a reading of the architecture. The second round came after the first cut had run every row at every
+corner. Its findings (F1 and F2 from building the first cut, S1 to S5 from one reviewer who read the
+revised plan with the first cut's records) changed the plan, and the second cut is built to it. The
+last column names the run that shows each case, with its figure where the run has been made, and says
+whether the figure comes from the schematic or the extracted core.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +28,7 @@ each case, with its figure where the run has been made; every run is of the sche
      - serious
      - Each diode is at least 50 separate short devices.
      - Row esd at every corner; ``make diode`` records each diode's forward voltage at 0.3 A.
-       First cut: 4.09 to 4.75 V, missed at every corner; D_up drops 3.12 V and D_dn 4.23 V at 0.3 A (tt). The split into 50 devices is in place, but the kit's model has a larger limit than this case assumed (case F1).
+       First cut: 4.09 to 4.75 V, missed at every corner; D_up drops 3.12 V and D_dn 4.23 V at 0.3 A (tt). The case was wrong in its cause: the 13 ohm a device above IMAX is not what limits the diode. The kit's hv junction sits behind a body network set by total width and finger width, so splitting one diode into many devices does not help (case F1).
    * - R2
      - The rail clamp with its gate at a 0.9 V rail conducts only a few uA/um at ss_cold, so 0.3 A
        needs 40 to 150 mm of width; the old budget also counted L1 and summed to exactly 2.5 V.
@@ -37,7 +42,7 @@ each case, with its figure where the run has been made; every run is of the sche
      - serious
      - S11 budgeted from Z_in(f); g_m1 near 70 mS, R_L 180 to 200 ohm, C_OUT at most 220 fF, C_in at
        most 330 fF.
-     - Row s11 at every corner; the ``amp`` bench prints lna_amp's S11 at 4 GHz and C_OUT. First cut: S11 of the whole IP -3.2 to -4.0 dB, missed; lna_amp alone -3.5 dB at 4 GHz with 223 fF on OUT and 815 fF at IN (tt). C_OUT holds near its budget, C_in cannot (case F2).
+     - Row s11 at every corner; the ``amp`` bench prints lna_amp's S11 at 4 GHz and C_OUT. First cut: S11 of the whole IP -3.2 to -4.0 dB, missed; lna_amp alone -3.5 dB at 4 GHz with 223 fF on OUT and 815 fF at IN (tt). C_OUT holds near its budget, C_in cannot. The 70 mS of the fix was wrong: at the g_m/I_D it implied, M1 puts about 770 fF on IN (case F2).
    * - R4
      - With OUT at V_GS1 (0.55 V at ss_cold and 1.08 V) the output can swing only 0.13 V up and
        0.17 V down, short of the 0.24 V that IIP3 = -12 dBm needs.
@@ -58,43 +63,25 @@ each case, with its figure where the run has been made; every run is of the sche
        to 40 ohm at tt and 35 ohm at ff_cold.
      - moderate
      - I_D1 = I_P + I_RD, only I_P mirrored, R_in checked at 1.08 V and 1.32 V.
-     - Row s11 at ss_cold and ff_cold; row power at tt. First cut: lna_amp draws 4.68 mA at tt and 3.43 mA at ss_cold; power 12.08 mW at tt, met. S11 is missed for the reason of case F2.
+     - Row s11 at ss_cold and ff_cold; row power at tt. First cut: lna_amp draws 4.68 mA at tt and 3.43 mA at ss_cold; power 12.08 mW at tt, met. S11 is missed for the reason of case F2 of the second round.
    * - R7
      - The NF budget undercounted R_F (noise gain near 1.46) and a PMOS load at 40 % of g_m1: 3.8 to
        4.5 dB at ss_hot.
      - moderate
      - Budget as added noise factor, g_m1 near 70 mS, g_mP at most 0.2 g_m1.
      - Row nf at ss_hot; the noise bench names its five largest contributors. First cut: 4.17 dB at tt, 5.30 dB at ss_hot, missed there. At tt M1 makes 37 % of the output noise, the PMOS load 31 %, M5 9 %, R_F 8 % and M2 6 %; the load's share is the largest miss against this budget.
-   * - S1
+   * - P1
      - Beyond IMAX each device is a fixed resistance whatever its width, so splitting the diode cuts
        the simulated drop without any wider junction; well, contact and rail resistance were not in
        the budget, and 1 ohm of them would put V_GS at 2.65 V in silicon.
      - serious
      - A minimum junction width a diode from its pulse current density, and estimated well, contact
        and rail resistance in the esd simulation.
-     - Row esd at every corner, with the estimated resistances in place. Partly wrong: the kit's model does not let the row pass, because each hv device has a body resistance of about 5 mohm.m over its width (case F1). The rest held. The diodes are at least 60 um each (5 mA/um for 100 ns), and estimated well, contact, rail and return resistances (0.05 to 0.1 ohm) are in the esd run, where they add 0.03 V at tt. The row stays open.
-   * - S2
+     - Row esd at every corner, with the estimated resistances in place. Partly wrong: the kit's model does not let the row pass, because each hv device has a body resistance of about 5 mohm.m over its width (case F1 of the second round). The rest held. The diodes are at least 60 um each (5 mA/um for 100 ns), and estimated well, contact, rail and return resistances (0.05 to 0.1 ohm) are in the esd run, where they added 0.03 V at tt in the first cut. In the second cut they gave way to the drawn core, whose 0.3 A path resistance is computed from its drawn widths (case F1).
+   * - P2
      - A 10 us supply ramp kicks the bias loop through the mirror's gate capacitance, so a dead start-up
        device passes the startup row; with a slow ramp the loop can stay off.
      - serious
      - Bench ``tran`` also releases the bias from a forced zero-current state with the supply steady,
        and prints the worse of the two start-up times.
      - Row startup at every corner. Held: with the start-up device removed in a scratch run, the release case never starts at ss_cold, while the ramp still starts the loop. The tran bench now prints the worse of the two times; 0.03 to 1.02 us, met at every corner.
-   * - F1
-     - Found in the first cut. The kit's sg13_hv models put a body resistance network behind each
-       junction (rjund = 5000 l/w and rbulk = 0.002 ng/w), so a gated diode's forward drop at 0.3 A is
-       set by its total width, not its device count. Holding V_GS at 2.5 V needs millimetres of diode,
-       well over a picofarad at CT against the 300 fF that the coil sizing allows.
-     - serious
-     - None in this cut. A scratch run at tt with ten times the diode width (C_D 2.1 pF, coil re-sized)
-       reached +2.75 V and -1.51 V, limited then by the clamp, with S11 -6.9 dB and NF 5.2 dB. A larger
-       C_D, a larger clamp, or another primary device is an architecture change for the next review.
-     - Row esd at every corner; ``make diode``.
-   * - F2
-     - Found in the first cut. An sg13_lv_nmos RF cell at l = 0.13 um carries about 11 fF of gate per mS
-       of g_m near g_m/I_D 13, so g_m1 = 70 mS puts about 770 fF on IN; the 330 fF budget would need
-       about 10 mA in M1, beyond the power row.
-     - serious
-     - None in this cut: M1 is 520 um (65 mS nominal) as the best S21 found. A change of the input
-       network, for example letting the coil absorb part of C_in, goes through review first.
-     - Row s11 at every corner; ``python3 -m tcoil_lna.sizing`` prints the conflict.
