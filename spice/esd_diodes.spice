@@ -9,12 +9,8 @@
 * ng = 2 shares the drain between two gates, which halves the CT junction for the same width.
 
 * D_up, p+ drain at CT in the n-well at VDD, 2.8 mm in 50 um fingers
-xup CT up_well up_well up_well sg13_hv_pmos w=100u l=0.4u ng=2 m=28
+xup CT VDD VDD VDD sg13_hv_pmos w=100u l=0.4u ng=2 m=28
 
 * D_dn, n+ drain at CT in the p-well at VSS, 1 mm in 50 um fingers
-xdn CT dn_well dn_well dn_well sg13_hv_nmos w=100u l=0.45u ng=2 m=10
-
-* well taps, contacts and rails, estimated until extraction
-rwire_up up_well VDD 0.05
-rwire_dn dn_well VSS 0.1
+xdn CT VSS VSS VSS sg13_hv_nmos w=100u l=0.45u ng=2 m=10
 .ends esd_diodes

@@ -10,9 +10,4 @@ xamp IN OUT VBP VBC VDD VSS lna_amp
 
 * C_B = cd/pi^2 for cd = 1.36 pF (138 fF)
 xcb PAD IN cap_cmim w=9.53u l=9.53u
-
-* wire loads until drawn
-xwire_in IN VSS cparasitic c=20f
-xwire_ct CT VSS cparasitic c=20f
-xwire_out OUT VSS cparasitic c=20f
 .ends lna_core

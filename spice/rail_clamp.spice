@@ -15,9 +15,5 @@ xn3 gate stage2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10
 xp3 gate stage2 VDD VDD sg13_hv_pmos w=400u l=0.4u ng=40
 
 * clamp, 5 mm and about 10 pF of gate
-xclamp drain gate source VSS sg13_hv_nmos w=5000u l=0.45u ng=500
-
-* rail and return wiring to the pad diodes, estimated until extraction
-rwire_rail VDD drain 0.1
-rwire_return source VSS 0.05
+xclamp VDD gate VSS VSS sg13_hv_nmos w=5000u l=0.45u ng=500
 .ends rail_clamp
