@@ -4,7 +4,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 TYPICAL_BENCHES := cd sp noise esd tran
 RECORDS := doc/records
 
-.PHONY: all sim test diode amp rppd_noise tables cases signoff plots clean
+.PHONY: all sim test diode amp rppd_noise tables cases signoff plots clean layout layout_png
 
 all: test
 
@@ -43,3 +43,10 @@ clean:
 # datasheet plots from the last sign-off run
 plots:
 	python3 -m tcoil_lna.plots doc
+
+# drawn core and its picture for the datasheet
+layout:
+	python3 layout/lna_core.py
+
+layout_png: layout
+	python3 layout/render.py doc/lna_core.png

@@ -19,7 +19,7 @@ DN_COUNT, DN_W, DN_NG, DN_L = 10, 100, 2, 0.45
 # rail clamp (spice/rail_clamp.spice)
 CLAMP_W, CLAMP_NG, CLAMP_L = 5000, 500, 0.45
 CLAMP_SEGMENT_NG = 20
-CLAMP_ROWS = 3
+CLAMP_ROWS = 5
 TRIGGER_R_W, TRIGGER_R_L, TRIGGER_R_SEGMENTS = 0.5, 385, 7
 TRIGGER_C_SIDE = 58
 INVERTERS = [  # (nmos w, ng), (pmos w, ng), hv lengths as the clamp and D_up
@@ -42,8 +42,9 @@ CB_SIDE = 9.53
 
 # 0.3 A wiring: width of every bus layer
 CT_BUS = 10.0
-RAIL = 10.0
-TRUNK = 10.0
+RAIL = 20.0
+TRUNK = 20.0
+CLAMP_RAIL = 10.0
 GRID = 0.005
 
 LAYERS = {
@@ -59,6 +60,11 @@ VIAS = {
     "v4": (0.19, 0.29, 0.05, 0.05), "tv1": (0.42, 0.42, 0.10, 0.42), "tv2": (0.9, 1.06, 0.5, 0.5),
 }
 VIA_OF = dict(zip(METALS, ["v1", "v2", "v3", "v4", "tv1", "tv2"]))
+
+# ohm per square, the kit's typical metal figures
+SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
+PULSE = 0.3
+PATHS = {"positive": [], "negative": []}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -236,6 +242,24 @@ class Placed:
         return (x1 + self.x, y1 + self.y, x2 + self.x, y2 + self.y)
 
 
+def wire(pulse, name, bottom, top, length, width, share=1.0, spread=False):
+    """One piece of a pulse path: its layers in parallel, share of the pulse and whether the current
+    leaves it evenly along its length (then the far end sees half of its resistance)."""
+    layers = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    sheet = 1 / sum(1 / SHEET[layer] for layer in layers)
+    ohms = sheet * abs(length) / width * (0.5 if spread else 1.0)
+    PATHS[pulse].append((name, len(layers) * width, share, ohms))
+
+
+def report():
+    for pulse, pieces in PATHS.items():
+        print(f"{pulse} pulse path, {PULSE} A")
+        for name, width, share, ohms in pieces:
+            print(f"  {name:36s} {width:6.1f} um  {1000 * PULSE * share / width:5.1f} mA/um  {1000 * ohms:6.1f} mohm"
+                  f"  {1000 * PULSE * share * ohms:5.1f} mV")
+        print(f"  total drop {1000 * PULSE * sum(share * ohms for _, _, share, ohms in pieces):.1f} mV")
+
+
 def label(cell, net, metal, area):
     x1, y1, x2, y2 = area
     layer = LAYERS[metal][0]
@@ -308,7 +332,10 @@ def diodes(top, x, rail_top):
     stack(top, "m1", "m2", dn.up_bar)
     stack(top, "m1", "m2", up.up_bar)
     ct = (min(dn.up_bar[0], up.up_bar[0]), dn.up_bar[1], max(dn.up_bar[2], up.up_bar[2]), up.up_bar[3])
-    stack(top, "m2", "m5", ct)
+    stack(top, "m2", "tm2", ct)
+    height = ct[3] - ct[1]
+    wire("positive", "CT bus along D_up", "m2", "tm2", up.up_bar[2] - up.up_bar[0], height, spread=True)
+    wire("negative", "CT bus along D_dn", "m2", "tm2", dn.up_bar[2] - dn.up_bar[0], height, spread=True)
     return {"ct": ct, "vdd_bar": up.down_bar, "right": well[2] + 0.7, "top": well[3], "dn": dn, "up": up}
 
 
@@ -328,9 +355,9 @@ def clamp(top, x, rail_top):
                               CLAMP_L, gate="bar", taps="p", bar=bar)
         row = rows[count]
         if k % 2:
-            y += 2 * row.height + RAIL + 0.6
+            y += 2 * row.height + CLAMP_RAIL + 0.6
         elif k:
-            y += RAIL + 2.2
+            y += CLAMP_RAIL + 2.2
         placed.append(row.place(top, left, y, mirror=bool(k % 2)))
         if k % 2:
             y = placed[-1].y
@@ -346,21 +373,22 @@ def clamp(top, x, rail_top):
     for k, p in enumerate(placed):
         nxt = placed[k + 1] if k + 1 < len(placed) else None
         if k % 2 == 0:
-            upper = nxt.up_bar if nxt else p.up_bar
+            upper = nxt.up_bar if nxt else (p.up_bar[0], p.up_bar[1], p.up_bar[2], p.up_bar[1] + CLAMP_RAIL)
             area = (min(p.up_bar[0], upper[0]), p.up_bar[1], max(p.up_bar[2], upper[2]), upper[3])
-            vdd_rails.append(stack(top, "m1", "m3", area) or area)
+            vdd_rails.append(area)
+            stack(top, "m1", "tm2", area)
         elif nxt is None:
-            area = p.down_bar
+            area = (p.down_bar[0], p.down_bar[1], p.down_bar[2], p.down_bar[1] + CLAMP_RAIL)
             vss_rails.append(area)
-            stack(top, "m1", "m3", area)
+            stack(top, "m1", "tm2", area)
         else:
             area = (min(p.down_bar[0], nxt.down_bar[0]), p.down_bar[1], max(p.down_bar[2], nxt.down_bar[2]), nxt.down_bar[3])
             vss_rails.append(area)
-            stack(top, "m1", "m3", area)
+            stack(top, "m1", "tm2", area)
     for area in vdd_rails:
-        box(top, "m3", x + TRUNK - 1.0, area[1], area[0] + 0.5, area[3])
+        stack(top, "m3", "tm2", (x + TRUNK, area[1], area[0], area[3]))
     for area in vss_rails:
-        box(top, "m3", area[2] - 0.5, area[1], vss_trunk[0] + 1.0, area[3])
+        stack(top, "m3", "tm2", (area[2], area[1], vss_trunk[0], area[3]))
 
     # gate strap
     gates = [p.gate_bar for p in placed]
@@ -369,8 +397,16 @@ def clamp(top, x, rail_top):
     for g in gates:
         box(top, "m2", g[2] - 0.5, g[1], strap[2], g[3])
     vss_top = max([a[3] for a in vss_rails], default=rail_top)
+
+    # each rail feeds the rows on either side of it, the current leaving along its length
+    for name, rails in (("VDD", vdd_rails), ("VSS", [(left, 0, right, rail_top)] + vss_rails)):
+        for area in rails:
+            served = sum(1 for p in placed if p.extent[1] < area[3] + 1 and p.extent[3] > area[1] - 1)
+            wire("positive", f"clamp {name} rail at y = {area[1]:.0f} um", "m3" if area[1] == 0 else "m1", "tm2",
+                 area[2] - area[0], area[3] - area[1], served / CLAMP_ROWS, spread=True)
+    top_edge = max(max(p.extent[3] for p in placed), max(a[3] for a in vdd_rails + vss_rails))
     return {"placed": placed, "vdd_rails": vdd_rails, "vdd_trunk_x": (x, x + TRUNK), "vss_trunk": (vss_trunk[0], rail_top, vss_trunk[2], vss_top),
-            "strap": strap, "right": vss_trunk[2], "top": max(p.extent[3] for p in placed)}
+            "strap": strap, "right": vss_trunk[2], "top": top_edge, "left": left}
 
 
 
@@ -407,16 +443,16 @@ def trigger(top, x, rail_top, clamp_strap):
         cursor = stages[-1]["right"] + 3.0
     stages.reverse()
 
-    # stage outputs to the next input, the last to the clamp gate
-    targets = [s["strap"] for s in stages[1:]] + [clamp_strap]
-    for stage, target in zip(stages, targets):
+    # each stage's output to the next one's input strap
+    for stage, target in zip(stages, [s["strap"] for s in stages[1:]]):
         out = stage["out"]
         y = (out[1] + out[3]) / 2
-        if target is clamp_strap:
-            box(top, "m2", target[0], out[1], out[0] + 0.5, out[3])
-        else:
-            box(top, "m2", target[0], y - 0.4, out[0] + 0.5, y + 0.4)
-            via_pad(top, "m2", "m3", (target[0] + target[2]) / 2, y)
+        box(top, "m2", target[0], y - 0.4, out[0] + 0.5, y + 0.4)
+        via_pad(top, "m2", "m3", (target[0] + target[2]) / 2, y)
+
+    # last stage to the clamp's gate strap, under the VSS trunk
+    last = stages[-1]["out"]
+    box(top, "m2", clamp_strap[0], last[1], last[0] + 0.5, last[3])
 
     # capacitor above the inverters; its top plate reaches sense beyond its bottom plate
     sense = stages[0]["strap"]
@@ -519,13 +555,22 @@ def build():
     top = layout.create_cell("lna_core")
     a = amp(top, 0, RAIL)
     d = diodes(top, a["right"] + 4.0, RAIL)
-    label(top, "CT", "m5", d["ct"])
+    label(top, "CT", "tm2", d["ct"])
     c = clamp(top, d["right"] + 3.0, RAIL)
     t = trigger(top, c["right"] + 3.0, RAIL, c["strap"])
-    vdd_bottom = max(a["top"], d["top"], c["top"], t["top"]) + 1.0
+    vdd_bottom = max(a["top"], d["top"], c["top"], t["top"]) + 3.0
     height = vdd_bottom + RAIL
     vss = rail(top, (0, 0, t["right"], RAIL))
     vdd = rail(top, (0, vdd_bottom, t["right"], height))
+    diode_middle = (d["vdd_bar"][0] + d["vdd_bar"][2]) / 2
+    clamp_middle = (c["left"] + c["strap"][0]) / 2
+    port = (vss[0] + vss[2]) / 2
+    trunk = c["vdd_trunk_x"]
+    wire("positive", "VDD rail, D_up to the clamp trunk", "m3", "tm2", (trunk[0] + trunk[1]) / 2 - diode_middle, RAIL)
+    lowest = min(a[1] for a in c["vdd_rails"])
+    wire("positive", "clamp VDD trunk", "m3", "tm2", vdd_bottom - lowest, TRUNK)
+    wire("positive", "VSS trunk and rail to the VSS port", "m3", "tm2", clamp_middle - port, RAIL)
+    wire("negative", "VSS rail, the VSS port to D_dn", "m3", "tm2", port - (d["dn"].extent[0] + d["dn"].extent[2]) / 2, RAIL)
     for area in t["vdd"] + a["vdd"]:
         middle = (area[0] + area[2]) / 2
         half = min(4.0, (area[2] - area[0]) / 2)
@@ -550,3 +595,4 @@ if __name__ == "__main__":
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     print(f"wrote {OUTPUT}")
+    report()

@@ -1,0 +1,33 @@
+* core_esd: +/-0.3 A pulses into the pad of the unpowered lna_core through the coil model
+.include $ROOT/spice/tcoil.spice
+
+* VDD is left open and floats on the core's own capacitance
+xcoil pad ct in tcoil cd=1360f
+xdut pad ct in out vbp vbc vdd 0 lna_core
+cpad pad 0 40f
+ipad 0 pad pulse(0 0.3 5n 2n 2n 100n 1)
+
+* bias lines of the unpowered bias block
+rvbp vbp 0 100k
+rvbc vbc 0 100k
+
+.control
+set num_threads=1
+* The reverse-biased hv diodes stall Newton at reltol 1e-4 once the pulse is flat, so we relax it here.
+option reltol=1e-3
+set wr_singlescale
+set wr_vecnames
+
+tran 0.1n 130n
+let vgs = v(in)
+wrdata esd_pos.txt vgs
+meas tran vgs_max_v max vgs
+meas tran vdd_max_v max v(vdd)
+
+alter @ipad[pulse] = [ 0 -0.3 5n 2n 2n 100n 1 ]
+tran 0.1n 130n
+let vgs = v(in)
+wrdata esd_neg.txt vgs
+meas tran vgs_min_v min vgs
+.endc
+.end
