@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures are
-from the schematic, in the runs named.
+Each entry is a failure met while building the design, with its cause and the fix. Figures are
+from the schematic, in the runs named, unless an entry says that they come from the extracted
+layout.
 
 ## T-coil parameters would not evaluate
 ngspice 45 has no `pi` in `.param` expressions, so `tcoil.spice` stopped with "Undefined parameter
@@ -66,11 +67,92 @@ D_up at 380 um and D_dn at 230 um (C_D 252 fF), V_GS of M1 reaches 4.1 to 4.8 V 
 esd row stays pending. Holding the row would take several millimetres of diode and a larger clamp,
 which breaks the 300 fF limit of the coil sizing and goes through review first.
 
+## Diodes and clamp sized by width, not by count
+Once the body network was known, the diodes became millimetres of 50 um fingers (ng = 2, so two
+gates share each drain and the CT junction is halved): D_up 2.7 mm and D_dn 1.1 mm. D_up is set by
+its own 1.25 V budget (2.5 mm read 1.267 V at ss_cold, 2.7 mm reads 1.241 V with 15 mV of wire), and
+D_dn by V(CT) >= -1.8 V (1.0 mm reached -1.82 V at ss_hot, 1.1 mm reaches -1.74 V). C_D rose to
+1.39 pF, and the coil and C_B were re-sized for it.
+
+## Clamp turned on late
+A 40 mm clamp behind a three-inverter chain, with no coupling, let the rail peak at 2.37 V at
+ss_hot. The sg13_hv devices are too weak below 1 V to switch inside the 2 ns edge, and the last
+PMOS's own gate capacitance pulled stage 2 up. Stage 1 is now held toward VDD and stage 2 toward
+VSS by capacitors, so the edge finds the last PMOS already on, and 120 pF couples the clamp gate to
+the rail.
+
+## Coupling alone left the rail high
+With the coupling capacitor and a weak chain, the rail sat near 1.2 V for several nanoseconds,
+because the falling rail drags the gate down through the same capacitor. The last PMOS is 10 mm
+(the hv PMOS gives only 5 to 14 uA/um at 1.0 to 1.3 V at ss_hot), which finishes charging the
+gate.
+
+## Clamp fired during the supply ramp
+The holding capacitors also preset the chain during the 10 us ramp, while its devices are still in
+subthreshold, and the clamp drew 0.14 to 0.26 A at ss_cold and ff_cold. A 200 um first PMOS against
+a 4 um NMOS also lifted stage 1 above the lagging RC node. A resistor now returns each held node
+within 60 to 200 ns, and the first NMOS is 100 um. In a scratch run of the ramp the clamp gate stayed
+below 18 mV at every corner and at ff, 1.32 V and 85 C, and a 0.15 V supply step with 0.1 V of
+0.6 GHz ripple lifted it to 0.13 V at most.
+
+## Rail budget missed by the wire estimate
+The clamp settles at 0.973 V on VDD at ss_cold (diode bench), against the 0.95 V budget. The clamp
+itself drops about 0.93 V and the estimated rail and return resistors the rest. Wider clamps were
+tried: 48 mm settled at 0.952 V and 50 mm at 0.948 V, but their overshoot rose to 0.13 and 0.14 V,
+against 0.09 V at 40 mm. The clamp stays at 40 mm, and V(CT) still peaks at 2.30 V against its
+2.35 V budget.
+
+## IN rises above CT after the edge
+When the 2 ns ramp stops, the coil's mutual inductance steps and IN rises 0.06 to 0.08 V above CT.
+The esd row reads V(IN), so the plan's V(CT) budget does not hold that part. It is inside the
+row's margin at every corner.
+
 ## Pulse runs stalled
 With 50 reverse-biased hv diodes and the clamp on one node, the esd and diode decks stopped with
 'timestep too small' or ran for minutes once the pulse was flat. Both decks set reltol to 1e-3,
 which moved the peaks by less than 0.1 % against a run at the tighter setting (ss_cold) and cut the
 run from 290 s to 25 s.
+
+The diode bench also stalled on the clamp's inner source node near 48 ns (tt and ss_hot) once the
+powered cores for the leakage figure were added. It now integrates the pulse run with the
+trapezoidal rule, which reads the same peaks within 2 mV where both methods run, and sets the powered
+cores to 0 V after their operating point.
+
+## Beta multiplier moved with the supply
+The reference pair is now M1's own l = 0.13 um cell, so that g_m1 follows R_S. Bare, that pair
+moved g_m*R_S by -10 % to +10 % between 1.08 and 1.32 V, because the K device's drain follows VDD
+through the mirror. A longer or wider PMOS mirror did not help. Both NMOS devices are now cascoded
+from the cascode line, so the pair sits at M1's own V_DS.
+
+## The hv start-up device could not start the cascoded reference
+Once the reference was cascoded, the sg13_hv start-up device left the loop off at ss_cold (0.6 uW
+drawn) and started it late at ss_hot (10.8 us). Its threshold lies above vp - vn there. Two
+sg13_lv devices now push current into vn and into the cascode line while the loop is off. Every
+corner starts within 1.5 us (bench tran), and once running they leak at most about 1 nA
+(ff_cold).
+
+## M1 left saturation
+A one-finger VBC replica that ran at a lower density than M2 put M1 0.03 to 0.07 V into triode.
+The replica now runs at 1.4 I_ref over a trimmed R_C, and M1 keeps 0.04 to 0.07 V of margin at the
+four corners (bench amp).
+
+## The pull-up current pushed M2 into triode
+A 3 kohm pull-up into IN set OUT at 0.53 V with no headroom left to the cascode, and R_L
+collapsed. The pull-up is 4 kohm now and VBC lower. The model's V_DSsat values (M1 0.19 to 0.22 V,
+M2 0.23 to 0.25 V, the PMOS load 0.29 V) put the centre of OUT's window near 0.69 V at tt, above
+V_GS1 (0.64 V), so OUT cannot sit below V_GS1 and still centre its window. At ss_hot the whole
+window is about 0.31 V.
+
+## S11 at 4 GHz follows the loop's lag
+Re(Z_in) of lna_amp climbs from 61 ohm at 1 GHz to 88 ohm at 4 GHz at tt (bench amp). The cascode
+node's pole (near 10 GHz, with M1's drain, M2's source and the bleed on it) and the OUT pole both lag
+the loop, so the input is not a capacitance alone, and cutting C_in does not fix it.
+
+## g_m1 does not hold within 10 % of tt
+The reference holds its own g_m*R_S within about 4 %, but g_m1 reads 45.8 mS at ss_hot and 70.0 mS
+at ff_cold against 57.6 mS at tt (bench amp). R_S itself moves about 10 % with the passive corner,
+and R_D's share of M1's current follows the supply. At tt alone g_m1 reads 52.8 mS at 1.08 V and
+61.4 mS at 1.32 V.
 
 ## No wire resistance device
 The kit's Rparasitic is not an ngspice subcircuit, so signoff refuses it in a schematic. The
@@ -85,11 +167,18 @@ Each attempt below is a whole-IP run of the schematic at the corners named.
 |---|---|---|---|
 | s21, s11, nf, function | 1 | budgeted sizes: M1 400 um, M2 at 25 uA a finger, PMOS load l = 0.25 um at 15 uA a finger, R_F 450 ohm | tt: S21 4.0 dB at 4 GHz and 7.5 dB at 2.4 GHz, S11 -4.6 dB, NF 4.63 dB |
 | s21, s11, nf, function | 2 | M2 cut to four cells at 50 uA a finger, load at l = 0.13 um, then a search over M1 cells, load fingers, R_D, R_F, R_G2 and M5 (about 150 runs at tt) | tt: S21 6.7 dB at 4 GHz and 10.8 dB at 2.4 GHz, S11 -3.6 dB, NF 4.17 dB; worst corner in the table of the README |
+| s21, s11, nf, function | 3 | revised plan, stage alone with ideal bias: about 80 points over M1 192 to 240 um, a PMOS load at l = 0.5 um with 2.5 to 3.5 mA, R_D 250 to 330 ohm, R_F 400 to 450 ohm | stage alone at tt: S11 -6 to -8 dB at 4 GHz, NF 3.6 to 4.8 dB with the follower; at ss_hot S11 -3.6 to -6.8 dB, NF 4.4 to 6.0 dB |
+| s21, s11, nf, function | 4 | whole IP with the cascoded constant-g_m reference and C_D 1.39 pF, no bleed: load 60 to 110 fingers, R_D 230 to 800 ohm, R_F 400 to 450 ohm, pull-up 0 to 4 kohm | tt: S21 5.0 to 7.0 dB, S11 -5.3 to -7.5 dB, NF 4.7 to 5.9 dB; ss_hot: S11 -4.3 to -5.5 dB, NF 6.1 to 7.8 dB |
+| s21, s11, nf, function | 5 | whole IP with a PMOS bleed into the cascode node: bleed 40 to 70 fingers, load 40 to 80 fingers, R_D 260 to 550 ohm, R_S 900 to 1000 ohm; the best point is kept | tt: S21 7.9 dB, S11 -7.2 dB, NF 4.63 dB; ss_hot: S21 5.6 dB, S11 -5.4 dB, NF 5.88 dB |
 | esd | 1 | diodes of 50 devices within C_D 252 fF, estimated wire resistance | 4.43 V at tt, 4.75 V at ss_hot |
 | esd | 2 | scratch only, not kept: ten times the diode width (C_D 2.1 pF), coil re-sized | +2.75 V and -1.51 V at tt, clamp-limited; S11 -6.9 dB, NF 5.2 dB |
+| esd | 3 | D_up 2.7 mm and D_dn 1.1 mm in 50 um fingers (C_D 1.39 pF), 40 mm clamp with gate coupling, held chain nodes and a 10 mm last PMOS | met: 2.23 V at tt, 2.37 V at ss_cold |
 
-A third attempt on each needs the input-network and protection changes above, so each row stays
-pending and is not yet shown out of reach.
+Attempts 1 and 2 were made on the first plan, and 3 to 5 on the revised one. After attempt 5,
+s21, s11 and nf still miss at ss_hot, and the revised plan itself had flagged S11 at 4 GHz and NF
+at ss_hot as pulling against each other in this topology. These rows stay pending with their best
+figures. The known cure for S11, an asymmetric coil that also absorbs C_in (Thijs, section 5.2.3),
+is a change of architecture and needs its own review first.
 
 ## Start-up time could read short for a dead reference
 The ramp record ends 2 us after the supply reaches 90 %, and the tran bench took the reference's
