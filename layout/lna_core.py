@@ -577,7 +577,13 @@ def build():
         box(top, "m3", middle - half, area[1], middle + half, vdd_bottom + 0.5)
     rail(top, (c["vdd_trunk_x"][0], min(a[1] for a in c["vdd_rails"]), c["vdd_trunk_x"][1], vdd_bottom))
     rail(top, c["vss_trunk"])
-    rail(top, (d["vdd_bar"][0], d["vdd_bar"][1], d["vdd_bar"][2], vdd_bottom))
+
+    # D_up's sources up to the VDD rail, in strips narrow enough to need no slits
+    bar = d["vdd_bar"]
+    count = int((bar[2] - bar[0]) // 22.0) + 1
+    pitch = (bar[2] - bar[0] + 2.0) / count
+    for k in range(count):
+        rail(top, (bar[0] + k * pitch, bar[1], bar[0] + (k + 1) * pitch - 2.0, vdd_bottom))
 
     # ports
     label(top, "PAD", "tm1", a["pad"])
