@@ -12,39 +12,44 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 OUTPUT = Path("build/gds/lna_core.gds")
 
-# pad diodes (spice/esd_diodes.spice): devices of w um with ng fingers
-UP_COUNT, UP_W, UP_NG, UP_L = 28, 100, 2, 0.4
-DN_COUNT, DN_W, DN_NG, DN_L = 10, 100, 2, 0.45
+# hv devices of the protection: w um in ng fingers of 50 um
+HV_W, HV_NG = 100, 2
+NMOS_HV_L, PMOS_HV_L = 0.45, 0.4
+
+# pad diodes (spice/esd_diodes.spice)
+UP_COUNT, DN_COUNT = 27, 11
 
 # rail clamp (spice/rail_clamp.spice)
-CLAMP_W, CLAMP_NG, CLAMP_L = 5000, 500, 0.45
-CLAMP_SEGMENT_NG = 20
-CLAMP_ROWS = 5
-TRIGGER_R_W, TRIGGER_R_L, TRIGGER_R_SEGMENTS = 0.5, 385, 7
-TRIGGER_C_SIDE = 58
-INVERTERS = [  # (nmos w, ng), (pmos w, ng), hv lengths as the clamp and D_up
-    ((4, 1), (20, 2)),
-    ((80, 8), (20, 2)),
-    ((100, 10), (400, 40)),
-]
+CLAMP_COUNT, CLAMP_ROWS = 400, 3
+INVERTERS = [(1, [2]), (10, [1]), (4, [50, 50])]  # nmos devices, pmos devices in each row
+TRIGGER_R = (0.5, 385, 5)  # w, l, segments
+HOLD1_R, HOLD2_R, GATE_R = (1, 38), (2, 7.5), (2, 7.5)
+SMALL_C = 58
+LARGE_C, HOLD2_COUNT, COUPLE_COUNT = 100, 6, 8
+# The kit's MIM.g caps one cmim at 5625 um2, so each 100 x 100 um capacitor is drawn as two
+# halves of 50 x 100 um in parallel. LVS compares the summed area.
+HALF_W = LARGE_C / 2
 
 # amplifier (spice/lna_amp.spice)
-M1_CELLS, M1_W, M1_NG = 13, 40, 20
-M2_CELLS, M2_W, M2_NG = 4, 40, 20
+M1_CELLS, M1_W, M1_NG = 20, 12, 6
+M2_CELLS, M2_W, M2_NG = 6, 20, 10
 LV_L = 0.13
-LOAD_W, LOAD_NG, LOAD_L = 160, 80, 0.13
-R_D = (8, 9)
-R_F = (2, 6)
-R_G2 = (0.5, 8)
+LOAD_W, LOAD_NG = 240, 60
+BLEED_W, BLEED_NG = 160, 40
+PMOS_L = 0.5
+R_D = (6, 5.78)
+R_F = (2, 2.98)
+R_PU = (0.5, 7.48)
 
 # C_B (spice/lna_core.spice), PAD on the top plate
-CB_SIDE = 9.53
+CB_SIDE = 9.63
 
-# 0.3 A wiring: width of every bus layer
-CT_BUS = 10.0
-RAIL = 20.0
+# 0.3 A wiring: widths of the buses
+RAIL = 24.0
+CT_BUS = 20.0
+CLAMP_RAIL = 16.0
 TRUNK = 20.0
-CLAMP_RAIL = 10.0
+STRAP = 20.0
 GRID = 0.005
 
 LAYERS = {
@@ -60,15 +65,20 @@ VIAS = {
     "v4": (0.19, 0.29, 0.05, 0.05), "tv1": (0.42, 0.42, 0.10, 0.42), "tv2": (0.9, 1.06, 0.5, 0.5),
 }
 VIA_OF = dict(zip(METALS, ["v1", "v2", "v3", "v4", "tv1", "tv2"]))
+# Wide stacks get their vias at a coarser pitch, which keeps the flat GDS small for DRC and Magic.
+WIDE = 4.0
+SPARSE = {"v1": 0.61, "v2": 0.61, "v3": 0.61, "v4": 0.61, "tv1": 0.84, "tv2": 1.06}
 
 # ohm per square, the kit's typical metal figures
 SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
 PULSE = 0.3
+LIMIT = 10.0  # mA/um in any one layer
 PATHS = {"positive": [], "negative": []}
 
 layout = db.Layout()
 layout.dbu = 0.001
 PCELLS = db.Library.library_by_name("SG13_dev")
+VIA_CELLS = {}
 
 
 def snap(value):
@@ -83,31 +93,37 @@ def box(cell, layer, x1, y1, x2, y2):
 
 
 def array(cell, layer, area, size, space, margin):
-    """Squares of size in area, shrunk by margin, centred on the grid."""
+    """Squares of size in area, shrunk by margin, centred on the grid, as one array instance."""
     x1, y1, x2, y2 = area
     columns = int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6)
     rows = int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6)
     if columns < 1 or rows < 1:
         raise ValueError(f"no room for {layer} in {area}")
-    pitch = size + space
+    pitch = snap(size + space)
     left = snap((x1 + x2 - columns * pitch + space) / 2)
     bottom = snap((y1 + y2 - rows * pitch + space) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            box(cell, layer, x, y, x + size, y + size)
+    key = (layer, size)
+    if key not in VIA_CELLS:
+        VIA_CELLS[key] = layout.create_cell(f"{layer}_{round(size * 1000)}")
+        box(VIA_CELLS[key], layer, 0, 0, size, size)
+    cell.insert(db.DCellInstArray(VIA_CELLS[key].cell_index(), db.DTrans(left, bottom),
+                                  db.DVector(pitch, 0), db.DVector(0, pitch), columns, rows))
 
 
 def stack(cell, bottom, top, area):
     """Metal from bottom to top over area, with vias filling it at every level."""
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    wide = min(area[2] - area[0], area[3] - area[1]) > WIDE
     for metal in levels:
         box(cell, metal, *area)
     for metal in levels[:-1]:
         via = VIA_OF[metal]
         size, space, below, above = VIAS[via]
+        if wide:
+            space = SPARSE[via]
         # half a space at the edge lets two stacks abut without their vias crowding
         array(cell, via, area, size, space, max(below, above, space / 2 + GRID))
+    return area
 
 
 def contacts(cell, area):
@@ -140,13 +156,13 @@ def ring(cell, kind, x1, y1, x2, y2, width=0.8):
         box(cell, "m1", x + 0.02, y1 + 0.02, x + width - 0.02, y2 - 0.02)
 
 
-def pcell(cell, name, x, y, **params):
+def pcell(cell, name, x, y, rotation=db.DTrans.R0, **params):
     """Place one kit PCell with its origin at (x, y); returns the placed cell."""
     values = {key: (f"{value}u" if key in ("w", "l") else str(value)) for key, value in params.items()}
     device = layout.create_cell(name, "SG13_dev", values)
     if device is None:
         raise RuntimeError(f"PCell {name} {values} was not made")
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(snap(x), snap(y))))
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(rotation, snap(x), snap(y))))
     return device
 
 
@@ -162,10 +178,12 @@ class Row:
     below the active and either reach an M2 bar through contacts beside the up strips (gate "bar") or
     are contacted to the down strips (gate "tied", for gated diodes)."""
 
-    def __init__(self, name, model, devices, length, up="drain", gate="bar", taps=None, outer=None, bar=0.8):
+    def __init__(self, name, model, devices, length, up="drain", gate="bar", taps=None, outer=None, bar=0.8, gap=None):
         cell = self.cell = layout.create_cell(name)
         hv, pmos = model.endswith("HV"), model.startswith("pmos")
-        gap, tap_width = (0.6 if taps else (0.9 if hv else 0.5)), 0.5
+        if gap is None:
+            gap = 0.6 if taps else (0.9 if hv else 0.5)
+        tap_width = 0.5
         h = self.height = devices[0][0] / devices[0][1]
         ups, downs, gates = [], [], []
         cursor = 0.0
@@ -187,6 +205,7 @@ class Row:
                 downs.append((cursor + 0.02, 0, cursor + tap_width - 0.02, h))
                 cursor += tap_width + gap
         self.left, self.right = 0.0, cursor - gap
+        self.bar = bar
 
         for s in ups:
             box(cell, "m1", s[0], h - 0.1, s[2], h + 0.6)
@@ -242,22 +261,57 @@ class Placed:
         return (x1 + self.x, y1 + self.y, x2 + self.x, y2 + self.y)
 
 
-def wire(pulse, name, bottom, top, length, width, share=1.0, spread=False):
-    """One piece of a pulse path: its layers in parallel, share of the pulse and whether the current
-    leaves it evenly along its length (then the far end sees half of its resistance)."""
+def column(parent, rows, x, y, joins):
+    """Rows stacked upwards, every second one mirrored, each pair sharing the bars that face each other.
+    joins[k] is the height of the band between row k and row k + 1, both bars included."""
+    placed = [rows[0].place(parent, x, y)]
+    for k, row in enumerate(rows[1:]):
+        below = placed[-1]
+        if below.mirror:
+            y = below.y + 2.2 + joins[k]
+        else:
+            y = below.y + below.row.height + row.height + 0.6 + joins[k]
+        placed.append(row.place(parent, x, y, mirror=not below.mirror))
+    return placed
+
+
+def shared(lower, upper):
+    """The band between two rows of a column, from the lower row's bar to the upper row's."""
+    facing = "down_bar" if lower.mirror else "up_bar"
+    a, b = getattr(lower, facing), getattr(upper, facing)
+    return (min(a[0], b[0]), a[1], max(a[2], b[2]), b[3])
+
+
+def wire(pulse, name, bottom, top, length, width, through=1.0, spread=0.0):
+    """One piece of a pulse path, its layers in parallel. through is the share of the pulse that crosses
+    its whole length, spread the share that enters or leaves it evenly along its length. The layers
+    share the current as their sheet conductances, so the thickest carries the most."""
     layers = METALS[METALS.index(bottom):METALS.index(top) + 1]
-    sheet = 1 / sum(1 / SHEET[layer] for layer in layers)
-    ohms = sheet * abs(length) / width * (0.5 if spread else 1.0)
-    PATHS[pulse].append((name, len(layers) * width, share, ohms))
+    conductance = sum(1 / SHEET[layer] for layer in layers)
+    ohms = abs(length) / width / conductance
+    worst = max(layers, key=lambda layer: 1 / SHEET[layer])
+    PATHS[pulse].append({"name": name, "layers": f"{layers[0]}-{layers[-1]}".upper(), "width": width, "length": abs(length),
+                         "peak": through + spread, "drop": through + spread / 2, "ohms": ohms,
+                         "worst": worst.upper(), "share": 1 / SHEET[worst] / conductance})
 
 
 def report():
+    worst_density = 0.0
     for pulse, pieces in PATHS.items():
         print(f"{pulse} pulse path, {PULSE} A")
-        for name, width, share, ohms in pieces:
-            print(f"  {name:36s} {width:6.1f} um  {1000 * PULSE * share / width:5.1f} mA/um  {1000 * ohms:6.1f} mohm"
-                  f"  {1000 * PULSE * share * ohms:5.1f} mV")
-        print(f"  total drop {1000 * PULSE * sum(share * ohms for _, _, share, ohms in pieces):.1f} mV")
+        print(f"  {'piece':44s} {'layers':7s} {'width':>8s} {'length':>8s} {'peak':>7s} {'density':>22s} {'R':>9s} {'drop':>8s}")
+        total = 0.0
+        for piece in pieces:
+            current = 1000 * PULSE * piece["peak"]
+            density = current * piece["share"] / piece["width"]
+            worst_density = max(worst_density, density)
+            drop = 1000 * PULSE * piece["drop"] * piece["ohms"]
+            total += drop
+            print(f"  {piece['name']:44s} {piece['layers']:7s} {piece['width']:6.1f}um {piece['length']:6.1f}um"
+                  f" {current:5.0f}mA {density:5.1f} mA/um in {piece['worst']:4s} {1000 * piece['ohms']:6.1f}mohm {drop:6.1f}mV")
+        print(f"  total drop {total:.1f} mV")
+    verdict = "within" if worst_density <= LIMIT else "OVER"
+    print(f"worst current density {worst_density:.1f} mA/um, {verdict} the {LIMIT:.0f} mA/um limit")
 
 
 def label(cell, net, metal, area):
@@ -272,25 +326,19 @@ def grow(area, dx, dy=None):
     return (area[0] - dx, area[1] - dy, area[2] + dx, area[3] + dy)
 
 
-def rail(cell, area, bottom="m3", top="tm2"):
-    stack(cell, bottom, top, area)
-    return area
+def middle(area):
+    return ((area[0] + area[2]) / 2, (area[1] + area[3]) / 2)
 
 
-def resistor(cell, x, y, w, l, across=False):
-    """One rppd with its body from (x, y); returns its two Metal1 heads, bottom then top, or right then
-    left when it lies across."""
-    if not across:
-        pcell(cell, "rppd", x, y, w=w, l=l)
-        return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
-    device = layout.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DTrans.R90, snap(x + l), snap(y))))
-    return (x + l + 0.13, y + 0.02, x + l + 0.43, y + w - 0.02), (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02)
+def resistor(cell, x, y, w, l):
+    """One rppd with its body from (x, y) upwards; returns its two Metal1 heads, bottom then top."""
+    pcell(cell, "rppd", x, y, w=w, l=l)
+    return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
 
 
-def dummies(cell, x, y, w, l, gap, left=True, right=True):
+def dummies(cell, x, y, w, l, gap):
     """Shorted rppd dummies on either side of a resistor at (x, y), tied to the substrate."""
-    for side in ([-1] if left else []) + ([1] if right else []):
+    for side in (-1, 1):
         dx = x + side * (w + gap)
         bottom, top = resistor(cell, dx, y, w, l)
         edge = dx - 1.2 if side < 0 else dx + w + 0.7
@@ -302,26 +350,113 @@ def dummies(cell, x, y, w, l, gap, left=True, right=True):
 
 
 def via_pad(cell, bottom, top, x, y, size=0.8):
-    area = (x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    stack(cell, bottom, top, area)
-    return area
+    return stack(cell, bottom, top, (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+def riser(cell, area, vdd_bottom, width=2.0, stacked=False):
+    """A Metal3 strap from a Metal1 bar (or a bar already stacked to Metal3) up into the VDD rail."""
+    x, _ = middle(area)
+    half = min(width, area[2] - area[0]) / 2
+    if not stacked:
+        stack(cell, "m1", "m3", (x - half, area[1], x + half, area[3]))
+    box(cell, "m3", x - half, area[1], x + half, vdd_bottom + 1.0)
+
+
+def ground(cell, area, rail_top):
+    """A Metal3 strap from a Metal1 bar down into the VSS rail."""
+    stack(cell, "m1", "m3", area)
+    box(cell, "m3", area[0], rail_top - 1.0, area[2], area[3])
+
+
+def amp(top, x, rail_top):
+    """M1's cells in a row on the VSS rail. M2 and the PMOS load above M1's left part, the bleed
+    mirrored onto the x bar over its right part. R_F, R_D, R_PU and C_B stand on the left, between
+    the IN hub along the bottom and the OUT wire."""
+    m1_row = Row("m1", "nmos", [(M1_W, M1_NG)] * M1_CELLS, LV_L, gate="bar", outer="p", gap=1.3)
+    m2_row = Row("m2", "nmos", [(M2_W, M2_NG)] * M2_CELLS, LV_L, gate="bar")
+    load_row = Row("load", "pmos", [(LOAD_W, LOAD_NG)], PMOS_L, gate="bar", outer="n")
+    bleed_row = Row("bleed", "pmos", [(BLEED_W, BLEED_NG)], PMOS_L, gate="bar", outer="n")
+    zone = 56.0
+    xm = x + zone
+    m1 = m1_row.place(top, xm, rail_top + 3.0)
+    ground(top, (m1.extent[0] + 0.02, m1.extent[1] + 0.02, m1.extent[2] - 0.02, m1.down_bar[3]), rail_top)
+    m2 = m2_row.place(top, xm, m1.up_bar[1] + 1.1 + m2_row.bar)
+    load = load_row.place(top, xm, m2.up_bar[3] + 3.0 + load_row.bar + 0.3 + load_row.height, mirror=True)
+    bleed_x = xm + load_row.right + 3.0
+    bleed = bleed_row.place(top, bleed_x, m1.up_bar[1] + bleed_row.bar + 0.3 + bleed_row.height, mirror=True)
+    if bleed.extent[2] > m1.extent[2]:
+        raise ValueError("the bleed overhangs M1's x bar")
+
+    out = (min(m2.up_bar[0], load.up_bar[0]), m2.up_bar[1], max(m2.up_bar[2], load.up_bar[2]), load.up_bar[3])
+    stack(top, "m1", "m2", out)
+    supplies = []
+    for row in (load, bleed):
+        supply = (row.extent[0] + 0.02, row.down_bar[1], row.extent[2] - 0.02, row.extent[3] - 0.02)
+        stack(top, "m1", "m3", supply)
+        supplies.append(supply)
+
+    # VBP, on Metal3 between load and bleed
+    vbp_x = (load.extent[2] + bleed.extent[0]) / 2
+    for gate in (bleed.gate_bar, load.gate_bar):
+        box(top, "m2", min(gate[0], vbp_x - 0.4), gate[1], max(gate[2], vbp_x + 0.4), gate[3])
+        via_pad(top, "m2", "m3", vbp_x, middle(gate)[1])
+    box(top, "m3", vbp_x - 0.4, middle(bleed.gate_bar)[1] - 0.4, vbp_x + 0.4, middle(load.gate_bar)[1] + 0.4)
+
+    # IN hub and OUT wire
+    gate = m1.gate_bar
+    box(top, "m2", x + 1.0, gate[1], gate[0] + 0.5, gate[3])
+    hub = box(top, "m2", x + 1.0, gate[1] - 0.4, xm - 0.5, gate[3])
+    out_wire = box(top, "m2", x + 30.0, out[1], out[0] + 0.5, out[3])
+
+    # R_F and dummies
+    rf_x, rf_y = x + 48.0, hub[3] + 2.0
+    bottom, head = resistor(top, rf_x, rf_y, *R_F)
+    dummies(top, rf_x, rf_y, *R_F, 1.5)
+    box(top, "m1", bottom[0], hub[1], bottom[2], bottom[3])
+    stack(top, "m1", "m2", (bottom[0], hub[1], bottom[2], hub[3]))
+    box(top, "m1", head[0], head[1], head[2], out_wire[3])
+    stack(top, "m1", "m2", (head[0], out_wire[1], head[2], out_wire[3]))
+
+    # R_D and dummies
+    rd_x, rd_y = x + 32.0, out_wire[3] + 1.5
+    bottom, head = resistor(top, rd_x, rd_y, *R_D)
+    dummies(top, rd_x, rd_y, *R_D, 1.5)
+    box(top, "m1", bottom[0], out_wire[1], bottom[2], bottom[3])
+    stack(top, "m1", "m2", (bottom[0], out_wire[1], bottom[2], out_wire[3]))
+    box(top, "m1", head[0], head[1], head[2], head[3] + 1.5)
+    feeds = [(head[0], head[3] + 0.3, head[2], head[3] + 1.5)]
+
+    # R_PU
+    pu_x, pu_y = x + 14.0, hub[3] + 2.0
+    bottom, head = resistor(top, pu_x, pu_y, *R_PU)
+    box(top, "m1", bottom[0] - 0.2, hub[1], bottom[2] + 0.2, bottom[3])
+    stack(top, "m1", "m2", (bottom[0] - 0.2, hub[1], bottom[2] + 0.2, hub[3]))
+    box(top, "m1", head[0] - 0.2, head[1], head[2] + 0.2, head[3] + 1.5)
+    feeds.append((head[0] - 0.2, head[3] + 0.3, head[2] + 0.2, head[3] + 1.5))
+
+    # C_B, bottom plate down to the hub
+    cb_x, cb_y = x + 1.0, hub[3] + 4.0
+    _, plate = mim(top, cb_x, cb_y, CB_SIDE, CB_SIDE)
+    box(top, "m5", cb_x + 1.0, hub[1], cb_x + 3.0, cb_y)
+    stack(top, "m2", "m5", (cb_x + 1.0, hub[1], cb_x + 3.0, hub[3] + 1.0))
+    return {"in": hub, "out": out, "vbp": load.gate_bar, "vbc": m2.gate_bar, "pad": plate,
+            "supplies": supplies, "vdd": feeds, "right": m1.extent[2]}
 
 
 def diodes(top, x, rail_top):
     """D_dn on the VSS rail, the CT bus above it, D_up mirrored above the bus with its sources under VDD."""
     bar = 2.0
-    dn_row = Row("d_dn", "nmosHV", [(DN_W, DN_NG)] * DN_COUNT, DN_L, gate="tied", taps="p", bar=bar)
-    up_row = Row("d_up", "pmosHV", [(UP_W, UP_NG)] * UP_COUNT, UP_L, gate="tied", taps="n", bar=bar)
+    dn_row = Row("d_dn", "nmosHV", [(HV_W, HV_NG)] * DN_COUNT, NMOS_HV_L, gate="tied", taps="p", bar=bar)
+    up_row = Row("d_up", "pmosHV", [(HV_W, HV_NG)] * UP_COUNT, PMOS_HV_L, gate="tied", taps="n", bar=bar)
     edge = 2.3 + 0.8
 
-    y_dn = rail_top + 0.5
-    dn = dn_row.place(top, x + edge, y_dn)
+    dn = dn_row.place(top, x + edge, rail_top + 0.5)
     outer = (dn.extent[0] - edge, dn.extent[1] - 1.8, dn.extent[2] + edge, dn.extent[3] + 1.8)
     ring(top, "p", *outer)
+    ground(top, (outer[0] + 0.02, outer[1] + 0.02, outer[2] - 0.02, outer[1] + 0.78), rail_top)
     stack(top, "m1", "m3", dn.down_bar)
-    stack(top, "m1", "m3", (outer[0] + 0.02, outer[1] + 0.02, outer[2] - 0.02, outer[1] + 0.78))
 
-    y_up = outer[3] + 1.5 + 0.7 + 0.8 + 1.0 + 2.3 + up_row.height
+    y_up = dn.up_bar[1] + CT_BUS + 0.3 + up_row.height
     up = up_row.place(top, x + edge, y_up, mirror=True)
     well = (up.extent[0] - edge, up.extent[1] - 1.8, up.extent[2] + edge, up.extent[3] + 1.8)
     ring(top, "n", *well)
@@ -329,62 +464,40 @@ def diodes(top, x, rail_top):
     stack(top, "m1", "m3", up.down_bar)
     stack(top, "m1", "m3", (well[0] + 0.02, well[3] - 0.78, well[2] - 0.02, well[3] - 0.02))
 
-    stack(top, "m1", "m2", dn.up_bar)
-    stack(top, "m1", "m2", up.up_bar)
+    # CT bus over both drain bars
+    stack(top, "m1", "m3", dn.up_bar)
+    stack(top, "m1", "m3", up.up_bar)
     ct = (min(dn.up_bar[0], up.up_bar[0]), dn.up_bar[1], max(dn.up_bar[2], up.up_bar[2]), up.up_bar[3])
-    stack(top, "m2", "tm2", ct)
-    height = ct[3] - ct[1]
-    wire("positive", "CT bus along D_up", "m2", "tm2", up.up_bar[2] - up.up_bar[0], height, spread=True)
-    wire("negative", "CT bus along D_dn", "m2", "tm2", dn.up_bar[2] - dn.up_bar[0], height, spread=True)
-    return {"ct": ct, "vdd_bar": up.down_bar, "right": well[2] + 0.7, "top": well[3], "dn": dn, "up": up}
-
+    stack(top, "m3", "tm2", ct)
+    return {"ct": ct, "vdd_bar": up.down_bar, "right": well[2] + 0.7, "dn": dn, "up": up}
 
 
 def clamp(top, x, rail_top):
-    """Rows of clamp segments between alternating VDD and VSS rails. The VDD trunk is on the left, the
-    gate strap and the VSS trunk on the right."""
-    bar, segments = 2.0, CLAMP_NG // CLAMP_SEGMENT_NG
-    finger = CLAMP_W / CLAMP_NG
-    counts = [segments // CLAMP_ROWS + (k < segments % CLAMP_ROWS) for k in range(CLAMP_ROWS)]
-    rows, placed = {}, []
-    left = x + TRUNK + 2.0
-    y = rail_top + 0.5
-    for k, count in enumerate(counts):
-        if count not in rows:
-            rows[count] = Row(f"clamp_{count}", "nmosHV", [(finger * CLAMP_SEGMENT_NG, CLAMP_SEGMENT_NG)] * count,
-                              CLAMP_L, gate="bar", taps="p", bar=bar)
-        row = rows[count]
-        if k % 2:
-            y += 2 * row.height + CLAMP_RAIL + 0.6
-        elif k:
-            y += CLAMP_RAIL + 2.2
-        placed.append(row.place(top, left, y, mirror=bool(k % 2)))
-        if k % 2:
-            y = placed[-1].y
-        else:
-            y = placed[-1].y
+    """The clamp in rows of fingers between the VSS rail, a VDD rail, a VSS rail and the VDD rail on top.
+    The middle VDD rail reaches its trunk on the left, the middle VSS rail its trunk on the right, and
+    the gate strap stands between the rows and the VSS trunk."""
+    bar = 2.0
+    counts = [CLAMP_COUNT // CLAMP_ROWS + (k < CLAMP_COUNT % CLAMP_ROWS) for k in range(CLAMP_ROWS)]
+    cells = {}
+    for count in counts:
+        if count not in cells:
+            cells[count] = Row(f"clamp_{count}", "nmosHV", [(HV_W, HV_NG)] * count, NMOS_HV_L, gate="bar", taps="p", bar=bar)
+    left = x + TRUNK + 3.0
+    placed = column(top, [cells[count] for count in counts], left, rail_top + 0.5, [CLAMP_RAIL] * (CLAMP_ROWS - 1))
     right = max(p.extent[2] for p in placed)
-    strap = (right + 2.0, 0, right + 3.0, 0)
-    vss_trunk = (strap[2] + 2.0, rail_top, strap[2] + 2.0 + TRUNK)
 
-    # rails between the rows, and the outer bars
-    vdd_rails, vss_rails = [], []
-    stack(top, "m1", "m3", placed[0].down_bar)
-    for k, p in enumerate(placed):
-        nxt = placed[k + 1] if k + 1 < len(placed) else None
-        if k % 2 == 0:
-            upper = nxt.up_bar if nxt else (p.up_bar[0], p.up_bar[1], p.up_bar[2], p.up_bar[1] + CLAMP_RAIL)
-            area = (min(p.up_bar[0], upper[0]), p.up_bar[1], max(p.up_bar[2], upper[2]), upper[3])
-            vdd_rails.append(area)
-            stack(top, "m1", "tm2", area)
-        elif nxt is None:
-            area = (p.down_bar[0], p.down_bar[1], p.down_bar[2], p.down_bar[1] + CLAMP_RAIL)
-            vss_rails.append(area)
-            stack(top, "m1", "tm2", area)
-        else:
-            area = (min(p.down_bar[0], nxt.down_bar[0]), p.down_bar[1], max(p.down_bar[2], nxt.down_bar[2]), nxt.down_bar[3])
-            vss_rails.append(area)
-            stack(top, "m1", "tm2", area)
+    for p in placed:
+        stack(top, "m1", "m3", p.up_bar)
+        stack(top, "m1", "m3", p.down_bar)
+    rails = [shared(a, b) for a, b in zip(placed, placed[1:])]
+    vdd_rails = [r for r, p in zip(rails, placed) if not p.mirror]
+    vss_rails = [r for r, p in zip(rails, placed) if p.mirror]
+    for area in rails:
+        stack(top, "m3", "tm2", area)
+
+    strap_x = right + 2.0
+    vss_trunk = (strap_x + 4.0, 0.0, strap_x + 4.0 + TRUNK, max(a[3] for a in vss_rails))
+    vdd_trunk = (x, min(a[1] for a in vdd_rails), x + TRUNK)
     for area in vdd_rails:
         stack(top, "m3", "tm2", (x + TRUNK, area[1], area[0], area[3]))
     for area in vss_rails:
@@ -392,208 +505,309 @@ def clamp(top, x, rail_top):
 
     # gate strap
     gates = [p.gate_bar for p in placed]
-    strap = (strap[0], min(g[1] for g in gates), strap[2], max(g[3] for g in gates))
-    box(top, "m2", *strap)
     for g in gates:
-        box(top, "m2", g[2] - 0.5, g[1], strap[2], g[3])
-    vss_top = max([a[3] for a in vss_rails], default=rail_top)
-
-    # each rail feeds the rows on either side of it, the current leaving along its length
-    for name, rails in (("VDD", vdd_rails), ("VSS", [(left, 0, right, rail_top)] + vss_rails)):
-        for area in rails:
-            served = sum(1 for p in placed if p.extent[1] < area[3] + 1 and p.extent[3] > area[1] - 1)
-            wire("positive", f"clamp {name} rail at y = {area[1]:.0f} um", "m3" if area[1] == 0 else "m1", "tm2",
-                 area[2] - area[0], area[3] - area[1], served / CLAMP_ROWS, spread=True)
-    top_edge = max(max(p.extent[3] for p in placed), max(a[3] for a in vdd_rails + vss_rails))
-    return {"placed": placed, "vdd_rails": vdd_rails, "vdd_trunk_x": (x, x + TRUNK), "vss_trunk": (vss_trunk[0], rail_top, vss_trunk[2], vss_top),
-            "strap": strap, "right": vss_trunk[2], "top": top_edge, "left": left}
+        box(top, "m2", g[2] - 0.5, g[1], strap_x + 1.0, g[3])
+    strap = (strap_x, min(g[1] for g in gates), strap_x + 1.0, max(g[3] for g in gates))
+    return {"placed": placed, "vdd_rails": vdd_rails, "vss_rails": vss_rails, "vdd_trunk": vdd_trunk, "vss_trunk": vss_trunk,
+            "strap": strap, "right": vss_trunk[2], "top": placed[-1].up_bar[3]}
 
 
+def inverter(top, k, x, rail_top, n_count, p_counts):
+    """An nmos row on the VSS rail and pmos rows above it: the first mirrored onto the nmos drains, a
+    second one on the first one's sources. The output strap is on the left, the input strap on the
+    right."""
+    bar = 0.8 if len(p_counts) == 1 else 2.0
+    rows = [Row(f"inv{k}_n", "nmosHV", [(HV_W, HV_NG)] * n_count, NMOS_HV_L, gate="bar", taps="p", bar=bar)]
+    rows += [Row(f"inv{k}_p{j}", "pmosHV", [(HV_W, HV_NG)] * count, PMOS_HV_L, gate="bar", taps="n", bar=bar)
+             for j, count in enumerate(p_counts)]
+    placed = column(top, rows, x, rail_top + 2.0, [2 * bar + 1.2, bar])
+    n, p = placed[0], placed[1]
+    ground(top, n.down_bar, rail_top)
+    outs = [shared(n, p)]
+    stack(top, "m1", "m2", outs[0])
+    if len(placed) > 2:
+        outs.append(placed[2].up_bar)
+        stack(top, "m1", "m2", outs[1])
+        box(top, "nwell", p.extent[0] - 1.0, p.active[1] - 1.0, p.extent[2] + 1.0, placed[2].active[3] + 1.0)
+    right = max(q.extent[2] for q in placed)
 
-def inverter(top, k, x, rail_top, sizes):
-    """An nmos row on the VSS rail and a pmos row mirrored above it; the drains meet in the middle.
-    The input strap (Metal3) is on the right."""
-    (wn, ngn), (wp, ngp) = sizes
-    nrow = Row(f"inv{k}_n", "nmosHV", [(wn, ngn)], CLAMP_L, gate="bar", taps="p")
-    prow = Row(f"inv{k}_p", "pmosHV", [(wp, ngp)], UP_L, gate="bar", taps="n")
-    n = nrow.place(top, x, rail_top + 2.0)
-    p = prow.place(top, x, n.y + nrow.height + prow.height + 4.2, mirror=True)
-    stack(top, "m1", "m3", n.down_bar)
-    box(top, "m3", n.down_bar[0], rail_top - 0.5, n.down_bar[2], n.down_bar[3])
-    stack(top, "m1", "m3", p.down_bar)
-    out = (min(n.up_bar[0], p.up_bar[0]), n.up_bar[1], max(n.up_bar[2], p.up_bar[2]), p.up_bar[3])
-    stack(top, "m1", "m2", out)
-    right = max(n.extent[2], p.extent[2])
+    # output strap
+    output = box(top, "m2", x - 2.0, outs[0][1], x - 1.0, outs[-1][3])
+    for area in outs:
+        box(top, "m2", x - 2.0, area[1], area[0] + 0.5, area[3])
+
+    # input strap
     strap_x = right + 1.5
     pads = []
-    for g in (n.gate_bar, p.gate_bar):
-        centre = (g[1] + g[3]) / 2
-        box(top, "m2", g[2] - 0.2, g[1], strap_x + 0.8, g[3])
-        pads.append(via_pad(top, "m2", "m3", strap_x + 0.4, centre))
-    strap = box(top, "m3", strap_x, pads[0][1], strap_x + 0.8, pads[1][3])
-    return {"out": out, "strap": strap, "vdd": p.down_bar, "right": strap[2], "top": p.extent[3], "left": x}
+    for q in placed:
+        g = q.gate_bar
+        box(top, "m2", g[2] - 0.5, g[1], strap_x + 0.8, g[3])
+        pads.append(via_pad(top, "m2", "m3", strap_x + 0.4, middle(g)[1]))
+    strap = box(top, "m3", strap_x, min(pad[1] for pad in pads), strap_x + 0.8, max(pad[3] for pad in pads))
+
+    # sources up to VDD
+    if len(placed) > 2:
+        # the shared source bar leaves on the right, under the input strap
+        vdd = shared(p, placed[2])
+        feed_x = strap_x + 3.0
+        box(top, "m1", vdd[2] - 0.5, vdd[1], feed_x + 1.0, vdd[3])
+        feeds = [(feed_x - 1.0, vdd[1], feed_x + 1.0, vdd[3])]
+        right_edge = feed_x + 1.0
+    else:
+        feeds = [p.down_bar]
+        right_edge = strap[2]
+    return {"output": output, "outs": outs, "strap": strap, "pads": pads, "feeds": feeds, "right": right_edge}
 
 
-def trigger(top, x, rail_top, clamp_strap):
-    """Inverters from the clamp outwards (last stage first), the rppd chain on their right, the
-    capacitor above them."""
-    stages, cursor = [], x
-    for k, sizes in reversed(list(enumerate(INVERTERS, 1))):
-        stages.append(inverter(top, k, cursor, rail_top, sizes))
-        cursor = stages[-1]["right"] + 3.0
-    stages.reverse()
+def trigger(top, x, rail_top):
+    """rgate, then the inverters from the clamp outwards (last stage first) with rhold2 and rhold1
+    between them, then the rppd chain of the trigger. Every stage's output runs left on Metal2 to
+    the next stage's input strap."""
+    rgate_x = x + 2.0
+    rgate_y = rail_top + 70.0
+    rgate = resistor(top, rgate_x, rgate_y, *GATE_R)
+    cursor = rgate_x + GATE_R[0] + 4.0
 
-    # each stage's output to the next one's input strap
-    for stage, target in zip(stages, [s["strap"] for s in stages[1:]]):
-        out = stage["out"]
-        y = (out[1] + out[3]) / 2
-        box(top, "m2", target[0], y - 0.4, out[0] + 0.5, y + 0.4)
-        via_pad(top, "m2", "m3", (target[0] + target[2]) / 2, y)
+    stages = {}
+    for k in (3, 2, 1):
+        n_count, p_counts = INVERTERS[k - 1]
+        stages[k] = inverter(top, k, cursor, rail_top, n_count, p_counts)
+        cursor = stages[k]["right"] + (12.0 if k > 1 else 3.0)
 
-    # last stage to the clamp's gate strap, under the VSS trunk
-    last = stages[-1]["out"]
-    box(top, "m2", clamp_strap[0], last[1], last[0] + 0.5, last[3])
+    # rgate ends
+    box(top, "m1", rgate[0][0], rail_top + 2.0, rgate[0][2], rgate[0][3])
+    ground(top, (rgate[0][0], rail_top + 2.0, rgate[0][2], rail_top + 3.5), rail_top)
+    link = (rgate[1][0], rgate[1][1], stages[3]["output"][0] + 0.5, rgate[1][3] + 0.7)
+    box(top, "m1", rgate[1][0], rgate[1][1], rgate[1][2], link[3])
+    stack(top, "m1", "m2", (rgate[1][0], rgate[1][3] - 0.1, rgate[1][2], link[3]))
+    box(top, "m2", rgate[1][0], rgate[1][3] - 0.1, link[2], link[3])
 
-    # capacitor above the inverters; its top plate reaches sense beyond its bottom plate
-    sense = stages[0]["strap"]
-    side = TRIGGER_C_SIDE
-    cx, cy = x + 1.0, max(s["top"] for s in stages) + 3.0
-    pcell(top, "cmim", cx, cy, w=side, l=side)
-    box(top, "m5", cx, rail_top - 1.0, cx + 5.0, cy)
-    hub = max(sense[2] + 1.0, cx + side + 2.6)
-    tab = box(top, "tm1", cx + side - 2.0, cy + 1.0, hub + 1.5, cy + 4.0)
-    stack(top, "m3", "tm1", (hub - 1.5, tab[1], hub + 1.5, tab[3]))
-    box(top, "m3", sense[0], sense[3] - 0.8, hub + 0.4, sense[3])
-    box(top, "m3", hub - 0.4, sense[3] - 0.8, hub + 0.4, tab[1] + 0.5)
+    # stage1 and stage2 wires
+    wires = {}
+    for k, target in ((2, 3), (1, 2)):
+        out = stages[k]["outs"][0]
+        strap = stages[target]["strap"]
+        y = middle(out)[1]
+        wires[k] = box(top, "m2", strap[0], y - 0.4, stages[k]["output"][2], y + 0.4)
+        via_pad(top, "m2", "m3", middle(strap)[0], y)
+    feeds = []
+    for k in (3, 2, 1):
+        feeds += stages[k]["feeds"]
 
-    # rppd chain: sense at the first segment's bottom, VDD at the last one's top
-    length = TRIGGER_R_L / TRIGGER_R_SEGMENTS
-    w, pitch = TRIGGER_R_W, TRIGGER_R_W + 1.8
-    x0, y0 = hub + 3.5, rail_top + 4.0
-    heads = [resistor(top, x0 + i * pitch, y0, w, length) for i in range(TRIGGER_R_SEGMENTS)]
-    for i in range(TRIGGER_R_SEGMENTS - 1):
+    # rhold2 over the stage2 wire
+    hold2_x = stages[2]["output"][0] - 5.0
+    stage2 = wires[2]
+    bottom, head = resistor(top, hold2_x, stage2[3] + 2.0, *HOLD2_R)
+    box(top, "m1", bottom[0], stage2[1], bottom[2], bottom[3])
+    stack(top, "m1", "m2", (bottom[0], stage2[1], bottom[2], stage2[3]))
+    box(top, "m1", head[0], head[1], head[2], head[3] + 1.5)
+    feeds.append((head[0], head[3] + 0.2, head[2], head[3] + 1.5))
+
+    # rhold1 under the stage1 wire
+    hold1_x = stages[1]["output"][0] - 5.0
+    stage1 = wires[1]
+    bottom, head = resistor(top, hold1_x, stage1[1] - 2.0 - HOLD1_R[1], *HOLD1_R)
+    box(top, "m1", head[0], head[1], head[2], stage1[3])
+    stack(top, "m1", "m2", (head[0], stage1[1], head[2], stage1[3]))
+    box(top, "m1", bottom[0], rail_top + 2.0, bottom[2], bottom[3])
+    ground(top, (bottom[0], rail_top + 2.0, bottom[2], rail_top + 3.5), rail_top)
+
+    # trigger chain, sense end first
+    w, l, segments = TRIGGER_R
+    length = l / segments
+    pitch = w + 1.8
+    sense = stages[1]["strap"]
+    x0, y0 = cursor + 2.0, rail_top + 6.0
+    heads = [resistor(top, x0 + i * pitch, y0, w, length) for i in range(segments)]
+    for i in range(segments - 1):
         a, b = heads[i][(i + 1) % 2], heads[i + 1][(i + 1) % 2]
         box(top, "m1", a[0], a[1], b[2], b[3])
-    bottom = heads[0][0]
-    box(top, "m1", bottom[0], y0 - 1.7, bottom[2], bottom[3])
-    pad = via_pad(top, "m1", "m3", x0 + w / 2, y0 - 1.3)
+    first = heads[0][0]
+    box(top, "m1", first[0], y0 - 2.5, first[2], first[3])
+    pad = via_pad(top, "m1", "m3", x0 + w / 2, y0 - 2.1)
     box(top, "m3", sense[0], pad[1], pad[2], pad[3])
-    last = heads[-1][1] if TRIGGER_R_SEGMENTS % 2 else heads[-1][0]
-    box(top, "m1", last[0], last[1], last[2], last[3] + 1.2)
-    vdd_pad = via_pad(top, "m1", "m3", (last[0] + last[2]) / 2, last[3] + 0.8)
+    box(top, "m3", sense[0], pad[1], sense[2], sense[3])
+    last = heads[-1][1] if segments % 2 else heads[-1][0]
+    box(top, "m1", last[0], last[1], last[2], last[3] + 1.5)
+    feeds.append((last[0], last[3] + 0.2, last[2] + 0.3, last[3] + 1.5))
+    return {"stages": stages, "feeds": feeds, "right": x0 + segments * pitch,
+            "output": stages[3]["output"]}
 
-    return {"vdd": [s["vdd"] for s in stages] + [vdd_pad], "right": x0 + TRIGGER_R_SEGMENTS * pitch,
-            "top": max(cy + side + 0.6, vdd_pad[3]), "left": x}
+
+def mim(cell, x, y, w, l):
+    """One cmim at (x, y); returns its MIM box and its top plate."""
+    device = pcell(cell, "cmim", x, y, w=w, l=l)
+    plate = shapes_of(device, "tm1")[0]
+    return (x, y, x + w, y + l), (x + plate[0], y + plate[1], x + plate[2], y + plate[3])
 
 
+def caps_above(top, x_gate, x_stage1, rail_top):
+    """Above the VDD rail: the coupling halves with their top plates on the rail and their bottom plates
+    joined into one gate plate, and hold1 beside them. Each bottom plate comes down to Metal2 at the
+    net's riser."""
+    y = rail_top + 6.0
+    pitch = HALF_W + 1.2
+    count = 2 * COUPLE_COUNT
+    hx = x_stage1 - SMALL_C + 6.0
 
-def amp(top, x, rail_top):
-    """M1's cells in a row on the VSS rail, M2 above their drains, the PMOS load mirrored above M2.
-    R_G2, R_F and C_B sit on the left around the IN spine, R_D on the right of the load."""
-    zone = 24.0
-    m1_row = Row("m1", "nmos", [(M1_W, M1_NG)] * M1_CELLS, LV_L, gate="bar", outer="p")
-    m2_row = Row("m2", "nmos", [(M2_W, M2_NG)] * M2_CELLS, LV_L, gate="bar")
-    load_row = Row("load", "pmos", [(LOAD_W, LOAD_NG)], LOAD_L, gate="bar", outer="n")
-    xm = x + zone
-    m1 = m1_row.place(top, xm, rail_top + 3.0)
-    ground = (m1.extent[0] + 0.02, m1.extent[1] + 0.02, m1.extent[2] - 0.02, m1.down_bar[3])
-    stack(top, "m1", "m3", ground)
-    box(top, "m3", ground[0], rail_top - 0.5, ground[2], ground[3])
-    m2 = m2_row.place(top, xm + 1.0, m1.y + m1_row.height + 2.2)
-    load = load_row.place(top, xm + 1.0, m2.y + m2_row.height + load_row.height + 4.2, mirror=True)
-    out = (min(m2.up_bar[0], load.up_bar[0]), m2.up_bar[1], max(m2.up_bar[2], load.up_bar[2]), load.up_bar[3])
-    stack(top, "m1", "m2", out)
-    supply = (load.extent[0] + 0.02, load.down_bar[1], load.extent[2] - 0.02, load.extent[3] - 0.02)
-    stack(top, "m1", "m3", supply)
+    # The gate riser lands beside one half's plate tab, and as many halves as fit go right of it.
+    after = int((hx - 3.6 - (x_gate + 2.5)) // pitch)
+    x0 = x_gate - (count - 1 - after) * pitch - HALF_W + 2.5
+    for i in range(count):
+        cx = x0 + i * pitch
+        mim(top, cx, y, HALF_W, LARGE_C)
+        box(top, "tm1", cx + 15.0, rail_top - 2.0, cx + HALF_W - 15.0, y + 2.0)
+    gate = (x_gate - 1.5, rail_top + 1.5, x_gate + 1.5, y - 0.6)
+    box(top, "m5", *gate)
+    stack(top, "m2", "m5", (gate[0], gate[1], gate[2], gate[1] + 3.0))
 
-    # IN: the M1 gate bar, R_F, R_G2 and C_B meet on an M2 hub and an M3 spine
-    spine_x = xm - 3.8
-    gate = m1.gate_bar
-    hub = box(top, "m2", x + 6.0, gate[1], gate[0] + 0.5, gate[1] + 1.0)
-    via_pad(top, "m2", "m3", spine_x + 0.4, (hub[1] + hub[3]) / 2)
-    right, left = resistor(top, x + 1.0, rail_top + 1.0, R_G2[0], R_G2[1], across=True)
-    box(top, "m1", left[0], rail_top - 1.0, left[2], left[3])
-    via_pad(top, "m1", "m3", (left[0] + left[2]) / 2, rail_top - 0.5)
-    box(top, "m1", right[0], right[1], spine_x + 0.8, right[3])
-    g2 = via_pad(top, "m1", "m3", spine_x + 0.4, (right[1] + right[3]) / 2)
+    if hx < x0 + count * pitch + 3.0:
+        raise ValueError("hold1 overlaps the coupling capacitors")
+    mim(top, hx, y, SMALL_C, SMALL_C)
+    box(top, "tm1", hx + 15.0, rail_top - 2.0, hx + 35.0, y + 2.0)
+    stage1 = (x_stage1 - 1.5, rail_top + 1.5, x_stage1 + 1.5, y - 0.6)
+    box(top, "m5", *stage1)
+    stack(top, "m2", "m5", (stage1[0], stage1[1], stage1[2], stage1[1] + 3.0))
+    return {"gate": gate, "stage1": stage1}
 
-    rf_x, rf_y = x + 7.5, rail_top + 4.0
-    bottom, head = resistor(top, rf_x, rf_y, R_F[0], R_F[1])
-    dummies(top, rf_x, rf_y, R_F[0], R_F[1], 1.5)
-    box(top, "m1", bottom[0], hub[1] + 0.1, bottom[2], bottom[3])
-    stack(top, "m1", "m2", (bottom[0], hub[1] + 0.1, bottom[2], hub[3] - 0.1))
-    box(top, "m1", head[0], head[1], head[2], head[3] + 1.0)
-    pad = stack(top, "m1", "m2", (head[0], head[3] + 0.1, head[2], head[3] + 0.9)) or (head[0], head[3] + 0.1, head[2], head[3] + 0.9)
-    box(top, "m2", pad[0], pad[1], out[0] + 0.5, pad[3])
 
-    side = CB_SIDE
-    cb_x, cb_y = x + 1.0, pad[3] + 3.0
-    pcell(top, "cmim", cb_x, cb_y, w=side, l=side)
-    plate = (cb_x + 0.355, cb_y + 0.355, cb_x + side - 0.355, cb_y + side - 0.355)
-    box(top, "m5", cb_x + side, cb_y + 1.0, spine_x + 0.8, cb_y + 3.0)
-    stack(top, "m3", "m5", (spine_x, cb_y + 1.0, spine_x + 0.8, cb_y + 3.0))
-    spine = box(top, "m3", spine_x, g2[1], spine_x + 0.8, cb_y + 3.0)
+def caps_below(top, x_stage2, x_sense, rail_bottom):
+    """Below the VSS rail: the hold2 halves and the trigger capacitor, their bottom plates tied up
+    into the rail. The hold2 top plates are joined by a TopMetal1 band. Each top plate net reaches
+    Metal2 on an island between the capacitors and the rail."""
+    y_top = rail_bottom - 7.0
+    pitch = HALF_W + 1.2
+    count = 2 * HOLD2_COUNT
+    x0 = x_stage2 - (count - 1) * pitch - HALF_W + 2.5
+    y = y_top - LARGE_C
+    for i in range(count):
+        cx = x0 + i * pitch
+        mim(top, cx, y, HALF_W, LARGE_C)
+        if i < count - 1:
+            box(top, "m5", cx + 10.0, y_top, cx + 30.0, rail_bottom + 1.0)
+    box(top, "tm1", x0 + 1.0, y + 45.0, x0 + (count - 1) * pitch + HALF_W - 1.0, y + 55.0)
 
-    # R_D between the load's drains and VDD, with its dummies
-    rd_x = max(m2.extent[2], load.extent[2]) + R_D[0] + 4.0
-    rd_y = (out[1] + out[3]) / 2 + 0.3
-    bottom, head = resistor(top, rd_x, rd_y, R_D[0], R_D[1])
-    dummies(top, rd_x, rd_y, R_D[0], R_D[1], 1.5)
-    box(top, "m1", bottom[0], bottom[1] - 1.0, bottom[2], bottom[3])
-    drain = (bottom[0], bottom[1] - 1.0, bottom[2], bottom[1] - 0.1)
-    stack(top, "m1", "m2", drain)
-    box(top, "m2", out[2] - 0.5, drain[1], drain[2], drain[3])
-    box(top, "m1", head[0], head[1], head[2], head[3] + 1.5)
-    feed = (head[0], head[3] + 0.2, head[2], head[3] + 1.5)
-    stack(top, "m1", "m3", feed)
-    return {"in": hub, "out": out, "vbp": load.gate_bar, "vbc": m2.gate_bar, "pad": plate,
-            "vdd": [supply, feed], "right": max(m1.extent[2], rd_x + 2 * R_D[0] + 4.0),
-            "top": max(load.extent[3], head[3] + 1.5, cb_y + side + 0.6)}
+    def island(x):
+        """TopMetal1 tab from the plate below up to a pad, and the pad's via stack down to Metal2."""
+        pad = (x - 1.5, y_top + 1.5, x + 1.5, y_top + 4.5)
+        stack(top, "m2", "tm1", pad)
+        box(top, "tm1", x - 1.5, y_top - 3.0, x + 1.5, pad[3])
+        return pad
+
+    stage2 = island(x_stage2)
+    sx = x_sense - SMALL_C + 6.0
+    if sx < x0 + count * pitch + 3.0:
+        raise ValueError("the trigger capacitor overlaps hold2")
+    mim(top, sx, y_top - SMALL_C, SMALL_C, SMALL_C)
+    box(top, "m5", sx + 20.0, y_top, sx + 40.0, rail_bottom + 1.0)
+    sense = island(x_sense)
+    return {"stage2": stage2, "sense": sense}
 
 
 def build():
     top = layout.create_cell("lna_core")
-    a = amp(top, 0, RAIL)
-    d = diodes(top, a["right"] + 4.0, RAIL)
-    label(top, "CT", "tm2", d["ct"])
-    c = clamp(top, d["right"] + 3.0, RAIL)
-    t = trigger(top, c["right"] + 3.0, RAIL, c["strap"])
-    vdd_bottom = max(a["top"], d["top"], c["top"], t["top"]) + 3.0
-    height = vdd_bottom + RAIL
-    vss = rail(top, (0, 0, t["right"], RAIL))
-    vdd = rail(top, (0, vdd_bottom, t["right"], height))
-    diode_middle = (d["vdd_bar"][0] + d["vdd_bar"][2]) / 2
-    clamp_middle = (c["left"] + c["strap"][0]) / 2
-    port = (vss[0] + vss[2]) / 2
-    trunk = c["vdd_trunk_x"]
-    wire("positive", "VDD rail, D_up to the clamp trunk", "m3", "tm2", (trunk[0] + trunk[1]) / 2 - diode_middle, RAIL)
-    lowest = min(a[1] for a in c["vdd_rails"])
-    wire("positive", "clamp VDD trunk", "m3", "tm2", vdd_bottom - lowest, TRUNK)
-    wire("positive", "VSS trunk and rail to the VSS port", "m3", "tm2", clamp_middle - port, RAIL)
-    wire("negative", "VSS rail, the VSS port to D_dn", "m3", "tm2", port - (d["dn"].extent[0] + d["dn"].extent[2]) / 2, RAIL)
-    for area in t["vdd"] + a["vdd"]:
-        middle = (area[0] + area[2]) / 2
-        half = min(4.0, (area[2] - area[0]) / 2)
-        box(top, "m3", middle - half, area[1], middle + half, vdd_bottom + 0.5)
-    rail(top, (c["vdd_trunk_x"][0], min(a[1] for a in c["vdd_rails"]), c["vdd_trunk_x"][1], vdd_bottom))
-    rail(top, c["vss_trunk"])
+    rail_top = RAIL
 
-    # D_up's sources up to the VDD rail, in strips narrow enough to need no slits
+    a = amp(top, 0, rail_top)
+    d = diodes(top, a["right"] + 6.0, rail_top)
+    c = clamp(top, d["right"] + 6.0, rail_top)
+    t = trigger(top, c["right"] + 1.0, rail_top)
+    vdd_bottom = c["top"] + 1.0
+    width = t["right"] + 4.0
+    stack(top, "m3", "tm2", (0, 0, width, rail_top))
+    vdd = stack(top, "m3", "tm2", (0, vdd_bottom, width, vdd_bottom + RAIL))
+
+    # clamp into both rails
+    stack(top, "m3", "tm2", (c["placed"][-1].up_bar[0], c["placed"][-1].up_bar[1], c["placed"][-1].up_bar[2], vdd_bottom))
+    vdd_trunk = (*c["vdd_trunk"], vdd_bottom)
+    stack(top, "m3", "tm2", vdd_trunk)
+    vss_trunk = (c["vss_trunk"][0], rail_top, c["vss_trunk"][2], c["vss_trunk"][3])
+    stack(top, "m3", "tm2", vss_trunk)
+
+    # D_up's sources reach the VDD rail in strips. Each stays under the 30 um slit width, and they
+    # stand 5 um apart because TM2.bR asks that of wide TopMetal2 running side by side over 50 um.
     bar = d["vdd_bar"]
-    count = int((bar[2] - bar[0]) // 22.0) + 1
-    pitch = (bar[2] - bar[0] + 2.0) / count
+    count = int((bar[2] - bar[0] + 5.0) // (STRAP + 5.0)) + 1
+    pitch = (bar[2] - bar[0] + 5.0) / count
+    strips = []
     for k in range(count):
-        rail(top, (bar[0] + k * pitch, bar[1], bar[0] + (k + 1) * pitch - 2.0, vdd_bottom))
+        strips.append(stack(top, "m3", "tm2", (bar[0] + k * pitch, bar[1], bar[0] + (k + 1) * pitch - 5.0, vdd_bottom)))
+
+    # small supplies
+    for area in a["supplies"]:
+        riser(top, area, vdd_bottom, stacked=True)
+    for area in a["vdd"] + t["feeds"]:
+        riser(top, area, vdd_bottom)
+
+    # last stage to the clamp's gate strap
+    output = t["output"]
+    box(top, "m2", c["strap"][0], output[1], output[0] + 0.5, output[1] + 1.0)
+
+    # capacitor banks and their risers
+    stages = t["stages"]
+    x_gate = middle(c["strap"])[0]
+    x_stage1 = middle(stages[2]["strap"])[0]
+    above = caps_above(top, x_gate, x_stage1, vdd_bottom + RAIL)
+    box(top, "m2", c["strap"][0], c["strap"][1], c["strap"][2], above["gate"][1] + 2.0)
+    pad = stages[2]["pads"][-1]
+    box(top, "m2", x_stage1 - 0.5, pad[1], x_stage1 + 0.5, above["stage1"][1] + 2.0)
+    x_stage2 = middle(stages[3]["strap"])[0]
+    x_sense = middle(stages[1]["strap"])[0]
+    below = caps_below(top, x_stage2, x_sense, 0.0)
+    for k, island in ((3, below["stage2"]), (1, below["sense"])):
+        pad = stages[k]["pads"][0]
+        box(top, "m2", middle(pad)[0] - 0.5, island[1] + 1.0, middle(pad)[0] + 0.5, pad[3])
 
     # ports
+    ct = d["ct"]
+    label(top, "CT", "tm2", (ct[0], ct[1], ct[0] + 10.0, ct[3]))
+    dn = d["dn"]
+    port = middle(dn.extent)[0]
+    label(top, "VSS", "tm2", (port - 10.0, 0, port + 10.0, rail_top))
+    label(top, "VDD", "tm2", (middle(bar)[0] - 10.0, vdd[1], middle(bar)[0] + 10.0, vdd[3]))
     label(top, "PAD", "tm1", a["pad"])
     label(top, "IN", "m2", a["in"])
     label(top, "OUT", "m2", a["out"])
     label(top, "VBP", "m2", a["vbp"])
     label(top, "VBC", "m2", a["vbc"])
-    label(top, "VDD", "tm2", vdd)
-    label(top, "VSS", "tm2", vss)
+
+    paths(a, d, c, vdd_bottom, vdd_trunk, vss_trunk, strips, port)
     return top
+
+
+def paths(a, d, c, vdd_bottom, vdd_trunk, vss_trunk, strips, port):
+    """The pieces of both pulse paths, measured on what build() drew."""
+    up, dn, ct = d["up"], d["dn"], d["ct"]
+    rows = len(c["placed"])
+    per_row = 1 / rows
+    height = ct[3] - ct[1]
+
+    # +0.3 A: CT, D_up, VDD rail, clamp, VSS rail to the VSS port
+    wire("positive", "CT bus along D_up, fed at its left end", "m3", "tm2", up.extent[2] - ct[0], height, through=0, spread=1)
+    strip_width = sum(s[2] - s[0] for s in strips)
+    wire("positive", "D_up strips up to the VDD rail", "m3", "tm2", vdd_bottom + RAIL / 2 - middle(up.down_bar)[1], strip_width)
+    wire("positive", "VDD rail, D_up to the VDD trunk", "m3", "tm2", middle(vdd_trunk)[0] - middle(up.extent)[0], RAIL)
+    wire("positive", "VDD trunk down to the clamp's VDD rail", "m3", "tm2", vdd_bottom - middle(c["vdd_rails"][0])[1],
+         TRUNK, through=per_row * 2)
+    top_row = c["placed"][-1]
+    wire("positive", "VDD rail along the clamp's top row", "m3", "tm2", top_row.extent[2] - vdd_trunk[2], RAIL,
+         through=0, spread=per_row)
+    rail = c["vdd_rails"][0]
+    wire("positive", "clamp VDD rail between rows 1 and 2", "m3", "tm2", rail[2] - vdd_trunk[2], rail[3] - rail[1],
+         through=0, spread=2 * per_row)
+    rail = c["vss_rails"][0]
+    wire("positive", "clamp VSS rail between rows 2 and 3", "m3", "tm2", vss_trunk[0] - rail[0], rail[3] - rail[1],
+         through=0, spread=2 * per_row)
+    wire("positive", "VSS trunk down to the VSS rail", "m3", "tm2", middle(rail)[1] - RAIL / 2, TRUNK, through=2 * per_row)
+    first = c["placed"][0]
+    wire("positive", "VSS rail under the clamp to its left end", "m3", "tm2", middle(vss_trunk)[0] - first.extent[0], RAIL,
+         through=2 * per_row, spread=per_row)
+    wire("positive", "VSS rail, the clamp to the VSS port", "m3", "tm2", first.extent[0] - port, RAIL)
+
+    # -0.3 A: the VSS port, D_dn, CT
+    wire("negative", "VSS rail, the VSS port along D_dn", "m3", "tm2", (dn.extent[2] - dn.extent[0]) / 2, RAIL,
+         through=0, spread=0.5)
+    wire("negative", "CT bus along D_dn, fed at its left end", "m3", "tm2", dn.extent[2] - ct[0], height, through=0, spread=1)
 
 
 if __name__ == "__main__":
