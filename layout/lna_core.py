@@ -26,8 +26,8 @@ TRIGGER_R = (0.5, 385, 5)  # w, l, segments
 HOLD1_R, HOLD2_R, GATE_R = (1, 38), (2, 7.5), (2, 7.5)
 SMALL_C = 58
 LARGE_C, HOLD2_COUNT, COUPLE_COUNT = 100, 6, 8
-# The kit's MIM.g caps one cmim at 5625 um2, so each 100 x 100 um capacitor is drawn as two
-# halves of 50 x 100 um in parallel. LVS compares the summed area.
+# The kit's MIM.g caps one cmim at 5625 um2, so each 100 x 100 um capacitor is two halves of
+# 50 x 100 um, in the schematic as here.
 HALF_W = LARGE_C / 2
 
 # amplifier (spice/lna_amp.spice)

@@ -19,12 +19,18 @@ xrhold1 stage1 VSS VSS rppd w=1u l=38u
 
 xn2 stage2 stage1 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=2 m=10
 xp2 stage2 stage1 VDD VDD sg13_hv_pmos w=100u l=0.4u ng=2
-xhold2_0 stage2 VSS cap_cmim w=100u l=100u
-xhold2_1 stage2 VSS cap_cmim w=100u l=100u
-xhold2_2 stage2 VSS cap_cmim w=100u l=100u
-xhold2_3 stage2 VSS cap_cmim w=100u l=100u
-xhold2_4 stage2 VSS cap_cmim w=100u l=100u
-xhold2_5 stage2 VSS cap_cmim w=100u l=100u
+xhold2_0a stage2 VSS cap_cmim w=50u l=100u
+xhold2_0b stage2 VSS cap_cmim w=50u l=100u
+xhold2_1a stage2 VSS cap_cmim w=50u l=100u
+xhold2_1b stage2 VSS cap_cmim w=50u l=100u
+xhold2_2a stage2 VSS cap_cmim w=50u l=100u
+xhold2_2b stage2 VSS cap_cmim w=50u l=100u
+xhold2_3a stage2 VSS cap_cmim w=50u l=100u
+xhold2_3b stage2 VSS cap_cmim w=50u l=100u
+xhold2_4a stage2 VSS cap_cmim w=50u l=100u
+xhold2_4b stage2 VSS cap_cmim w=50u l=100u
+xhold2_5a stage2 VSS cap_cmim w=50u l=100u
+xhold2_5b stage2 VSS cap_cmim w=50u l=100u
 xrhold2 VDD stage2 VSS rppd w=2u l=7.5u
 
 * last stage, 10 mm of PMOS for about 80 pF of clamp gate
@@ -32,16 +38,25 @@ xn3 gate stage2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=2 m=4
 xp3 gate stage2 VDD VDD sg13_hv_pmos w=100u l=0.4u ng=2 m=100
 
 * gate coupling, 120 pF, returned to VSS in about 200 ns
+* The kit allows at most 5625 um2 in one MIM, so each 100 x 100 um capacitor is two halves.
 * The chain can only drive the gate once the rail is past the hv thresholds, so these capacitors
 * lift the gate with the rail from the start of the edge.
-xcouple_0 VDD gate cap_cmim w=100u l=100u
-xcouple_1 VDD gate cap_cmim w=100u l=100u
-xcouple_2 VDD gate cap_cmim w=100u l=100u
-xcouple_3 VDD gate cap_cmim w=100u l=100u
-xcouple_4 VDD gate cap_cmim w=100u l=100u
-xcouple_5 VDD gate cap_cmim w=100u l=100u
-xcouple_6 VDD gate cap_cmim w=100u l=100u
-xcouple_7 VDD gate cap_cmim w=100u l=100u
+xcouple_0a VDD gate cap_cmim w=50u l=100u
+xcouple_0b VDD gate cap_cmim w=50u l=100u
+xcouple_1a VDD gate cap_cmim w=50u l=100u
+xcouple_1b VDD gate cap_cmim w=50u l=100u
+xcouple_2a VDD gate cap_cmim w=50u l=100u
+xcouple_2b VDD gate cap_cmim w=50u l=100u
+xcouple_3a VDD gate cap_cmim w=50u l=100u
+xcouple_3b VDD gate cap_cmim w=50u l=100u
+xcouple_4a VDD gate cap_cmim w=50u l=100u
+xcouple_4b VDD gate cap_cmim w=50u l=100u
+xcouple_5a VDD gate cap_cmim w=50u l=100u
+xcouple_5b VDD gate cap_cmim w=50u l=100u
+xcouple_6a VDD gate cap_cmim w=50u l=100u
+xcouple_6b VDD gate cap_cmim w=50u l=100u
+xcouple_7a VDD gate cap_cmim w=50u l=100u
+xcouple_7b VDD gate cap_cmim w=50u l=100u
 xrgate gate VSS VSS rppd w=2u l=7.5u
 
 * clamp, 40 mm in 50 um fingers
