@@ -7,7 +7,7 @@ RECORDS := doc/records
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := diode cd amp tran
 
-.PHONY: all sim test diode amp rppd_noise crossings compression tables cases signoff plots clean
+.PHONY: all sim test diode amp rppd_noise crossings compression tables cases signoff plots clean layout layout_png
 
 all: test
 
@@ -18,11 +18,13 @@ sim:
 	done
 
 # what CI runs
-test:
+test: layout
 	python3 -m pytest -q -rx tests
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
-signoff:
+signoff: layout
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
 # block benches, recorded at every corner; amp also at both ends of the supply range
@@ -76,3 +78,10 @@ clean:
 # datasheet plots from the last sign-off run
 plots:
 	python3 -m tcoil_lna.plots doc
+
+# drawn core and its picture for the datasheet
+layout:
+	python3 layout/lna_core.py
+
+layout_png: layout
+	python3 layout/render.py doc/lna_core.png

@@ -8,12 +8,9 @@
 * its drop at the worst corner (D_up 1.25 V, D_dn 1.8 V), because every picofarad at CT costs noise.
 
 * D_up, p+ drain at CT in the n-well at VDD, 2.7 mm in 50 um fingers
-xup CT up_well up_well up_well sg13_hv_pmos w=100u l=0.4u ng=2 m=27
+xup CT VDD VDD VDD sg13_hv_pmos w=100u l=0.4u ng=2 m=27
 
 * D_dn, n+ drain at CT in the p-well at VSS, 1.1 mm in 50 um fingers
-xdn CT dn_well dn_well dn_well sg13_hv_nmos w=100u l=0.45u ng=2 m=11
+xdn CT VSS VSS VSS sg13_hv_nmos w=100u l=0.45u ng=2 m=11
 
-* well taps, contacts and rails, estimated until extraction
-rwire_up up_well VDD 0.05
-rwire_dn dn_well VSS 0.1
 .ends esd_diodes
