@@ -2,7 +2,7 @@
 .include $ROOT/spice/tcoil.spice
 
 * VDD is left open and floats on the core's own capacitance
-xcoil pad ct in tcoil cd=1388f
+xcoil pad ct in tcoil cd=1329f
 xdut pad ct in out vbp vbc vdd 0 lna_core
 cpad pad 0 40f
 ipad 0 pad pulse(0 0.3 5n 2n 2n 100n 1)

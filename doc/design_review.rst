@@ -85,3 +85,84 @@ First round
      - Bench ``tran`` also releases the bias from a forced zero-current state with the supply steady,
        and prints the worse of the two start-up times.
      - Row startup at every corner. Held: with the start-up device removed in a scratch run, the release case never starts at ss_cold, while the ramp still starts the loop. The tran bench now prints the worse of the two times; 0.03 to 1.02 us, met at every corner.
+
+Second round
+------------
+
+Each figure below names its run. "Schematic" runs are ``signoff sim signoff/tcoil_lna.toml BENCH``
+or the make targets of 2026-12-23 on the second cut; "extracted" runs are the sign-off runs on the
+drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The kit's sg13_hv junctions sit behind a body network (rjund = 5000 l/w, rbulk = 0.002 ng/w), so
+       the first cut's 50 + 50 short diodes (252 fF) put 4.1 to 4.8 V on M1's gate, and splitting a
+       diode into more devices does not lower its drop.
+     - serious
+     - Diodes in 50 um fingers sized by total width (D_up 2.7 mm, D_dn 1.1 mm), the width moved into a
+       40 mm clamp, C_D 1.388 pF at tt and the coil sized from it.
+     - Row esd at every corner and ``make diode``. Schematic: 2.226 V (tt), 2.286 V (ss_hot), 2.365 V
+       (ss_cold), 2.150 V (ff_cold), met. D_up drops 1.20 to 1.24 V and D_dn 1.53 to 1.74 V at 0.3 A.
+       @EXT_ESD@
+   * - F2
+     - At g_m/I_D 13 an sg13_lv RF cell carries about 11 fF of gate per mS, so a 70 mS M1 put about
+       770 fF on IN and S11 stayed near -3 to -4 dB.
+     - serious
+     - M1 at g_m/I_D 8 to 9 in 20 RF cells of 12 um (57.6 mS at tt), C_in budgeted against C_OUT's
+       inductive share, R_F and R_L re-solved for the match.
+     - Row s11 at every corner and the ``amp`` bench. Schematic: C_in 200 fF at tt, 251 fF at ss_hot;
+       S11 of the whole IP -8.39 dB (tt), -6.28 dB (ss_hot), -6.62 dB (ss_cold), -11.11 dB (ff_cold),
+       missed except at ff_cold after five recorded attempts. @EXT_S11@
+   * - S1
+     - With no DC current in R_F, OUT sits at V_GS1 near the top of its window and has about 0.06 V of
+       room upwards at ss_cold and 1.08 V, so the -30 dBm tone clips and IIP3 falls.
+     - serious
+     - R_PU (about 4 kohm) from VDD into IN sets OUT about 60 mV under V_GS1, and a bleed PMOS into the
+       cascode node lets M1 run at 6 mA while OUT carries less.
+     - ``make amp`` at ss_cold and 1.08 V: OUT 0.652 V with 0.242 V to the cascode and 0.204 V to the
+       load, both over 0.16 V. ``make compression``: input 1 dB point -16.0 dBm at tt and -17.3 dBm at
+       ss_cold (schematic). The window is not centred at every corner: at tt OUT has 0.069 V to the
+       cascode, at ff_cold 0.043 V, and at the ff, 85 C, 1.08 V crossing M2 leaves saturation
+       (-0.020 V, ``make crossings``).
+   * - S2
+     - The coil's loss with 2 pF of diodes multiplied the amplifier's excess noise, R_F's noise gain was
+       dropped, and a few RF cells left 10 ohm of gate resistance: 4.0 dB at tt and 4.7 dB at ss_hot.
+     - serious
+     - C_D near 1.4 pF (coil loss 0.38 dB), M1 in 20 RF cells, g_mP 12.4 mS at tt.
+     - Row nf at ss_hot. Schematic: 4.43 dB at tt, 5.65 dB at ss_hot, missed after five recorded
+       attempts. The five largest contributors at ss_hot are M1 (36.6 % of the output noise), the PMOS
+       load (17.1 %), R_F (14.3 %), the bleed PMOS (7.6 %) and M5 (6.4 %). @EXT_NF@
+   * - S3
+     - At ss_hot the falling loop gain with C_OUT near 270 fF raises R_in to 117 - j26 ohm at 4 GHz, and
+       the planned R_L ignored the PMOS's g_ds at l = 0.13 um.
+     - serious
+     - S11 budgeted from Z_in(f), PMOS load at l = 0.5 um, R_D 260 ohm in parallel.
+     - Row s11 at ss_hot and the ``amp`` bench. Schematic: C_OUT 208 fF at tt and 254 fF at ss_hot;
+       S11 of lna_amp alone at 4 GHz -7.05 dB at tt and -4.91 dB at ss_hot. The whole IP misses the
+       row at ss_hot (-6.28 dB). The plan's own sweep had marked this case at risk.
+   * - S4
+     - With the Q = 10 loss a correct coil into 50 ohm reaches only -29 dB at 1.5 pF, and a 10 % drift of
+       C_D reaches -22 dB, so coil_match failed on a correct coil.
+     - serious
+     - coil_match checks a lossless copy of the coil (q = 0) sized for the C_D measured in the same run;
+       the lossy match and the drift are printed beside it.
+     - Row coil_match and the coil-sign fault. Schematic: -152 dB at every corner, lossy match -29.3 to
+       -29.5 dB, C_D drift -2.5 to +4.1 % at the crossings; the reversed sign reads about -2 dB and the
+       fault is caught. @EXT_COIL@
+   * - S5
+     - The esd budget added settled drops while the row reads the peak: the first cut's rail peaked 0.6
+       to 0.9 V over its settled value while the clamp turned on.
+     - serious
+     - Gate coupling (8 x 100 x 100 um MIM from VDD to the clamp's gate), held chain nodes so that the
+       last 10 mm PMOS is already on, and the budget on the peak.
+     - Row esd at ss_hot and ``make diode``. Schematic at ss_hot: the rail peaks at 1.009 V against
+       0.943 V settled (0.066 V of overshoot); at ss_cold 1.065 V against 0.973 V, whose settled value
+       is over the 0.95 V budget while the sum stays under 2.35 V.

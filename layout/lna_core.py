@@ -42,7 +42,7 @@ R_F = (2, 2.98)
 R_PU = (0.5, 7.48)
 
 # C_B (spice/lna_core.spice), PAD on the top plate
-CB_SIDE = 9.63
+CB_SIDE = 9.42
 
 # 0.3 A wiring: widths of the buses
 RAIL = 24.0
@@ -72,7 +72,7 @@ SPARSE = {"v1": 0.61, "v2": 0.61, "v3": 0.61, "v4": 0.61, "tv1": 0.84, "tv2": 1.
 # ohm per square, the kit's typical metal figures
 SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
 PULSE = 0.3
-LIMIT = 10.0  # mA/um in any one layer
+DENSITY_BUDGET = 10.0  # mA/um in any one layer
 PATHS = {"positive": [], "negative": []}
 
 layout = db.Layout()
@@ -310,8 +310,8 @@ def report():
             print(f"  {piece['name']:44s} {piece['layers']:7s} {piece['width']:6.1f}um {piece['length']:6.1f}um"
                   f" {current:5.0f}mA {density:5.1f} mA/um in {piece['worst']:4s} {1000 * piece['ohms']:6.1f}mohm {drop:6.1f}mV")
         print(f"  total drop {total:.1f} mV")
-    verdict = "within" if worst_density <= LIMIT else "OVER"
-    print(f"worst current density {worst_density:.1f} mA/um, {verdict} the {LIMIT:.0f} mA/um limit")
+    verdict = "within" if worst_density <= DENSITY_BUDGET else "OVER"
+    print(f"worst current density {worst_density:.1f} mA/um, {verdict} the {DENSITY_BUDGET:.0f} mA/um budget")
 
 
 def label(cell, net, metal, area):

@@ -8,7 +8,7 @@ xdiodes CT VDD VSS esd_diodes
 xclamp VDD VSS rail_clamp
 xamp IN OUT VBP VBC VDD VSS lna_amp
 
-* C_B = cd/pi^2 for cd = 1.388 pF (141 fF)
-xcb PAD IN cap_cmim w=9.63u l=9.63u
+* C_B = cd/pi^2 for cd = 1.329 pF (135 fF)
+xcb PAD IN cap_cmim w=9.42u l=9.42u
 
 .ends lna_core

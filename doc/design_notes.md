@@ -63,9 +63,9 @@ The kit's sg13_hv models carry a body resistance network behind each junction (r
 rbulk = 0.002 ng/w, rwell = 0.001 ng/w), about 5 mohm.m divided by the device width in all. The
 forward drop at 0.3 A is therefore set by the total width of a diode and not by how many devices it
 is split into: a 7.6 um device reads 3.1 V at 6 mA and a 76 um device 5.4 V at 60 mA (tt). With
-D_up at 380 um and D_dn at 230 um (C_D 252 fF), V_GS of M1 reaches 4.1 to 4.8 V against 2.5 V. The
-esd row stays pending. Holding the row would take several millimetres of diode and a larger clamp,
-which breaks the 300 fF limit of the coil sizing and goes through review first.
+D_up at 380 um and D_dn at 230 um (C_D 252 fF), V_GS of M1 reached 4.1 to 4.8 V against 2.5 V in the
+first cut. Holding the row took millimetres of diode and a larger clamp, which broke the 300 fF of
+the first coil sizing, so the plan was revised and reviewed again before the next entry.
 
 ## Diodes and clamp sized by width, not by count
 Once the body network was known, the diodes became millimetres of 50 um fingers (ng = 2, so two
@@ -155,10 +155,12 @@ and R_D's share of M1's current follows the supply. At tt alone g_m1 reads 52.8 
 61.4 mS at 1.32 V.
 
 ## No wire resistance device
-The kit's Rparasitic is not an ngspice subcircuit, so signoff refuses it in a schematic. The
-estimated well, contact, rail and return resistances of the protection path (0.05 to 0.1 ohm) are
-plain resistors named rwire_* beside the cparasitic wire loads. They are estimates and go when
-lna_core is extracted, because LVS refuses ideal elements.
+The kit's Rparasitic is not an ngspice subcircuit, so signoff refuses it in a schematic. Until the
+core was drawn, the well, contact, rail and return resistances of the protection path (0.05 to
+0.1 ohm) were plain resistors named rwire_*. LVS refuses ideal elements, so they left with the
+schematic wire loads once lna_core was drawn. The extraction is capacitance only, and the layout
+script computes the 0.3 A path's metal resistance from the drawn widths and lengths instead (next
+entries).
 
 ## Attempts on the missed rows
 Each attempt below is a whole-IP run of the schematic at the corners named.
@@ -187,3 +189,39 @@ end, would then have read as settled within 2 us. The bench now reads both times
 release record (10.8 us, over the 10 us limit) when the reference never left its held level, and
 the ramp time so when it still moves by more than 5 % over the last 0.5 us. With the start-up
 device removed in a scratch run at ss_cold it reads 10.8 us.
+
+## MIMs over the kit's largest single area
+The clamp's 100 x 100 um coupling and holding capacitors broke MIM.g, which allows at most
+5625 um2 in one cmim (the PCell also stops at 8 pF). Each is now two 50 x 100 um halves, in the
+schematic as in the layout. The decap's and the follower's 86 x 86 um capacitors will need the same
+once they are drawn. The core holds 0.147 mm2 of MIM, and with the schematic blocks' capacitors the
+IP would come to about 0.19 mm2, over the kit's recommended 0.175 mm2 a chip (MIM.gR, a
+recommendation that the DRC deck does not enforce).
+
+## C_D of the drawn core
+Magic puts 374 fF of wiring on CT (242 fF to VDD and 132 fF to VSS), mostly between the diodes'
+finger strips and from the bus over the guard rings. Its junction areas are those drawn, which are
+smaller than the ones the kit's subcircuits compute from w and ng, so C_D at tt came out at
+1.329 pF against 1.388 pF on the schematic (bench cd, extracted core). The coil and C_B
+(9.42 um, 135 fF) were re-sized for 1.329 pF.
+
+## cd bench stalled on the extracted core
+The cd deck probes a second copy of lna_core with its cascode line at 0 V. With the flat extracted
+netlist (about 1400 devices, each fingers apart) the sparse solver spent over 25 minutes in gmin
+stepping on that copy's operating point. The deck now selects KLU, which runs it in 35 s and gave
+the same figures as the sparse solver on the schematic at ss_hot (C_D 1446.4 fF both ways). KLU
+cannot run .noise, so the noise deck stays on the sparse solver (11 s on the extracted core).
+
+## 0.3 A path metal, computed from the drawing
+The layout script lists each piece of the pulse paths with its layers, width, length, current and
+resistance. For the positive pulse the drawn metal drops 0.102 V in all, most of it along the 0.5 mm
+rails under the clamp rows (0.017 to 0.029 V each), against the plan's 0.05 V for wells, contacts,
+rails and return. The extracted esd figures leave this drop out, because extraction is capacitance
+only, so it is added beside them in the README. The negative pulse path drops 2 mV. The most
+loaded wire carries 7.6 mA/um in its top layer (the CT bus), within the 10 mA/um budget.
+
+## Diode finger strips above the density budget
+Inside the PCells each diode finger's Metal1 strip (0.16 um) carries its whole finger's current at
+its end: about 27 mA for D_dn and 11 mA for D_up at 0.3 A, far above the 10 mA/um budget that the
+drawn wiring meets. Shorter fingers would lower it, but they would also change the diodes' body
+resistance and C_D, so this is left as a recorded risk for a later revision of the diodes.
