@@ -7,7 +7,7 @@ RECORDS := doc/records
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := diode cd amp tran
 
-.PHONY: all sim test diode amp rppd_noise crossings compression tables cases signoff plots clean layout layout_png
+.PHONY: all sim test diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png
 
 all: test
 
@@ -18,12 +18,12 @@ sim:
 	done
 
 # what CI runs
-test: layout
+test: extract
 	python3 -m pytest -q -rx tests
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
-signoff: layout
+signoff: extract
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
@@ -82,6 +82,11 @@ plots:
 # drawn core and its picture for the datasheet
 layout:
 	python3 layout/lna_core.py
+
+# the netlist that the IP's rows simulate
+extract: layout
+	signoff extract signoff/lna_core.toml
+	python3 layout/merge_esd.py build/extracted/lna_core.spice build/merged/lna_core.spice
 
 layout_png: layout
 	python3 layout/render.py doc/lna_core.png

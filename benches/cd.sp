@@ -5,10 +5,6 @@
 .param cd_top = 200f
 .param cd_measured = 200f
 
-* The sparse solver takes tens of minutes over the second core's operating point once the core
-* is extracted, so this deck uses KLU (35 s, same figures on the schematic). No noise runs here.
-.options klu
-
 * whole IP, for the operating point at CT
 vsupply supply 0 {vdd}
 lbond supply bond 1n

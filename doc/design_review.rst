@@ -108,10 +108,11 @@ drawn core.
        diode into more devices does not lower its drop.
      - serious
      - Diodes in 50 um fingers sized by total width (D_up 2.7 mm, D_dn 1.1 mm), the width moved into a
-       40 mm clamp, C_D 1.388 pF at tt and the coil sized from it.
+       40 mm clamp, C_D 1.388 pF at tt on the schematic and 1.329 pF on the extracted core, and the coil
+       sized from the extracted value.
      - Row esd at every corner and ``make diode``. Schematic: 2.226 V (tt), 2.286 V (ss_hot), 2.365 V
        (ss_cold), 2.150 V (ff_cold), met. D_up drops 1.20 to 1.24 V and D_dn 1.53 to 1.74 V at 0.3 A.
-       @EXT_ESD@
+       Extracted core in the IP (sign-off run of 2026-12-23): 2.15 V (tt), 2.19 V (ss_hot), 2.29 V (ss_cold), 2.07 V (ff_cold), and -1.56 to -1.69 V, met. The core alone (``signoff run signoff/lna_core.toml``): 2.13 to 2.27 V. Extraction is capacitance only; the drawn metal of the positive path adds 0.102 V by the layout script's sum, which puts the worst corner at 2.39 V.
    * - F2
      - At g_m/I_D 13 an sg13_lv RF cell carries about 11 fF of gate per mS, so a 70 mS M1 put about
        770 fF on IN and S11 stayed near -3 to -4 dB.
@@ -120,7 +121,7 @@ drawn core.
        inductive share, R_F and R_L re-solved for the match.
      - Row s11 at every corner and the ``amp`` bench. Schematic: C_in 200 fF at tt, 251 fF at ss_hot;
        S11 of the whole IP -8.39 dB (tt), -6.28 dB (ss_hot), -6.62 dB (ss_cold), -11.11 dB (ff_cold),
-       missed except at ff_cold after five recorded attempts. @EXT_S11@
+       missed except at ff_cold after five recorded attempts. Extracted core: -8.05 dB (tt), -5.87 dB (ss_hot), -6.26 dB (ss_cold), -11.05 dB (ff_cold).
    * - S1
      - With no DC current in R_F, OUT sits at V_GS1 near the top of its window and has about 0.06 V of
        room upwards at ss_cold and 1.08 V, so the -30 dBm tone clips and IIP3 falls.
@@ -139,7 +140,7 @@ drawn core.
      - C_D near 1.4 pF (coil loss 0.38 dB), M1 in 20 RF cells, g_mP 12.4 mS at tt.
      - Row nf at ss_hot. Schematic: 4.43 dB at tt, 5.65 dB at ss_hot, missed after five recorded
        attempts. The five largest contributors at ss_hot are M1 (36.6 % of the output noise), the PMOS
-       load (17.1 %), R_F (14.3 %), the bleed PMOS (7.6 %) and M5 (6.4 %). @EXT_NF@
+       load (17.1 %), R_F (14.3 %), the bleed PMOS (7.6 %) and M5 (6.4 %). Extracted core: 4.08 dB at tt and 5.32 dB at ss_hot. The extracted netlist keeps each finger of M1, the load and the bleed apart, so its ranking names R_F first (15.4 % at ss_hot), then M5 (6.7 %), the coil (4.7 %), R_D (4.4 %) and M6 (4.1 %), with M1's share spread over 120 fingers.
    * - S3
      - At ss_hot the falling loop gain with C_OUT near 270 fF raises R_in to 117 - j26 ohm at 4 GHz, and
        the planned R_L ignored the PMOS's g_ds at l = 0.13 um.
@@ -156,7 +157,7 @@ drawn core.
        the lossy match and the drift are printed beside it.
      - Row coil_match and the coil-sign fault. Schematic: -152 dB at every corner, lossy match -29.3 to
        -29.5 dB, C_D drift -2.5 to +4.1 % at the crossings; the reversed sign reads about -2 dB and the
-       fault is caught. @EXT_COIL@
+       fault is caught. Extracted core, with the coil re-sized for the extracted C_D of 1.329 pF: -151.8 to -152.2 dB at the four corners, lossy match -29.5 to -29.8 dB, drift -4.1 to +4.9 %; the reversed sign reads -1.9 to -2.9 dB and the fault is caught.
    * - S5
      - The esd budget added settled drops while the row reads the peak: the first cut's rail peaked 0.6
        to 0.9 V over its settled value while the clamp turned on.

@@ -13,48 +13,75 @@ unpowered.
  RFIN o---+--^^^^--+ CT --^^^^--+------+ IN          |   |
   (pad)   |        |            |      |      +------+---+------+
           |   D_up (hv pmos) to VDD    +------| lna_amp: M1, M2  |--+ OUT
-          |   D_dn (hv nmos) to VSS    |      | PMOS load, R_D,  |  |
-          |                            |      | R_F, R_G2        |  |
+          |   D_dn (hv nmos) to VSS    |      | PMOS load, bleed |  |
+          |                            |      | R_D, R_F, R_PU   |  |
           +-----------| C_B |----------+      +------------------+  |
                                                                     |
   rail_clamp (VDD to VSS)       sf_buffer: C_I, M5, tail M6, C_O ---+--o RFOUT
   decap (VDD to VSS)            bias_cgm -> VBP VBC VBSF VBN
 ```
 
+lna_core (the pad diodes, the rail clamp, the amplifier and C_B) is drawn and extracted; the coil,
+the follower, the bias and the decap are still schematics.
+
 | block | file | what it holds |
 |---|---|---|
 | tcoil_lna | `spice/tcoil_lna.spice` | the top (RFIN RFOUT VDD VSS) |
 | tcoil | `spice/tcoil.spice` | lumped coil model with Q = 10 at 2.4 GHz, sized from its parameter cd |
-| lna_core | `spice/lna_core.spice` | esd_diodes, rail_clamp, lna_amp and C_B; the block that will be drawn |
-| esd_diodes | `spice/esd_diodes.spice` | 50 sg13_hv_pmos and 50 sg13_hv_nmos gated diodes at CT |
-| rail_clamp | `spice/rail_clamp.spice` | 1 us RC trigger, tapered inverters, 5 mm sg13_hv_nmos clamp |
-| lna_amp | `spice/lna_amp.spice` | M1 (13 RF cells), cascode M2, PMOS load, R_D, R_F, R_G2 |
-| sf_buffer | `spice/sf_buffer.spice` | C_I, R_G, follower M5, tail M6, C_O |
-| bias_cgm | `spice/bias_cgm.spice` | beta multiplier (K = 4), start-up, four filtered bias lines |
+| lna_core | `spice/lna_core.spice`, `layout/lna_core.py` | esd_diodes, rail_clamp, lna_amp and C_B; drawn from the kit's PCells |
+| esd_diodes | `spice/esd_diodes.spice` | D_up 2.7 mm of sg13_hv_pmos and D_dn 1.1 mm of sg13_hv_nmos, gated diodes in 50 um fingers |
+| rail_clamp | `spice/rail_clamp.spice` | 1 us RC trigger, three hv inverters with held nodes, 120 pF gate coupling, 40 mm sg13_hv_nmos clamp |
+| lna_amp | `spice/lna_amp.spice` | M1 (20 RF cells, 240 um), cascode M2, PMOS load at l = 0.5 um, bleed PMOS, R_D, R_F, R_PU |
+| sf_buffer | `spice/sf_buffer.spice` | C_I, R_G, follower M5 (6 RF cells), tail M6, C_O |
+| bias_cgm | `spice/bias_cgm.spice` | cascoded beta multiplier built from M1's cell, start-up, four filtered bias lines |
 | decap | `spice/decap.spice` | 44 pF of cap_cmim with series damping |
 
 ## Results
 
-All figures are from the schematic (wire loads as cparasitic, junction areas from the kit), in the
-`signoff run signoff/tcoil_lna.toml` of 2026-12-22 on this tree. The corners are tt (1.2 V, 27 C),
-ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the passives at
-wcs for ss and bcs for ff.
+Every row below is from `signoff run signoff/tcoil_lna.toml` of 2026-12-23 on this tree, with
+lna_core simulated from its extracted layout (Magic's capacitance-only extraction, the ESD devices'
+parallel fingers merged into the kit's m) and the coil, follower, bias and decap from their
+schematics. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C), with the passives at wcs for ss and bcs for ff.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| function_tt: transient gain at 2.4 GHz | >= 9 dB | 10.68 dB | | met |
-| function: the same at every corner | >= 9 dB | 10.68 dB | 7.96 dB (ss_cold) | missed |
-| s21: least S21, 1 to 4 GHz | >= 9 dB | 6.68 dB | 3.20 dB (ss_cold) | missed |
-| s11: largest S11, 1 to 4 GHz | <= -9 dB | -3.65 dB | -3.21 dB (ss_cold) | missed |
-| stability: least Rollett K, 0.1 to 10 GHz | > 1 | 7.26 | 7.26 (tt) | met |
-| nf: noise figure at 2.4 GHz | <= 4.5 dB | 4.17 dB | 5.30 dB (ss_hot) | missed |
-| startup: bias start-up after the supply ramp or a forced stop | <= 10 us | 0.10 us | 1.02 us (ss_cold) | met |
-| power at tt | <= 14 mW | 12.08 mW | | met |
-| esd: largest V_GS of M1 under +/-0.3 A | <= 2.5 V | 4.43 V | 4.75 V (ss_hot) | missed |
-| yield: 28 of 30 samples at 1.08 V | >= 0.933 | 0 | 0 | missed |
+| function_tt: transient gain at 2.4 GHz | >= 9 dB | 9.93 dB | | met |
+| function: the same at every corner | >= 9 dB | 9.93 dB | 8.34 dB (ss_hot) | missed at ss_hot |
+| s21: least S21, 1 to 4 GHz | >= 9 dB | 8.57 dB | 6.50 dB (ss_hot) | met at ff_cold only |
+| s11: largest S11, 1 to 4 GHz | <= -9 dB | -8.05 dB | -5.87 dB (ss_hot) | met at ff_cold only |
+| stability: least Rollett K, 0.1 to 10 GHz | > 1 | 6.71 | 6.59 (ss_cold) | met |
+| stability_mu (own row): least Edwards-Sinsky mu, 0.1 to 10 GHz | > 1 | 1.105 | 1.074 (ff_cold) | met |
+| nf: noise figure at 2.4 GHz | <= 4.5 dB | 4.08 dB | 5.32 dB (ss_hot) | missed at ss_hot |
+| startup: bias start-up after the supply ramp or a forced stop | <= 10 us | 0.07 us | 1.49 us (ss_cold) | met |
+| power at tt | <= 14 mW | 13.38 mW | | met |
+| esd: largest V_GS of M1 under +/-0.3 A | <= 2.5 V | 2.15 V | 2.29 V (ss_cold) | met |
+| yield: 28 of 30 samples at 1.08 V | >= 0.933 | 0.63 | 0 (ss_hot, ss_cold) | met at ff_cold only |
+| coil_match (own row): lossless coil and C_D into 50 ohm | <= -30 dB | -152.2 dB | -151.8 dB (ff_cold) | met |
 | iip3 (model) | >= -12 dBm | | | not built |
 | model_s21 | <= 0.5 dB | | | not built |
-| coil_match: coil and C_D into 50 ohm | <= -30 dB | -43.6 dB | -41.0 dB (ss_hot) | met |
+
+The stretch rows are printed and gate nothing: S11 reaches -12 dB at no corner, and NF is under
+3.5 dB at ff_cold alone (3.11 dB). The schematic of the same tree gave S21 8.06 dB, S11 -8.39 dB
+and NF 4.43 dB at tt.
+
+The drawn core is judged on its own by `signoff run signoff/lna_core.toml` (SIGNOFF PASS on
+2026-12-23): DRC with zero errors, LVS matched, and the esd row of the core alone on Magic's
+extraction, 2.13 V at tt and 2.27 V at worst (ss_cold) against 2.5 V. The layout fault that leaves
+the clamp's gate open is caught by LVS.
+
+| protection figure at 0.3 A | tt | worst | source |
+|---|---|---|---|
+| V_GS of M1, positive pulse (IP, esd row) | 2.15 V | 2.29 V (ss_cold) | extracted core |
+| V_GS of M1, negative pulse | -1.63 V | -1.69 V (ss_hot) | extracted core |
+| metal of the positive pulse path, computed from the drawing | 0.102 V | | `make layout` |
+| V_GS with that metal drop added | 2.25 V | 2.39 V (ss_cold) | extracted core and `make layout` |
+| D_up and D_dn forward drop | 1.20 V and 1.65 V | 1.24 V (ss_cold) and 1.74 V (ss_hot) | schematic, `make diode` |
+| rail peak and settled value across the clamp | 0.96 and 0.88 V | 1.06 and 0.97 V (ss_cold) | schematic, `make diode` |
+
+C_D at the centre tap is 1.329 pF at tt on the extracted core (bench cd), and the coil and C_B are
+sized for it. The core measures 1090 x 451 um (0.49 mm2), most of it the clamp and its 147,000 um2 of
+MIM.
 
 What is missed, and why, is in `signoff/pending`, which CI prints. The design notes
 (`doc/design_notes.md`) follow each failure to its cause, and the review table
@@ -62,27 +89,37 @@ What is missed, and why, is in `signoff/pending`, which CI prints. The design no
 
 ## Running it
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages
-in `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of
-SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means every failure is on the pending list.
+The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, Magic
+and Netgen (which `signoff` calls for LVS and extraction), Python 3.11 with the packages in
+`requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of
+SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failure is on the pending
+list.
 
 ```
+make layout  # draws build/gds/lna_core.gds and prints the 0.3 A path's metal resistance
 make sim     # the typical-corner benches: cd, sp, noise, esd, tran
-make test    # what CI runs: the pytest suite, then signoff run on signoff/tcoil_lna.toml
+make test    # what CI runs: the layout, the pytest suite, then signoff run on both configurations
 ```
 
-`make diode`, `make amp` and `make rppd_noise` run the block benches at every corner and record them in
-`doc/records/`; `make tables` rebuilds the g_m/I_D tables; `make plots` redraws the datasheet's
-plots from the last sign-off run; `make cases` rebuilds the ngspice outputs that the measurement
-tests read. `.ci/run` installs what CI needs and runs `make test`.
+`signoff/lna_core.toml` judges the drawn core alone (DRC, LVS, extraction, its esd row and the
+clamp-gate layout fault), and `signoff/tcoil_lna.toml` judges the whole IP with the extracted core.
+`make diode`, `make amp` and `make rppd_noise` run the block benches at every corner and record them
+in `doc/records/`, as do `make crossings` (the block benches at the crossings of the supply,
+temperature and passive ranges) and `make compression` (gain against input power at 2.4 GHz). These
+records are of the schematic. `make layout_png` redraws `doc/lna_core.png`, `make tables` rebuilds
+the g_m/I_D tables, `make plots` redraws the datasheet's plots from the last sign-off run, and
+`make cases` rebuilds the ngspice outputs that the measurement tests read. `.ci/run` installs what
+CI needs and runs `make test`.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file |
+| `layout/` | the script that draws lna_core, and the one that renders it |
 | `benches/` | ngspice decks, one a bench |
 | `tcoil_lna/` | Python: S-parameter, noise-figure and pulse measurements, post-processing, g_m/I_D tables and sizing, plots |
 | `tests/` | pytest suite, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | datasheet, design notes, review table, block-bench records and plots |
+| `signoff/` | the two configurations, the locked limits copies and the pending list |
+| `crossings/` | a configuration with the crossing corners, for `make crossings` |
+| `doc/` | datasheet, design notes, review table, block-bench records, plots and the picture of the core |

@@ -182,6 +182,11 @@ at ss_hot as pulling against each other in this topology. These rows stay pendin
 figures. The known cure for S11, an asymmetric coil that also absorbs C_in (Thijs, section 5.2.3),
 is a change of architecture and needs its own review first.
 
+On the extracted core (sign-off run of 2026-12-23, coil re-sized for 1.329 pF) the same design
+reads S21 8.57 dB, S11 -8.05 dB and NF 4.08 dB at tt, and S21 6.50 dB, S11 -5.87 dB, NF 5.32 dB
+and a transient gain of 8.34 dB at ss_hot. The function row now holds at ss_cold (9.19 dB), and
+S21, S11 and the yield hold at ff_cold.
+
 ## Start-up time could read short for a dead reference
 The ramp record ends 2 us after the supply reaches 90 %, and the tran bench took the reference's
 final value from that record itself. A reference that never started, or one still rising at the
@@ -205,12 +210,16 @@ smaller than the ones the kit's subcircuits compute from w and ng, so C_D at tt 
 1.329 pF against 1.388 pF on the schematic (bench cd, extracted core). The coil and C_B
 (9.42 um, 135 fF) were re-sized for 1.329 pF.
 
-## cd bench stalled on the extracted core
-The cd deck probes a second copy of lna_core with its cascode line at 0 V. With the flat extracted
-netlist (about 1400 devices, each fingers apart) the sparse solver spent over 25 minutes in gmin
-stepping on that copy's operating point. The deck now selects KLU, which runs it in 35 s and gave
-the same figures as the sparse solver on the schematic at ss_hot (C_D 1446.4 fF both ways). KLU
-cannot run .noise, so the noise deck stays on the sparse solver (11 s on the extracted core).
+## Benches stalled on the extracted core
+Magic's netlist is flat and keeps every finger apart, about 1400 devices, each sg13_hv device with
+its own body network. On it the cd deck's second core (cascode line at 0 V) spent over 25 minutes in
+gmin stepping, and some mismatch samples of sp took several minutes each. KLU ran them in seconds
+at tt with the same figures, but at ss_cold it could not find the operating point at all. The IP's
+rows now simulate Magic's netlist with the parallel fingers of the sg13_hv devices (diodes, clamp
+and trigger) merged into the kit device's m by `layout/merge_esd.py`, which leaves 344 instances.
+The sg13_lv fingers stay apart, so that each still draws its own mismatch. With the sparse solver
+the cd deck then runs in 47 s and the stalled sp sample in 2 s at ss_cold. The core's own esd row in
+`signoff/lna_core.toml` still runs on Magic's netlist as it is.
 
 ## 0.3 A path metal, computed from the drawing
 The layout script lists each piece of the pulse paths with its layers, width, length, current and

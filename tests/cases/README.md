@@ -12,3 +12,4 @@ ngspice's `print all` of a noise plot, with round numbers whose shares are easy 
 | `amp.s2p`, `amp_swapped.s2p` | an amplifier with 14.1 dB forward gain, and the same one measured from its output |
 | `pad_noise.txt` | the 6 dB pad at 290 K between noiseless 50 ohm terminations: NF = 6.02 dB |
 | `pulse_pos.txt`, `pulse_neg.txt` | peaks of +2.1 V and -1.3 V |
+| `merge_esd.spice` | written by hand in the form of Magic's netlist: three parallel hv NMOS fingers become one instance with m=3, the reversed finger and the single hv PMOS stay alone, and the lv fingers and resistors are left as they are (seven instances out of nine) |
