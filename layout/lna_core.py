@@ -77,7 +77,6 @@ PATHS = {"positive": [], "negative": []}
 
 layout = db.Layout()
 layout.dbu = 0.001
-PCELLS = db.Library.library_by_name("SG13_dev")
 VIA_CELLS = {}
 
 

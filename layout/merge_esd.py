@@ -13,29 +13,21 @@ MERGED = {"sg13_hv_nmos", "sg13_hv_pmos"}
 def merge(lines):
     """Returns the lines with each group of sg13_hv instances that share nets, model and every
     parameter written once, with m set to the group's size. Other lines are kept in order."""
-    groups, order, output = {}, [], []
+    counts, first, output = {}, {}, []
     for line in lines:
         tokens = line.split()
-        model = next((t for t in tokens[1:] if "=" not in t and t in MERGED), None)
-        if not tokens or not tokens[0][0] in "xX" or model is None:
+        if not tokens or tokens[0][0] not in "xX" or not MERGED.intersection(tokens[1:]):
             output.append(line)
             continue
         if any(t.lower().startswith("m=") for t in tokens):
             raise ValueError(f"instance already has m: {line.strip()}")
         key = tuple(tokens[1:])
-        if key not in groups:
-            groups[key] = [tokens[0], 0]
-            order.append(key)
+        if key not in counts:
+            counts[key], first[key] = 0, tokens[0]
             output.append(key)
-        groups[key][1] += 1
-    merged = []
-    for item in output:
-        if isinstance(item, tuple):
-            name, count = groups[item]
-            merged.append(" ".join((name,) + item) + (f" m={count}" if count > 1 else "") + "\n")
-        else:
-            merged.append(item)
-    return merged
+        counts[key] += 1
+    return [" ".join((first[item],) + item) + (f" m={counts[item]}" if counts[item] > 1 else "") + "\n"
+            if isinstance(item, tuple) else item for item in output]
 
 
 def main(source, target):
