@@ -31,5 +31,10 @@ print all > noise_parts.txt
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
+
+* the same noise over the band, 100 MHz steps through 2.4 GHz, for the datasheet
+noise v(rfout) vsrc lin 31 1G 4G
+setplot noise2
+wrdata noise_band.txt inoise_spectrum
 .endc
 .end
