@@ -75,8 +75,8 @@ cases:
 clean:
 	rm -rf build
 
-# datasheet plots from the last sign-off run
-plots:
+# datasheet plots from the last sign-off run, and the picture of the core
+plots: layout_png
 	python3 -m tcoil_lna.plots doc
 
 # drawn core and its picture for the datasheet

@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from tcoil_lna import measure, plots
+
+HEADER = "pin_dbm,fund_dbm,im3_dbm\n"
+
+
+def write(folder, text):
+    path = folder / "twotone.csv"
+    path.write_text(text)
+    return path
+
+
+# intercept
+
+def test_intercept_recovered_in_either_order(tmp_path):
+    # 10 dB of gain and IM3 at 3 * pin + 30 cross at an IIP3 of -10 dBm and an OIP3 of 0 dBm
+    rising = HEADER + "".join(f"{pin},{pin + 10},{3 * pin + 30}\n" for pin in (-40, -30, -20))
+    falling = HEADER + "".join(f"{pin},{pin + 10},{3 * pin + 30}\n" for pin in (-20, -30, -40))
+    for text in (rising, falling):
+        rows = plots.read_twotone(write(tmp_path, text), least_rows=3)
+        assert plots.intercept(rows) == pytest.approx((-10.0, 0.0), abs=1e-9)
+        assert np.all(np.diff(rows[:, 0]) > 0)
+
+
+def test_intercept_moves_with_the_im3_offset(tmp_path):
+    text = HEADER + "".join(f"{pin},{pin + 10},{3 * pin + 20}\n" for pin in (-40, -30, -20))
+    assert plots.intercept(plots.read_twotone(write(tmp_path, text)))[0] == pytest.approx(-5.0)
+
+
+# refused input
+
+@pytest.mark.parametrize("text", [
+    "",
+    HEADER,
+    "pin_dbm,im3_dbm,fund_dbm\n-40,-90,-30\n",
+    HEADER + "-40,-30\n",
+    HEADER + "-40,-30,-90,0\n",
+    HEADER + "-40,-30,x\n",
+    HEADER + "-40,nan,-90\n",
+    HEADER + "-40,-30,inf\n",
+])
+def test_garbled_twotone_fails(tmp_path, text):
+    with pytest.raises(measure.MeasurementError):
+        plots.read_twotone(write(tmp_path, text))
+
+
+def test_model_needs_three_rows(tmp_path):
+    path = write(tmp_path, HEADER + "-40,-30,-90\n-30,-20,-60\n")
+    with pytest.raises(measure.MeasurementError, match="at least 3"):
+        plots.read_twotone(path, least_rows=3)
+
+
+def test_missing_runs_fail(tmp_path):
+    assert plots.main(["plots", str(tmp_path), str(tmp_path / "runs")]) == 1
+    assert not list(tmp_path.glob("*.png"))
