@@ -60,7 +60,7 @@ def sparameters(runs, folder):
 
 
 def noise(runs, folder):
-    figure, axis = plt.subplots(figsize=(5, 3.4), layout="constrained")
+    figure, axis = plt.subplots(figsize=(6.2, 3.4), layout="constrained")
     for corner in CORNERS:
         path = runs / "noise" / corner / "noise_band.txt"
         columns = measure.read_wrdata(path, ["inoise_spectrum"])
@@ -78,7 +78,7 @@ def noise(runs, folder):
     axis.set_ylabel("NF (dB)")
     axis.set_title("Noise figure, 290 K source")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1, 0.5))
     save(figure, folder / "noise.png", runs)
 
 
