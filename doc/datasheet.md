@@ -191,10 +191,10 @@ kit's largest single area).
 
 The transistor netlist is the top `spice/tcoil_lna.spice` (subcircuit tcoil_lna with the pins RFIN,
 RFOUT, VDD and VSS), the coil model `spice/tcoil.spice` included beside it, and the cells lna_core,
-sf_buffer, bias_cgm and decap. Each cell's schematic is `spice/CELL.spice`, and lna_core's
-schematic includes esd_diodes, rail_clamp and lna_amp. The extracted lna_core, which the figures above use,
-is written to `build/merged/lna_core.spice` by `make extract`. The coil takes the C_D it is sized
-for as its parameter cd (1329f in the top) and its Q at 2.4 GHz as q.
+sf_buffer, bias_cgm and decap. Each cell's schematic is `spice/CELL.spice`, and lna_core's schematic
+includes esd_diodes, rail_clamp and lna_amp. The extracted lna_core, which the figures above use, is
+written to `build/merged/lna_core.spice` by `make extract`. The coil takes the C_D it is sized for
+as its parameter cd (1329f in the top) and its Q at 2.4 GHz as q.
 
 The testbenches under `benches/` share one fixture, which we recommend for any simulation of the
 IP:
