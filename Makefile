@@ -7,7 +7,7 @@ RECORDS := doc/records
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := diode cd amp tran
 
-.PHONY: all sim test diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png
+.PHONY: all sim test model diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png
 
 all: test
 
@@ -17,13 +17,20 @@ sim:
 		signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
 
+# the Verilog-A model, compiled from source
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf model/lna.va -o $@
+
 # what CI runs
-test: extract
+test: extract model
 	python3 -m pytest -q -rx tests
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
-signoff: extract
+signoff: extract model
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 

@@ -50,7 +50,14 @@ First round
      - R_G2 from IN to VSS lifts OUT near 0.6 V; PMOS load at g_m/I_D near 8; OUT must swing
        0.25 V each way at ss_cold; the model's two-tone test at -40 dBm a tone.
      - The ``amp`` bench prints OUT's level and both headrooms at ss_cold and 1.08 V. First cut at ss_cold and 1.08 V: OUT at 0.73 V with 0.25 V to the cascode and 0.15 V to the load, so the upward swing is short; at tt 0.17 V and 0.31 V.
-       Row iip3 is planned with the model.
+       Second cut: ``make compression`` (schematic, 2026-12-23) puts the input 1 dB point at
+       -16.0 dBm at tt and -17.3 dBm at ss_cold, so the -40 dBm tones of the model's fit sit 23 to 24 dB
+       under it. Row iip3 on the model fitted to the extracted core (model bench, sign-off run of
+       2026-12-23): -6.76 dBm at tt, -7.31 dBm at ss_hot, -7.81 dBm at ss_cold and -6.86 dBm at
+       ff_cold, met, within 0.03 dB of the transistors' own two-tone figure at each corner. Row
+       model_s21: 0.05 dB at tt, 0.24 dB at ss_hot, 0.23 dB at ss_cold and 0.16 dB at ff_cold, met.
+       The follower-tail fault moves the model's IIP3 to -12.00 dBm at ss_cold and is not caught by
+       the row (design notes, section Follower-tail fault stays above the iip3 row).
    * - R5
      - The row s11 cannot catch a reversed coil coupling: the whole IP still passes with the wrong
        sign, though the coil alone reaches only about -22 dB.

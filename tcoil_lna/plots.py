@@ -11,7 +11,8 @@ from PIL import Image, PngImagePlugin
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from tcoil_lna import measure  # noqa: E402
+from tcoil_lna import measure, twotone  # noqa: E402
+from tcoil_lna.model_bench import INTERCEPT_LEVELS  # noqa: E402
 
 RUNS = Path("build/signoff/tcoil_lna/spec")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -126,19 +127,13 @@ def read_twotone(path, least_rows=1):
     return data[np.argsort(data[:, 0])]
 
 
-def intercept(rows):
-    """IIP3 and OIP3 in dBm where lines of slope 1 and 3, fitted to the rows, cross."""
-    pin, fund, im3 = rows.T
-    fund_offset = np.mean(fund - pin)
-    im3_offset = np.mean(im3 - 3 * pin)
-    iip3 = (fund_offset - im3_offset) / 2
-    return float(iip3), float(iip3 + fund_offset)
-
-
 def linearity(runs, folder):
     model = read_twotone(runs / "model" / "tt" / "twotone_model.csv", least_rows=3)
     transistors = read_twotone(runs / "model" / "tt" / "twotone_transistors.csv")
-    iip3, oip3 = intercept(model)
+    # the bench's own intercept, from its lowest levels
+    lowest = model[:INTERCEPT_LEVELS]
+    iip3, _, _ = twotone.intercept([tuple(row) for row in lowest])
+    oip3 = iip3 + float(np.mean(lowest[:, 1] - lowest[:, 0]))
 
     figure, axis = plt.subplots(figsize=(5, 3.8), layout="constrained")
     axis.plot(model[:, 0], model[:, 1], "o-", color="C0", label="fundamental, model")
@@ -151,7 +146,7 @@ def linearity(runs, folder):
     axis.plot(reach, oip3 + (reach - iip3), ":", color="C0", linewidth=0.9)
     axis.plot(reach, oip3 + 3 * (reach - iip3), ":", color="C1", linewidth=0.9)
     axis.plot([iip3], [oip3], "x", color="black")
-    axis.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, oip3), textcoords="offset points", xytext=(-80, 6), fontsize=8)
+    axis.annotate(f"IIP3 {iip3:.2f} dBm", (iip3, oip3), textcoords="offset points", xytext=(-80, 6), fontsize=8)
     axis.axvline(IIP3_MIN_DBM, color="black", linestyle="--", linewidth=0.8)
 
     axis.set_xlabel("input power per tone (dBm)")

@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from tcoil_lna import measure, plots
@@ -10,23 +9,6 @@ def write(folder, text):
     path = folder / "twotone.csv"
     path.write_text(text)
     return path
-
-
-# intercept
-
-def test_intercept_recovered_in_either_order(tmp_path):
-    # 10 dB of gain and IM3 at 3 * pin + 30 cross at an IIP3 of -10 dBm and an OIP3 of 0 dBm
-    rising = HEADER + "".join(f"{pin},{pin + 10},{3 * pin + 30}\n" for pin in (-40, -30, -20))
-    falling = HEADER + "".join(f"{pin},{pin + 10},{3 * pin + 30}\n" for pin in (-20, -30, -40))
-    for text in (rising, falling):
-        rows = plots.read_twotone(write(tmp_path, text), least_rows=3)
-        assert plots.intercept(rows) == pytest.approx((-10.0, 0.0), abs=1e-9)
-        assert np.all(np.diff(rows[:, 0]) > 0)
-
-
-def test_intercept_moves_with_the_im3_offset(tmp_path):
-    text = HEADER + "".join(f"{pin},{pin + 10},{3 * pin + 20}\n" for pin in (-40, -30, -20))
-    assert plots.intercept(plots.read_twotone(write(tmp_path, text)))[0] == pytest.approx(-5.0)
 
 
 # refused input

@@ -1,0 +1,148 @@
+"""Parameters of model/lna.va from the transistors' S-parameters, noise figure and two-tone record."""
+
+import math
+
+import numpy as np
+
+from tcoil_lna.measure import BOLTZMANN, T0, MeasurementError
+
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+
+# bench fixture between the 50 ohm source and RFIN
+C_BLOCK = 100e-12
+C_PAD = 40e-15
+
+NAMES = ["r_in", "c_in", "g1", "g3", "r_out", "c_out", "tau", "en"]
+
+
+def _omega(frequency):
+    return 2 * math.pi * frequency
+
+
+def _parallel(first, second):
+    return first * second / (first + second)
+
+
+def output_load(params, frequency):
+    """RFOUT's node impedance: the model's output in parallel with the 50 ohm load."""
+    output = 1 / (1 / params["r_out"] + 1j * _omega(frequency) * params["c_out"])
+    return _parallel(output, LOAD_OHMS)
+
+
+def allpass(params, frequency):
+    """Two first-order sections (1 - s tau) / (1 + s tau)."""
+    s = 1j * _omega(frequency)
+    return ((1 - s * params["tau"]) / (1 + s * params["tau"])) ** 2
+
+
+def control_transfer(params, frequency):
+    """The transconductance's control voltage over the source EMF, through the DC block and pad."""
+    omega = _omega(frequency)
+    shunt = 1 / (1 / params["r_in"] + 1j * omega * (params["c_in"] + C_PAD))
+    rfin = shunt / (SOURCE_OHMS + 1 / (1j * omega * C_BLOCK) + shunt)
+    return rfin * allpass(params, frequency)
+
+
+def _rc(admittance, frequency, what):
+    if admittance.real <= 0:
+        raise MeasurementError(f"{what} {admittance:.4g} S has no positive real part: no R || C fits it")
+    if admittance.imag < 0:
+        raise MeasurementError(f"{what} {admittance:.4g} S is inductive: no R || C fits it")
+    return 1 / admittance.real, admittance.imag / _omega(frequency)
+
+
+def fixture(frequency):
+    """ABCD matrix of the DC block in series and the pad to ground, source side first."""
+    omega = _omega(frequency)
+    block = np.array([[1, 1 / (1j * omega * C_BLOCK)], [0, 1]])
+    pad = np.array([[1, 0], [1j * omega * C_PAD, 1]])
+    return block @ pad
+
+
+def admittances(s, frequency):
+    """Y matrix of the IP between RFIN and RFOUT, from S of the IP in the fixture (50 ohm ports)."""
+    s = np.asarray(s, dtype=complex)
+    if s.shape != (2, 2) or not np.all(np.isfinite(s)):
+        raise MeasurementError("not a finite 2x2 S matrix")
+    if abs(s[1, 0]) <= abs(s[0, 1]):
+        raise MeasurementError("|S21| is not above |S12|: ports swapped or no gain")
+    (s11, s12), (s21, s22) = s
+    z0 = SOURCE_OHMS
+    chain = np.array([
+        [((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21), z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)],
+        [((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * z0), ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)]])
+    (a, b), (c, d) = np.linalg.solve(fixture(frequency), chain)
+    return np.array([[d / b, (b * c - a * d) / b], [-1 / b, a / b]])
+
+
+def scattering(params, frequency):
+    """S matrix of the model in the fixture, the inverse of admittances for a unilateral two-port."""
+    omega = _omega(frequency)
+    y21 = params["g1"] * allpass(params, frequency)
+    y = np.array([[1 / params["r_in"] + 1j * omega * params["c_in"], 0],
+                  [y21, 1 / params["r_out"] + 1j * omega * params["c_out"]]])
+    (y11, y12), (_, y22) = y
+    chain = fixture(frequency) @ np.array([[-y22 / y21, -1 / y21], [(y12 * y21 - y11 * y22) / y21, -y11 / y21]])
+    (a, b), (c, d) = chain
+    z0 = SOURCE_OHMS
+    denominator = a + b / z0 + c * z0 + d
+    return np.array([[(a + b / z0 - c * z0 - d) / denominator, 2 * (a * d - b * c) / denominator],
+                     [2 / denominator, (-a + b / z0 - c * z0 + d) / denominator]])
+
+
+def linear(s, frequency):
+    """R_in, C_in, g1, R_out, C_out and tau from the IP's S matrix at one frequency.
+
+    The model is the unilateral Y model of the IP at its pins, with the DC block and pad taken
+    off: Y11 gives R_in || C_in, Y22 gives R_out || C_out and Y21 the transconductance. Y12 is
+    left out, and that is what the model's S21 error measures. The all-pass takes Y21's phase,
+    lagging by 0 to 360 degrees.
+    """
+    y = admittances(s, frequency)
+    r_in, c_in = _rc(y[0, 0], frequency, "Y11")
+    r_out, c_out = _rc(y[1, 1], frequency, "Y22")
+
+    # each section lags by 2 atan(omega tau), so two share the phase equally
+    lag = -np.angle(y[1, 0]) % (2 * math.pi)
+    return {"r_in": r_in, "c_in": c_in, "g1": float(abs(y[1, 0])), "g3": 0.0, "r_out": r_out, "c_out": c_out,
+            "tau": math.tan(lag / 4) / _omega(frequency), "en": 0.0}
+
+
+def noise(params, nf_db, frequency):
+    """en (V^2/Hz at the control node) that gives the model the transistors' NF."""
+    if not math.isfinite(nf_db) or nf_db < 0:
+        raise MeasurementError(f"noise figure {nf_db!r} dB is not a positive number")
+    gain = abs(control_transfer(params, frequency)) ** 2
+    return (10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * T0 * SOURCE_OHMS * gain
+
+
+def cubic(params, twotone, emf):
+    """g3 from a two-tone result (twotone.intermod) with both tones at EMF amplitude emf.
+
+    The worse IM3 side sets |g3|: its ratio to the fundamental at RFOUT, taken back through the
+    model's own input and output networks. The sign follows from the IM3 phase against its
+    fundamentals, less the phase that the output network adds to that combination.
+    """
+    side = twotone["sides"][twotone["worst"]]
+    near, far = (twotone["low"], twotone["high"]) if twotone["worst"] == "lower" else (twotone["high"], twotone["low"])
+    product = side["frequency"]
+
+    ratio = abs(side["product"]) / abs(side["fundamental"])
+    near_control = abs(control_transfer(params, near)) * emf
+    far_control = abs(control_transfer(params, far)) * emf
+    load = abs(output_load(params, near)) / abs(output_load(params, product))
+    magnitude = 4 / 3 * params["g1"] * ratio * load / (near_control * far_control)
+
+    curvature = (np.angle(output_load(params, product)) - 2 * np.angle(output_load(params, near))
+                 + np.angle(output_load(params, far)))
+    angle = float(np.angle(np.exp(1j * (side["angle"] - curvature))))
+    sign = 1.0 if math.cos(angle) > 0 else -1.0
+    return sign * magnitude, angle
+
+
+def write(params, path):
+    missing = [name for name in NAMES if name not in params or not math.isfinite(params[name])]
+    if missing:
+        raise MeasurementError(f"parameters {', '.join(missing)} are missing or not finite")
+    path.write_text(".param " + " ".join(f"model_{name}={params[name]:.9e}" for name in NAMES) + "\n")

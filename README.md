@@ -58,8 +58,18 @@ ff_cold (1.32 V, -40 C), with the passives at wcs for ss and bcs for ff.
 | esd: largest V_GS of M1 under +/-0.3 A | <= 2.5 V | 2.15 V | 2.29 V (ss_cold) | met |
 | yield: 28 of 30 samples at 1.08 V | >= 0.933 | 0.63 | 0 (ss_hot, ss_cold) | met at ff_cold only |
 | coil_match (own row): lossless coil and C_D into 50 ohm | <= -30 dB | -152.2 dB | -151.8 dB (ff_cold) | met |
-| iip3 (model) | >= -12 dBm | | | not built |
-| model_s21 | <= 0.5 dB | | | not built |
+| iip3: IIP3 at 2.4 GHz (model) | >= -12 dBm | -6.76 dBm | -7.81 dBm (ss_cold) | met |
+| model_s21: model against transistors, S21 at 2.4 GHz | <= 0.5 dB | 0.05 dB | 0.24 dB (ss_hot) | met |
+
+The Verilog-A model (`model/lna.va`) is fitted at each corner by the model bench
+(`tcoil_lna/model_bench.py`, a command bench of the sign-off) to the transistors of the same corner.
+The unilateral Y model of the IP at 2.4 GHz gives R_in, C_in, g1, R_out, C_out and an all-pass
+delay, the noise figure gives one input-referred noise source, and a two-tone run at 2.4 and 2.5 GHz
+with -40 dBm a tone gives the cubic term g3. The model alone then runs 100 ns two-tone records at six
+levels, and its intercept is the iip3 figure. The transistors' own two-tone figure is within 0.03 dB
+of the model's at every corner. The planted fault that cuts the follower's tail to a quarter moves
+the model's IIP3 by 3.0 to 4.2 dB, to -12.00 dBm at ss_cold, which is 0.002 dB short of the row, so
+the row does not catch it and the fault is listed as a miss.
 
 The stretch rows are printed and gate nothing: S11 reaches -12 dB at no corner, and NF is under
 3.5 dB at ff_cold alone (3.11 dB). The schematic of the same tree gave S21 8.06 dB, S11 -8.39 dB
@@ -89,8 +99,8 @@ What is missed, and why, is in `signoff/pending`, which CI prints. The design no
 
 ## Running it
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, Magic
-and Netgen (which `signoff` calls for LVS and extraction), Python 3.11 with the packages in
+The machine needs ngspice 45, OpenVAF (for the model), the IHP SG13G2 kit under `$PDK_ROOT`,
+KLayout's Python module, Magic and Netgen (which `signoff` calls for LVS and extraction), Python 3.11 with the packages in
 `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failure is on the pending
 list.
@@ -98,11 +108,13 @@ list.
 ```
 make layout  # draws build/gds/lna_core.gds and prints the 0.3 A path's metal resistance
 make sim     # the typical-corner benches: cd, sp, noise, esd, tran
+make model   # compiles model/lna.va with OpenVAF to build/model/lna.osdi
 make test    # what CI runs: the layout, the pytest suite, then signoff run on both configurations
 ```
 
 `signoff/lna_core.toml` judges the drawn core alone (DRC, LVS, extraction, its esd row and the
-clamp-gate layout fault), and `signoff/tcoil_lna.toml` judges the whole IP with the extracted core.
+clamp-gate layout fault), and `signoff/tcoil_lna.toml` judges the whole IP with the extracted core,
+the model and the two circuit faults (the reversed coil coupling and the follower's cut tail).
 `make diode`, `make amp` and `make rppd_noise` run the block benches at every corner and record them
 in `doc/records/`, as do `make crossings` (the block benches at the crossings of the supply,
 temperature and passive ranges) and `make compression` (gain against input power at 2.4 GHz). These
@@ -117,8 +129,9 @@ CI needs and runs `make test`.
 |---|---|
 | `spice/` | one subcircuit a file |
 | `layout/` | the script that draws lna_core, and the one that renders it |
+| `model/` | the Verilog-A model of the IP for OpenVAF |
 | `benches/` | ngspice decks, one a bench |
-| `tcoil_lna/` | Python: S-parameter, noise-figure and pulse measurements, post-processing, g_m/I_D tables and sizing, plots |
+| `tcoil_lna/` | Python: S-parameter, noise-figure, pulse and two-tone measurements, post-processing, the model's fit and bench, g_m/I_D tables and sizing, plots |
 | `tests/` | pytest suite, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits copies and the pending list |
 | `crossings/` | a configuration with the crossing corners, for `make crossings` |

@@ -92,11 +92,11 @@ the worst of the four corners.
 | largest V_GS of M1 under +/-0.3 A into the pad, unpowered | <= 2.5 V | 2.15 V | 2.29 V (ss_cold) | extracted core | met |
 | samples of 30 with S21 >= 9 dB and S11 <= -9 dB at 2.4 GHz, 1.08 V | >= 28 | 19 | 0 (ss_hot, ss_cold) | extracted core | missed, met at ff_cold only (28) |
 | lossless coil and the measured C_D into 50 ohm, 1 to 4 GHz | <= -30 dB | -152.2 dB | -151.8 dB (ff_cold) | extracted core | met |
-| IIP3 at 2.4 GHz | >= -12 dBm | see below | see below | model | see below |
-| \|S21 of the model - S21 of the transistors\| at 2.4 GHz | <= 0.5 dB | see below | see below | model and extracted core | see below |
+| IIP3 at 2.4 GHz | >= -12 dBm | -6.76 dBm | -7.81 dBm (ss_cold) | model fitted to the extracted core | met |
+| \|S21 of the model - S21 of the transistors\| at 2.4 GHz | <= 0.5 dB | 0.05 dB | 0.24 dB (ss_hot) | model and extracted core | met |
 
-The model bench that judges the last two rows is added in the same change as this sheet, and their
-figures are filled in from its run. The two stretch rows are printed by sign-off and gate nothing.
+The last two rows come from the model bench of the same run, which fits the Verilog-A model to the
+transistors at each corner (section Linearity). The two stretch rows are printed by sign-off and gate nothing.
 The yield row's samples combine the process corner with a fixed-seed mismatch draw, and its figure
 is the count that passes at 2.4 GHz.
 
@@ -137,12 +137,25 @@ ss_hot from 4.91 dB to 5.81 dB.
 
 ## Linearity
 
-IIP3 is judged on the Verilog-A model, because a two-tone record of the transistors long enough for
-the intercept does not fit in CI. The model bench fits the model at each corner to the transistors
-and records both. The plot below shows the output power and the IM3 power per tone at tt, for the
-model at several input levels and for the transistors at -40 dBm, with the lines of slope 1 and 3
-fitted to the model's levels and the intercept marked. It is drawn by `make plots` once the model
-bench has run.
+IIP3 is judged on the Verilog-A model. At each corner the model bench first runs the transistors
+(the extracted core with the schematic blocks) in a two-tone transient at 2.4 and 2.5 GHz, -40 dBm
+a tone, and sets the model's cubic term g3 from the larger of the two IM3 products. The model alone
+then runs 100 ns records at six levels from -45 to -20 dBm a tone, and its IIP3 is where lines of
+slope 1 and 3 through the three lowest levels cross. Above -30 dBm the model's fundamental
+compresses (0.4 dB at -25 dBm, 1.3 dB at -20 dBm), so those levels are drawn but left out of the
+intercept. The figures below are from the model bench of the same sign-off run.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| IIP3, model (iip3 row) | -6.76 dBm | -7.31 dBm | -7.81 dBm | -6.86 dBm |
+| IIP3, transistors at -40 dBm a tone | -6.75 dBm | -7.31 dBm | -7.81 dBm | -6.83 dBm |
+| S21 at 2.4 GHz, transistors | 9.98 dB | 8.40 dB | 9.27 dB | 10.67 dB |
+| S21 at 2.4 GHz, model | 9.93 dB | 8.16 dB | 9.04 dB | 10.83 dB |
+| largest S21 difference, 1 to 4 GHz | 0.24 dB | 0.27 dB | 0.23 dB | 0.60 dB |
+| NF at 2.4 GHz, transistors and model | 4.08 dB | 5.32 dB | 3.86 dB | 3.11 dB |
+
+At every corner the IM3 phase against its fundamentals is -160 to -167 degrees, close to opposite,
+so the cubic term compresses (g3 has the opposite sign to g1).
 
 ![Two-tone output and IM3 power against input power, model and transistors, tt](linearity.png)
 
@@ -217,15 +230,22 @@ BENCH --corner CORNER` does all of this and leaves the whole deck as `run.sp` in
 which is the easiest place to start from.
 
 The Verilog-A model `model/lna.va` is a two-port from RFIN to RFOUT about the bias point, with no
-supply pins and no protection. `make model` compiles it with OpenVAF to `build/model/lna.osdi`,
-and ngspice loads it with `pre_osdi build/model/lna.osdi` in the `.control` section. The model bench
-writes its parameters for each corner as one `.param` line into
-`build/signoff/tcoil_lna/spec/model/CORNER/lna_model.param`.
+supply pins and no protection. It is the unilateral Y model of the IP at its pins at 2.4 GHz, fitted
+with the 100 pF DC block and the 40 fF pad taken off: Y11 gives R_in and C_in, Y22 gives R_out and
+C_out, and Y21 gives g1 and the delay, while Y12 (S12 near -35 dB) is left out. Its noise is one
+input-referred source that reproduces the transistors' NF at 2.4 GHz from a 50 ohm source, so
+noise at other source impedances is not modelled. Away from 2.4 GHz its S21 stays within 0.3 dB
+of the transistors' across the band at tt and the slow corners and within 0.6 dB at ff_cold. DC
+levels are not modelled and the model's pins sit at 0 V, so it stands for the IP behind the same
+external DC block. `make model` compiles it
+with OpenVAF to `build/model/lna.osdi`, and ngspice loads it with `pre_osdi build/model/lna.osdi`
+in the `.control` section. The model bench writes its parameters for each corner as one `.param`
+line into `build/signoff/tcoil_lna/spec/model/CORNER/lna_model.param`.
 
 | parameter | meaning |
 |---|---|
 | r_in, c_in | input resistance and capacitance at RFIN |
-| g1 | small-signal transconductance into RFOUT |
+| g1 | small-signal transconductance, drawing current from RFOUT as a common-source drain does |
 | g3 | cubic term of the transconductance, i = g1*v + g3*v^3 |
 | r_out, c_out | output resistance and capacitance at RFOUT |
 | tau | time constant of each of two first-order all-pass sections, which give the delay without loss |

@@ -234,3 +234,37 @@ Inside the PCells each diode finger's Metal1 strip (0.16 um) carries its whole f
 its end: about 27 mA for D_dn and 11 mA for D_up at 0.3 A, far above the 10 mA/um budget that the
 drawn wiring meets. Shorter fingers would lower it, but they would also change the diodes' body
 resistance and C_D, so this is left as a recorded risk for a later revision of the diodes.
+
+## Model fitted to S21 made the model_s21 row empty
+The first fit took R_in and C_in from S11, R_out and C_out from S22 and g1 from S21 itself, so the
+model met S21 at 2.4 GHz exactly and the model_s21 row compared the fit with itself. The fit now
+takes the unilateral Y model of the IP at its pins: the DC block and pad are taken off the measured
+S matrix, Y11 gives R_in and C_in, Y22 gives R_out and C_out, Y21 gives g1 and the all-pass delay,
+and Y12 is left out. The row then measures what the model leaves out, 0.05 dB at tt and 0.24 dB at
+ss_hot (model bench, extracted core).
+
+## Two-tone record of the transistors took five minutes
+With a 1 ps largest step over 30 ns the transistors' two-tone run took 5 minutes a corner, which
+the fault runs would repeat. A 4 ps step and a window from 5 to 25 ns gave the same fundamental and
+IM3 within 0.01 dB at tt (IIP3 -6.631 and -6.748 dBm for the two sides against -6.633 and
+-6.743 dBm), and the run takes 70 s. The floor at bins between the mixing products stays under
+-160 dBm, 60 dB below the IM3 tones.
+
+## A solver warning failed the model bench
+The model bench's first check of ngspice's output counted "singular matrix" and "no convergence"
+as failures. At ss_hot ngspice prints a singular-matrix warning on the bias's filter node while
+gmin stepping finds the operating point, and the run is good. The bench now fails on ngspice's
+errors, an aborted or interrupted run, a timestep too small, unknown commands, parameters or
+files, and a non-zero exit, and no longer on warnings that it recovers from.
+
+## Follower-tail fault stays above the iip3 row
+With M6 at a quarter of its fingers (1.1 mA), the model's IIP3 falls from -6.76 to -9.81 dBm at tt,
+-7.31 to -9.85 dBm at ss_hot, -7.81 to -12.00 dBm at ss_cold and -6.86 to -10.16 dBm at ff_cold
+(`signoff run signoff/tcoil_lna.toml --only faults`, extracted core). At ss_cold it lands at
+-11.998 dBm, 0.002 dB above the row, so the row does not catch it. The fault costs 3.0 to 4.2 dB of
+IIP3, while the plan had expected the follower to set it. The row alone would catch the fault only
+with less margin in the follower, which is a weaker design, so the iip3 entry stays a listed miss.
+The same fault lowers S21 at 2.4 GHz by 3.3 to 3.5 dB (model bench), and a second entry planted it
+against the s21 row, which is met at ff_cold. Sign-off judges a fault by whole rows, and the s21 row
+already fails at ss_hot without the fault, so that entry could catch nothing and was dropped. The
+other rows were not run under the fault.
