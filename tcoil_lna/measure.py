@@ -162,6 +162,14 @@ def noise_figure_db(input_noise, source_ohms=50.0):
     return 10 * math.log10(1 + input_noise**2 / source)
 
 
+def spot_noise_figure_db(path, frequency):
+    """F at one frequency from a wrdata file of inoise_spectrum that holds that point alone."""
+    columns = read_wrdata(path, ["inoise_spectrum"])
+    if len(columns["frequency"]) != 1 or abs(columns["frequency"][0] - frequency) > 1e3:
+        raise MeasurementError(f"{Path(path).name} holds {list(columns['frequency'])} Hz, not the single point {frequency:g} Hz")
+    return noise_figure_db(float(columns["inoise_spectrum"][0]))
+
+
 def noise_contributors(path, prefix="xdut."):
     """Output noise power by block instance, largest first, from ngspice's 'print all' of a noise
     plot. Totals are the names that no other name extends with '_'; cells named X_0, X_1 ... are

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tcoil_lna import measure, model_fit, twotone
+from tcoil_lna import measure, model_fit, post, twotone
 from tcoil_lna.measure import MeasurementError
 
 CENTRE = 2.4e9
@@ -142,20 +142,13 @@ def at_centre(network):
     return network.s[index]
 
 
-def noise_db(path):
-    columns = measure.read_wrdata(path, ["inoise_spectrum"])
-    if len(columns["frequency"]) != 1 or abs(columns["frequency"][0] - CENTRE) > 1e3:
-        raise MeasurementError(f"{path} holds no single point at {CENTRE:g} Hz")
-    return measure.noise_figure_db(float(columns["inoise_spectrum"][0]))
-
-
 def record(path, pin_dbm):
     time, values = twotone.read_record(path, "v(rfout)")
     return twotone.intermod(time, values, TONES[0], TONES[1], pin_dbm)
 
 
 def write_levels(path, rows):
-    lines = ["pin_dbm,fund_dbm,im3_dbm"] + [f"{pin:.3f},{fund:.4f},{im3:.4f}" for pin, fund, im3 in rows]
+    lines = [",".join(twotone.LEVEL_COLUMNS)] + [f"{pin:.3f},{fund:.4f},{im3:.4f}" for pin, fund, im3 in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -172,7 +165,7 @@ def run(folder, header, netlist, root):
     network = measure.read_touchstone(folder / "sp_transistors.s2p")
     measure.check_forward(network, 1e9, 4e9)
     transistor_s = at_centre(network)
-    transistor_nf = noise_db(folder / "noise_transistors.txt")
+    transistor_nf = measure.spot_noise_figure_db(folder / "noise_transistors.txt", CENTRE)
     transistor_tones = record(folder / "twotone_transistors.txt", TRANSISTOR_DBM)
     write_levels(folder / "twotone_transistors.csv", [level_row(TRANSISTOR_DBM, transistor_tones)])
 
@@ -190,7 +183,7 @@ def run(folder, header, netlist, root):
     model_runs(folder, header, folder / "lna_model.param")
     model_network = measure.read_touchstone(folder / "sp_model.s2p")
     model_s = at_centre(model_network)
-    model_nf = noise_db(folder / "noise_model.txt")
+    model_nf = measure.spot_noise_figure_db(folder / "noise_model.txt", CENTRE)
     rows = [level_row(level, record(folder / f"twotone_model_{index}.txt", level))
             for index, level in enumerate(MODEL_DBM)]
     write_levels(folder / "twotone_model.csv", rows)
@@ -229,8 +222,7 @@ def main():
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

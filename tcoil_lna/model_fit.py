@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+import skrf
 
 from tcoil_lna.measure import BOLTZMANN, T0, MeasurementError
 
@@ -67,28 +68,17 @@ def admittances(s, frequency):
         raise MeasurementError("not a finite 2x2 S matrix")
     if abs(s[1, 0]) <= abs(s[0, 1]):
         raise MeasurementError("|S21| is not above |S12|: ports swapped or no gain")
-    (s11, s12), (s21, s22) = s
-    z0 = SOURCE_OHMS
-    chain = np.array([
-        [((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21), z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)],
-        [((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * z0), ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)]])
-    (a, b), (c, d) = np.linalg.solve(fixture(frequency), chain)
-    return np.array([[d / b, (b * c - a * d) / b], [-1 / b, a / b]])
+    chain = np.linalg.solve(fixture(frequency), skrf.network.s2a(s[None], SOURCE_OHMS)[0])
+    return skrf.network.z2y(skrf.network.a2z(chain[None]))[0]
 
 
 def scattering(params, frequency):
     """S matrix of the model in the fixture, the inverse of admittances for a unilateral two-port."""
     omega = _omega(frequency)
-    y21 = params["g1"] * allpass(params, frequency)
     y = np.array([[1 / params["r_in"] + 1j * omega * params["c_in"], 0],
-                  [y21, 1 / params["r_out"] + 1j * omega * params["c_out"]]])
-    (y11, y12), (_, y22) = y
-    chain = fixture(frequency) @ np.array([[-y22 / y21, -1 / y21], [(y12 * y21 - y11 * y22) / y21, -y11 / y21]])
-    (a, b), (c, d) = chain
-    z0 = SOURCE_OHMS
-    denominator = a + b / z0 + c * z0 + d
-    return np.array([[(a + b / z0 - c * z0 - d) / denominator, 2 * (a * d - b * c) / denominator],
-                     [2 / denominator, (-a + b / z0 - c * z0 + d) / denominator]])
+                  [params["g1"] * allpass(params, frequency), 1 / params["r_out"] + 1j * omega * params["c_out"]]])
+    chain = fixture(frequency) @ skrf.network.z2a(skrf.network.y2z(y[None]))[0]
+    return skrf.network.a2s(chain[None], SOURCE_OHMS)[0]
 
 
 def linear(s, frequency):

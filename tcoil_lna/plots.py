@@ -24,7 +24,6 @@ S11_MAX_DB = -9
 NF_MAX_DB = 4.5
 NF_AT_GHZ = 2.4
 IIP3_MIN_DBM = -12
-TWOTONE_HEADER = ["pin_dbm", "fund_dbm", "im3_dbm"]
 
 
 def save(figure, path, runs):
@@ -109,12 +108,12 @@ def read_twotone(path, least_rows=1):
             lines = [row for row in csv.reader(handle) if row]
     except csv.Error as error:
         raise measure.MeasurementError(f"{path}: not CSV ({error})") from None
-    if not lines or [name.strip() for name in lines[0]] != TWOTONE_HEADER:
-        raise measure.MeasurementError(f"{path}: header is not {','.join(TWOTONE_HEADER)}")
+    if not lines or [name.strip() for name in lines[0]] != twotone.LEVEL_COLUMNS:
+        raise measure.MeasurementError(f"{path}: header is not {','.join(twotone.LEVEL_COLUMNS)}")
     rows = []
     for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(TWOTONE_HEADER):
-            raise measure.MeasurementError(f"{path}:{number}: {len(fields)} fields, not {len(TWOTONE_HEADER)}")
+        if len(fields) != len(twotone.LEVEL_COLUMNS):
+            raise measure.MeasurementError(f"{path}:{number}: {len(fields)} fields, not {len(twotone.LEVEL_COLUMNS)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:

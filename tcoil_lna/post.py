@@ -30,13 +30,10 @@ def sp(folder):
 
 
 def noise(folder):
-    columns = measure.read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
-    frequency, density = columns["frequency"], columns["inoise_spectrum"]
-    if len(frequency) != 1 or abs(frequency[0] - CENTRE) > 1e3:
-        raise measure.MeasurementError(f"noise.txt holds {list(frequency)} Hz, not the single point {CENTRE:g} Hz")
+    figure_db = measure.spot_noise_figure_db(folder / "noise.txt", CENTRE)
     for instance, share in measure.noise_contributors(folder / "noise_parts.txt")[:5]:
         print(f"contributor {instance}: {100 * share:.1f} % of the output noise")
-    return {"nf_db": measure.noise_figure_db(float(density[0]))}
+    return {"nf_db": figure_db}
 
 
 def esd(folder):
@@ -47,6 +44,12 @@ def esd(folder):
         "vgs_neg_v": negative,
         "vgs_peak_v": measure.worst_magnitude([positive, negative]),
     }
+
+
+def print_figures(figures):
+    """One 'name = value' line a figure, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 BENCHES = {"sp": sp, "noise": noise, "esd": esd}
@@ -65,8 +68,7 @@ def main(argv):
     except measure.MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

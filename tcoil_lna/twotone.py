@@ -8,6 +8,9 @@ from tcoil_lna.measure import MeasurementError, read_wrdata
 
 LOAD_OHMS = 50.0
 
+# columns of a table of two-tone levels, one row an input power
+LEVEL_COLUMNS = ["pin_dbm", "fund_dbm", "im3_dbm"]
+
 
 def read_record(path, column):
     """A transient record on a uniform time grid, as ngspice's linearize leaves it."""
