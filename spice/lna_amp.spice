@@ -33,7 +33,6 @@ xmp_3 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 xmp_4 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 xmp_5 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 xcc IN gp cap_cmim w=50u l=50u
-xcc_bottom gp VSS cparasitic c=25.6f
 xrb VBP gp VSS rppd w=0.5u l=60u
 xrf OUT IN VSS rppd w=2u l=4.0u
 
