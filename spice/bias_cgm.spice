@@ -1,46 +1,62 @@
 * bias_cgm: constant-g_m beta multiplier with start-up and the four bias line generators
 .subckt bias_cgm VBP VBC VBSF VBN VDD VSS
+
+* beta multiplier, K = 4, built from M1's own cell
+* Both NMOS devices are cascoded from the VBC line, so they sit at M1's V_DS and do not follow
+* VDD. Without the cascodes the l = 0.13 um pair moved g_m*R_S by -10 % to +10 % between 1.08
+* and 1.32 V.
 xmn1 d1 vn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xmc1 vn bc d1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xmn2 d2 vn ns VSS sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 xmc2 vp bc d2 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+* R_S about 900 ohm for I_ref near 110 uA
 xrs ns VSS VSS rppd w=1u l=3.22u
 xmp3 vn vp VDD VDD sg13_lv_pmos w=64u l=1u ng=16
 xmp4 vp vp VDD VDD sg13_lv_pmos w=64u l=1u ng=16
+
+* start-up
+* While the loop is off, vp floats near VDD and these devices push current into vn and into the
+* cascode line, which both must rise before any current flows. Once the loop runs, vp sits 0.35 to
+* 0.47 V under bc and within 0.2 V of vn, so they carry at most about 1 nA (ff_cold). sg13_hv
+* devices here left the loop off at ss_cold, because their threshold is above vp - vn there.
 xms1 VDD vp vn VSS sg13_lv_nmos w=1u l=1u
 xms2 VDD vp bc VSS sg13_lv_nmos w=1u l=1u
 
+* VBC, replica of one M2 finger at 1.4 I_ref
+* V(x) is I*R_C, which tracks M1's V_DSsat because the reference holds g_m
 xmp_bc bc vp VDD VDD sg13_lv_pmos w=88u l=1u ng=22
 xmn_bc bc bc nc VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 xrc nc VSS VSS rppd w=1u l=5.93u
+* 4 MHz filter
 xrf_bc bc VBC VSS rppd w=0.5u l=38u
 xcf_bc VBC VSS cap_cmim w=36u l=36u
 
-* VBP replica loop
-xmp_r r bp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xm2_r r bc xr VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-xm1_r xr ri VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
-xrf_r r ri VSS rppd w=0.5u l=60.0u
-
-xmn_c c_x ri VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
-xmc_c c bc c_x VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-xmp_d c c VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
-xmp_c bp c VDD VDD sg13_lv_pmos w=14u l=0.5u ng=7
-xmn_k k_x vn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
-xmc_k bp bc k_x VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+* VBP, one MP finger at I_ref, so that the stage carries about 53 I_ref
+* A loop that held this finger at MP's own V_SD (a stand-in for M1 and a current comparator)
+* left 11 to 21 of 30 samples at ss_cold to ngspice's transient fallback, so VBP is a plain diode
+* and the stage's current follows the supply (bench amp).
+xmp_bp bp bp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1
+xmn_bp dbp vn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xmc_bp bp bc dbp VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xcl_bp bp VDD cap_cmim w=20u l=20u
+* 4 MHz filter, referred to VDD like MP's source
 xrf_bp bp VBP VSS rppd w=0.5u l=38u
 xcf_bp VBP VDD cap_cmim w=36u l=36u
 
-xmp_sf sf vp VDD VDD sg13_lv_pmos w=64u l=1u ng=16
+* VBSF, replica of one M5 finger in its own isolated well at I_ref/2
+xmp_sf sf vp VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 xmn_sf sf sf nsf nsf sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 xwell_sf nsf VDD VSS isolbox w=6u l=6u
-xrsf nsf VSS VSS rppd w=1u l=13.29u
+* sets the tail's V_DS
+xrsf nsf VSS VSS rppd w=1u l=26.6u
+* 4 MHz filter
 xrf_sf sf VBSF VSS rppd w=0.5u l=38u
 xcf_sf VBSF VSS cap_cmim w=36u l=36u
 
-xmp_bn bn vp VDD VDD sg13_lv_pmos w=64u l=1u ng=16
-xmn_bn bn bn VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
+* VBN, tail mirror diode of one M6 finger at I_ref/2
+xmp_bn bn vp VDD VDD sg13_lv_pmos w=32u l=1u ng=8
+xmn_bn bn bn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+* 4 MHz filter
 xrf_bn bn VBN VSS rppd w=0.5u l=38u
 xcf_bn VBN VSS cap_cmim w=36u l=36u
 .ends bias_cgm

@@ -1,16 +1,31 @@
 * sf_buffer: AC-coupled source follower into the 50 ohm load
 .subckt sf_buffer IN OUT VBSF VBN VDD VSS
-xci IN g cap_cmim w=40u l=40u
+* C_I, 3.7 pF
+xci IN g cap_cmim w=50u l=50u
+* R_G, 10 kohm at bcs
 xrg g VBSF VSS rppd w=0.5u l=22u
+
+* M5, nine RF cells of 20 um in an isolated p-well, body at the source
+* Tying the body to the source removes the body effect, which was worth 0.5 to 0.85 dB.
 xm5_0 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xm5_1 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xm5_2 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xm5_3 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xm5_4 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xm5_5 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xm5_6 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xm5_7 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xm5_8 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+* isolation box, 20 x 30 um estimated for the nine cells
 xwell s VDD VSS isolbox w=20u l=30u
-xm6 s VBN VSS VSS sg13_lv_nmos w=320u l=0.5u ng=80
+
+* M6 tail, 90 fingers, a mirror of the one-finger VBN diode (about 4.9 mA at tt)
+xm6 s VBN VSS VSS sg13_lv_nmos w=360u l=0.5u ng=90
+
+* C_O, 10 pF at bcs
 xco s OUT cap_cmim w=86u l=86u
+
+* wire loads
 xwire_g g VSS cparasitic c=10f
 xwire_out OUT VSS cparasitic c=20f
 .ends sf_buffer

@@ -84,19 +84,24 @@ def scattering(params, frequency):
 def linear(s, frequency):
     """R_in, C_in, g1, R_out, C_out and tau from the IP's S matrix at one frequency.
 
-    The model is the unilateral Y model of the IP at its pins, with the DC block and pad taken
-    off: Y11 gives R_in || C_in, Y22 gives R_out || C_out and Y21 the transconductance. Y12 is
-    left out, and that is what the model's S21 error measures. The all-pass takes Y21's phase,
-    lagging by 0 to 360 degrees.
+    The model is a unilateral two-port at the IP's pins, with the DC block and pad taken off.
+    Y11 gives R_in || C_in and Y22 gives R_out || C_out. The transconductance is then chosen so
+    that the model's own S21 in the fixture equals the IP's, because MP's gate-drain capacitance
+    makes Y12 large enough that Y21 alone misses S21 by more than half a decibel. The all-pass
+    takes that transconductance's phase, lagging by 0 to 360 degrees.
     """
     y = admittances(s, frequency)
     r_in, c_in = _rc(y[0, 0], frequency, "Y11")
     r_out, c_out = _rc(y[1, 1], frequency, "Y22")
+    params = {"r_in": r_in, "c_in": c_in, "g1": 1.0, "g3": 0.0, "r_out": r_out, "c_out": c_out, "tau": 0.0, "en": 0.0}
+
+    # S21 of the unilateral model is proportional to its transconductance
+    transconductance = complex(np.asarray(s)[1, 0]) / scattering(params, frequency)[1, 0]
 
     # each section lags by 2 atan(omega tau), so two share the phase equally
-    lag = -np.angle(y[1, 0]) % (2 * math.pi)
-    return {"r_in": r_in, "c_in": c_in, "g1": float(abs(y[1, 0])), "g3": 0.0, "r_out": r_out, "c_out": c_out,
-            "tau": math.tan(lag / 4) / _omega(frequency), "en": 0.0}
+    lag = -np.angle(transconductance) % (2 * math.pi)
+    params.update(g1=float(abs(transconductance)), tau=math.tan(lag / 4) / _omega(frequency))
+    return params
 
 
 def noise(params, nf_db, frequency):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from tcoil_lna import measure, model_fit, twotone
 from tcoil_lna.measure import MeasurementError
@@ -160,6 +161,17 @@ def test_linear_round_trip():
     fitted = model_fit.linear(model_fit.scattering(PARAMS, LOW), LOW)
     for name in ("r_in", "c_in", "g1", "r_out", "c_out", "tau"):
         assert fitted[name] == pytest.approx(PARAMS[name], rel=1e-6)
+
+
+def test_fit_keeps_s21_of_a_bilateral_two_port():
+    s = model_fit.scattering(PARAMS, LOW)
+    y = model_fit.admittances(s, LOW)
+    y[0, 1] = -0.05 * y[1, 0]
+    chain = model_fit.fixture(LOW) @ skrf.network.z2a(skrf.network.y2z(y[None]))[0]
+    bilateral = skrf.network.a2s(chain[None], 50.0)[0]
+    fitted = model_fit.linear(bilateral, LOW)
+    assert model_fit.scattering(fitted, LOW)[1, 0] == pytest.approx(bilateral[1, 0], rel=1e-9)
+    assert abs(fitted["g1"] - PARAMS["g1"]) > 0.01 * PARAMS["g1"]
 
 
 def test_swapped_ports_refused():
