@@ -1,8 +1,9 @@
 * core_esd: +/-0.3 A pulses into the pad of the unpowered lna_core through the coil model
 .include $ROOT/spice/tcoil.spice
+.include $ROOT/spice/tcoil_cd.spice
 
 * VDD is left open and floats on the core's own capacitance
-xcoil pad ct in tcoil cd=1329f
+xcoil pad ct in tcoil cd={tcoil_cd}
 xdut pad ct in out vbp vbc vdd 0 lna_core
 cpad pad 0 40f
 ipad 0 pad pulse(0 0.3 5n 2n 2n 100n 1)
