@@ -19,16 +19,22 @@ option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 
+* M1's V_GS and the nodes around MP
+* The extracted core must name MP's gate xamp.gp as the schematic does, or v_gp finds no net.
 tran 0.1n 130n
 let vgs = v(in)
-wrdata esd_pos.txt vgs
-meas tran vgs_max_v max vgs
+let v_vdd = v(vdd)
+let v_gp = v(xdut.xamp.gp)
+let v_out = v(out)
+wrdata esd_pos.txt vgs v_vdd v_gp v_out
 meas tran vdd_max_v max v(vdd)
 
 alter @ipad[pulse] = [ 0 -0.3 5n 2n 2n 100n 1 ]
 tran 0.1n 130n
 let vgs = v(in)
-wrdata esd_neg.txt vgs
-meas tran vgs_min_v min vgs
+let v_vdd = v(vdd)
+let v_gp = v(xdut.xamp.gp)
+let v_out = v(out)
+wrdata esd_neg.txt vgs v_vdd v_gp v_out
 .endc
 .end

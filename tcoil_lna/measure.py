@@ -217,3 +217,14 @@ def worst_magnitude(peaks):
     if not peaks:
         raise MeasurementError("no peaks to compare")
     return max(abs(peak) for peak in peaks)
+
+
+def input_device_peaks(path):
+    """Signed peaks of M1's V_GS and MP's V_GS and V_GD in one pulse's wrdata file, whose node
+    voltages are against VSS. MP's V_GS is taken as V(VDD) - V(gp), positive with the gate below the source."""
+    columns = read_wrdata(path, ["vgs", "v_vdd", "v_gp", "v_out"])
+    return {
+        "vgs_m1": signed_peak(columns["vgs"]),
+        "vgs_mp": signed_peak(columns["v_vdd"] - columns["v_gp"]),
+        "vgd_mp": signed_peak(columns["v_gp"] - columns["v_out"]),
+    }

@@ -37,13 +37,12 @@ def noise(folder):
 
 
 def esd(folder):
-    positive = measure.signed_peak(measure.read_wrdata(folder / "esd_pos.txt", ["vgs"])["vgs"])
-    negative = measure.signed_peak(measure.read_wrdata(folder / "esd_neg.txt", ["vgs"])["vgs"])
-    return {
-        "vgs_pos_v": positive,
-        "vgs_neg_v": negative,
-        "vgs_peak_v": measure.worst_magnitude([positive, negative]),
-    }
+    figures = {}
+    for polarity in ("pos", "neg"):
+        for part, peak in measure.input_device_peaks(folder / f"esd_{polarity}.txt").items():
+            figures[f"{part}_{polarity}_v"] = peak
+    figures["vgs_peak_v"] = measure.worst_magnitude(list(figures.values()))
+    return figures
 
 
 def print_figures(figures):

@@ -125,6 +125,23 @@ def test_worst_peak_in_both_orders():
     assert measure.worst_magnitude([2.1, -2.6]) == pytest.approx(2.6)
 
 
+@pytest.mark.parametrize("case, peaks", [
+    ("pulse_pos.txt", {"vgs_m1": 2.1, "vgs_mp": 1.2, "vgd_mp": 1.4}),
+    ("pulse_neg.txt", {"vgs_m1": -1.3, "vgs_mp": 1.6, "vgd_mp": -1.5}),
+    ("pulse_mp_pos.txt", {"vgs_m1": 1.9, "vgs_mp": -0.3, "vgd_mp": 2.2}),
+    ("pulse_mp_neg.txt", {"vgs_m1": -1.7, "vgs_mp": 2.4, "vgd_mp": -2.1}),
+])
+def test_input_device_peaks(case, peaks):
+    # MP's V_GS is V(VDD) - V(gp) and its V_GD is V(gp) - V(OUT): a reversed difference flips the sign
+    assert measure.input_device_peaks(CASES / case) == pytest.approx(peaks, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["pulse_nan.txt", "pulse_truncated.txt", "pulse_m1_only.txt", "missing.txt"])
+def test_broken_pulse_fails(name):
+    with pytest.raises(measure.MeasurementError):
+        measure.input_device_peaks(CASES / name)
+
+
 def test_waveform_with_nan_fails():
     with pytest.raises(measure.MeasurementError, match="NaN"):
         measure.read_wrdata(CASES / "pulse_nan.txt", ["vgs"])
@@ -173,6 +190,26 @@ def test_post_esd_needs_both_polarities(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "pulse_neg.txt", tmp_path / "esd_neg.txt")
     code, output = _run_post(monkeypatch, capsys, tmp_path, "esd")
     assert code == 0 and "vgs_peak_v = 2.1" in output.out
+
+
+@pytest.mark.parametrize("case, binding, worst", [("pulse", "vgs_m1_pos_v", 2.1), ("pulse_mp", "vgs_mp_neg_v", 2.4)])
+def test_post_esd_prints_every_part_and_the_worst(tmp_path, monkeypatch, capsys, case, binding, worst):
+    # M1 in the positive pulse binds in one case, MP in the negative pulse in the other
+    for polarity in ("pos", "neg"):
+        shutil.copy(CASES / f"{case}_{polarity}.txt", tmp_path / f"esd_{polarity}.txt")
+    code, output = _run_post(monkeypatch, capsys, tmp_path, "esd")
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in output.out.splitlines())}
+    parts = [f"{part}_{polarity}_v" for polarity in ("pos", "neg") for part in ("vgs_m1", "vgs_mp", "vgd_mp")]
+    assert code == 0 and sorted(figures) == sorted([*parts, "vgs_peak_v"])
+    assert figures["vgs_peak_v"] == pytest.approx(worst, abs=1e-6)
+    assert abs(figures[binding]) == pytest.approx(worst, abs=1e-6)
+
+
+def test_post_esd_refuses_a_garbled_pulse(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "pulse_pos.txt", tmp_path / "esd_pos.txt")
+    shutil.copy(CASES / "pulse_truncated.txt", tmp_path / "esd_neg.txt")
+    code, output = _run_post(monkeypatch, capsys, tmp_path, "esd")
+    assert code == 1 and output.out == "" and "esd_neg.txt" in output.err
 
 
 def test_post_noise_prints_nf(tmp_path, monkeypatch, capsys):
