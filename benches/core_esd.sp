@@ -1,8 +1,9 @@
 * core_esd: +/-0.3 A pulses into the pad of the unpowered lna_core through the coil model
 .include $ROOT/spice/tcoil.spice
+.include $ROOT/spice/tcoil_cd.spice
 
 * VDD is left open and floats on the core's own capacitance
-xcoil pad ct in tcoil cd=1329f
+xcoil pad ct in tcoil cd={tcoil_cd}
 xdut pad ct in out vbp vbc vdd 0 lna_core
 cpad pad 0 40f
 ipad 0 pad pulse(0 0.3 5n 2n 2n 100n 1)
@@ -18,16 +19,22 @@ option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 
+* M1's V_GS and the nodes around MP
+* The extracted core must name MP's gate xamp.gp as the schematic does, or v_gp finds no net.
 tran 0.1n 130n
 let vgs = v(in)
-wrdata esd_pos.txt vgs
-meas tran vgs_max_v max vgs
+let v_vdd = v(vdd)
+let v_gp = v(xdut.xamp.gp)
+let v_out = v(out)
+wrdata esd_pos.txt vgs v_vdd v_gp v_out
 meas tran vdd_max_v max v(vdd)
 
 alter @ipad[pulse] = [ 0 -0.3 5n 2n 2n 100n 1 ]
 tran 0.1n 130n
 let vgs = v(in)
-wrdata esd_neg.txt vgs
-meas tran vgs_min_v min vgs
+let v_vdd = v(vdd)
+let v_gp = v(xdut.xamp.gp)
+let v_out = v(out)
+wrdata esd_neg.txt vgs v_vdd v_gp v_out
 .endc
 .end
