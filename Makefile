@@ -1,4 +1,8 @@
 # tcoil_lna: benches, tests and sign-off
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+
 CONFIG := signoff/tcoil_lna.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 TYPICAL_BENCHES := cd sp noise esd tran
@@ -7,14 +11,45 @@ RECORDS := doc/records
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := diode cd amp tran
 
+PACKAGES := build/packages.stamp
+GDS := build/gds/lna_core.gds
+MERGED := build/merged/lna_core.spice
+CORE_SCHEMATICS := $(addprefix spice/,lna_core.spice esd_diodes.spice rail_clamp.spice lna_amp.spice)
+
+# signoff sim exits with 1 for a missed row as well as for a failed run. Rows miss while the
+# circuits change, so we let a 1 through when a row was missed and every row was measured.
+# A crash or a missing netlist leaves its rows not measured, and a bench without rows prints
+# no row at all, so both still fail.
+SIMULATE = simulate() { \
+	local output status=0; \
+	output=$$(signoff sim "$$@" 2>&1) || status=$$?; \
+	sed '/^Not a sign-off/d' <<< "$$output"; \
+	if [ $$status -eq 1 ] && grep -q '^row [^ ,]*, missed' <<< "$$output" \
+		&& ! grep -q '^row [^ ,]*, not measured' <<< "$$output"; then status=0; fi; \
+	[ $$status -eq 0 ] || echo "signoff sim $$* exited with $$status"; \
+	return $$status; \
+}
+
+define SIGNOFF_RUNS
+signoff run signoff/lna_core.toml
+signoff run $(CONFIG)
+endef
+
 .PHONY: all sim test model diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png
 
 all: test
 
+# Python packages
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # typical-corner benches, one after another
-sim:
-	@for bench in $(TYPICAL_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+sim: $(MERGED) | $(PACKAGES)
+	@$(SIMULATE); \
+	for bench in $(TYPICAL_BENCHES); do \
+		simulate $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 # the Verilog-A model, compiled from source
@@ -25,54 +60,60 @@ build/model/lna.osdi: model/lna.va
 	openvaf model/lna.va -o $@
 
 # what CI runs
-test: extract model
+test: extract model | $(PACKAGES)
 	python3 -m pytest -q -rx tests
-	signoff run signoff/lna_core.toml
-	signoff run $(CONFIG)
+	$(SIGNOFF_RUNS)
 
-signoff: extract model
-	signoff run signoff/lna_core.toml
-	signoff run $(CONFIG)
+signoff: extract model | $(PACKAGES)
+	$(SIGNOFF_RUNS)
 
 # block benches, recorded at every corner; amp also at both ends of the supply range
+# The diode bench holds lna_core, so it runs on the extraction. amp and rppd_noise need none.
+diode: $(MERGED)
+
 diode rppd_noise:
 	@mkdir -p $(RECORDS)
-	@{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
-	  for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner | grep -v '^Not a sign-off'; done; \
+	@$(SIMULATE); \
+	{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
+	  for corner in $(CORNERS); do simulate $(CONFIG) $@ --corner $$corner || exit 1; done; \
 	} | tee $(RECORDS)/$@.txt
 
 amp:
 	@mkdir -p $(RECORDS)
-	@{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
+	@$(SIMULATE); \
+	{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
 	  for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) $@ --corner $$corner | grep -v '^Not a sign-off'; \
-		signoff sim $(CONFIG) $@ --corner $$corner --at vdd=1.08,1.32 | grep -v '^Not a sign-off'; \
+		simulate $(CONFIG) $@ --corner $$corner || exit 1; \
+		simulate $(CONFIG) $@ --corner $$corner --at vdd=1.08,1.32 || exit 1; \
 	  done; \
 	} | tee $(RECORDS)/$@.txt
 
 # each block's shortest bench at the crossings of the ranges, failures recorded too
-crossings:
+# Every crossing is run before a failed one fails the target, so the record is complete.
+crossings: $(MERGED)
 	@mkdir -p $(RECORDS)
-	@{ echo "# crossing corners, schematic, made by 'make crossings' on $$(date -u +%F)"; \
+	@$(SIMULATE); \
+	{ echo "# crossing corners, schematic, made by 'make crossings' on $$(date -u +%F)"; \
+	  failed=0; \
 	  for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-		output=$$(signoff sim crossings/tcoil_lna.toml $$bench --corner $$corner --samples 0 2>&1); status=$$?; \
-		echo "$$output" | grep -v '^Not a sign-off'; \
-		[ $$status -eq 0 ] || echo "$$bench $$corner: signoff sim exited with $$status"; \
+		simulate crossings/tcoil_lna.toml $$bench --corner $$corner --samples 0 || failed=1; \
 	  done; done; \
+	  exit $$failed; \
 	} | tee $(RECORDS)/crossings.txt
 
 # gain against input power at 2.4 GHz, transistors, at the corner of least headroom
-compression:
+compression: $(MERGED)
 	@mkdir -p $(RECORDS)
-	@{ echo "# compression bench, schematic, made by 'make compression' on $$(date -u +%F)"; \
+	@$(SIMULATE); \
+	{ echo "# compression bench, schematic, made by 'make compression' on $$(date -u +%F)"; \
 	  for corner in tt ss_cold; do \
-		signoff sim $(CONFIG) $@ --corner $$corner | grep -v '^Not a sign-off'; \
+		simulate $(CONFIG) $@ --corner $$corner || exit 1; \
 		grep '^step' build/signoff/tcoil_lna.sim.$@/spec/$@/$$corner/run.log | sed "s/^/$$corner /"; \
 	  done; \
 	} | tee $(RECORDS)/$@.txt
 
 # g_m/I_D tables of the kit's devices
-tables:
+tables: | $(PACKAGES)
 	python3 -m tcoil_lna.gmid
 
 # ngspice outputs that the measurement tests read
@@ -87,13 +128,21 @@ plots: layout_png
 	python3 -m tcoil_lna.plots doc
 
 # drawn core and its picture for the datasheet
-layout:
+# make layout always redraws, as the clamp-gate fault's build expects; the GDS file is redrawn
+# only when its script is newer.
+layout: | $(PACKAGES)
+	python3 layout/lna_core.py
+
+$(GDS): layout/lna_core.py | $(PACKAGES)
 	python3 layout/lna_core.py
 
 # the netlist that the IP's rows simulate
-extract: layout
+# The schematics are prerequisites because signoff extract runs LVS against them first.
+extract: $(MERGED)
+
+$(MERGED): $(GDS) $(CORE_SCHEMATICS) layout/merge_esd.py signoff/lna_core.toml signoff/lna_core.limits.toml
 	signoff extract signoff/lna_core.toml
-	python3 layout/merge_esd.py build/extracted/lna_core.spice build/merged/lna_core.spice
+	python3 layout/merge_esd.py build/extracted/lna_core.spice $@
 
 layout_png: layout
 	python3 layout/render.py doc/lna_core.png

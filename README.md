@@ -106,11 +106,16 @@ SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failure
 list.
 
 ```
-make layout  # draws build/gds/lna_core.gds and prints the 0.3 A path's metal resistance
-make sim     # the typical-corner benches: cd, sp, noise, esd, tran
+make sim     # installs the Python packages, draws and extracts lna_core, then runs cd, sp, noise, esd and tran at tt
+make test    # what CI runs: the extraction and the model, the pytest suite, then signoff run on both configurations
+make layout  # redraws build/gds/lna_core.gds and prints the 0.3 A path's metal resistance
 make model   # compiles model/lna.va with OpenVAF to build/model/lna.osdi
-make test    # what CI runs: the layout, the pytest suite, then signoff run on both configurations
 ```
+
+On a fresh clone, `make sim` takes about four minutes before its first bench, most of it in
+Magic's extraction. The packages, the drawing and the extraction are rebuilt only when their
+sources change. A bench that crashes or lacks a netlist makes the target fail, while a row that
+misses its limit is printed and the target goes on.
 
 `signoff/lna_core.toml` judges the drawn core alone (DRC, LVS, extraction, its esd row and the
 clamp-gate layout fault), and `signoff/tcoil_lna.toml` judges the whole IP with the extracted core,
