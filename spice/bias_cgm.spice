@@ -46,7 +46,8 @@ xcf_bp VBP VDD cap_cmim w=36u l=36u
 * VBSF, replica of one M5 finger in its own isolated well at I_ref/2
 xmp_sf sf vp VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 xmn_sf sf sf nsf nsf sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-xwell_sf nsf VDD VSS isolbox w=6u l=6u
+* its n-well tied to the p-well as in sf_buffer
+xwell_sf nsf nsf VSS isolbox w=6u l=6u
 * sets the tail's V_DS
 xrsf nsf VSS VSS rppd w=1u l=26.6u
 * 4 MHz filter
