@@ -49,7 +49,10 @@ xcc IN gp cap_cmim w=50u l=50u
 xrb VBP gp VSS rppd w=0.5u l=60u
 
 * R_F, about 560 ohm
-* No DC current is pulled at IN. A pull-up would centre OUT at ss_hot but empty the lower side of
-* the window at ff_cold, and a pull-down does the reverse (bench amp).
 xrf OUT IN VSS rppd w=2u l=4u
+
+* R_PU, about 8 kohm from VDD into IN, which sets OUT about 40 mV under V_GS1
+* It opens the upper side of OUT's window at 1.08 V, where the two-tone run at ss_cold clips,
+* and takes the same from the lower side at ff_cold, which has 2 dB of IIP3 to spare (bench model).
+xrpu VDD IN VSS rppd w=0.5u l=15.4u
 .ends lna_amp
