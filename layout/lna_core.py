@@ -4,7 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("lna_core.py: PDK_ROOT is not set. Point it at the folder that holds ihp-sg13g2.")
+KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+if not KLAYOUT.is_dir():
+    sys.exit(f"lna_core.py: {KLAYOUT} does not exist. PDK_ROOT must hold ihp-sg13g2.")
 sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
@@ -30,16 +34,16 @@ LARGE_C, HOLD2_COUNT, COUPLE_COUNT = 100, 6, 8
 # 50 x 100 um, in the schematic as here.
 HALF_W = LARGE_C / 2
 
-# amplifier (spice/lna_amp.spice)
+# amplifier (spice/lna_amp.spice): RF cells of w um in ng fingers, rppd and cmim as w, l
 M1_CELLS, M1_W, M1_NG = 20, 12, 6
 M2_CELLS, M2_W, M2_NG = 6, 20, 10
+MP_CELLS, MP_W, MP_NG = 6, 20, 10
 LV_L = 0.13
-LOAD_W, LOAD_NG = 240, 60
-BLEED_W, BLEED_NG = 160, 40
-PMOS_L = 0.5
-R_D = (6, 5.78)
-R_F = (2, 2.98)
-R_PU = (0.5, 7.48)
+R_F = (2, 4.0)
+R_B = (0.5, 60)
+C_C = (50, 50)
+# rppd from IN to VSS or from VDD to IN as (net, w, l), None when the stage has none
+R_PULL = None
 
 # C_B (spice/lna_core.spice), PAD on the top plate
 CB_SIDE = 9.42
@@ -313,10 +317,11 @@ def report():
     print(f"worst current density {worst_density:.1f} mA/um, {verdict} the {DENSITY_BUDGET:.0f} mA/um budget")
 
 
-def label(cell, net, metal, area):
+def label(cell, net, metal, area, pin=True):
     x1, y1, x2, y2 = area
     layer = LAYERS[metal][0]
-    cell.shapes(layout.layer(layer, 2)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+    if pin:
+        cell.shapes(layout.layer(layer, 2)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
     cell.shapes(layout.layer(layer, 25)).insert(db.DText(net, snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
 
 
@@ -352,13 +357,22 @@ def via_pad(cell, bottom, top, x, y, size=0.8):
     return stack(cell, bottom, top, (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
 
-def riser(cell, area, vdd_bottom, width=2.0, stacked=False):
-    """A Metal3 strap from a Metal1 bar (or a bar already stacked to Metal3) up into the VDD rail."""
+def riser(cell, area, vdd_bottom, width=2.0):
+    """A Metal3 strap from a Metal1 bar up into the VDD rail."""
     x, _ = middle(area)
     half = min(width, area[2] - area[0]) / 2
-    if not stacked:
-        stack(cell, "m1", "m3", (x - half, area[1], x + half, area[3]))
+    stack(cell, "m1", "m3", (x - half, area[1], x + half, area[3]))
     box(cell, "m3", x - half, area[1], x + half, vdd_bottom + 1.0)
+
+
+def vdd_strips(cell, bar, vdd_bottom):
+    """Metal3 to TopMetal2 strips from a bar already stacked to Metal3 up into the VDD rail. Each stays
+    under the 30 um slit width, and they stand 5 um apart because TM2.bR asks that of wide TopMetal2
+    running side by side over 50 um."""
+    count = int((bar[2] - bar[0] + 5.0) // (STRAP + 5.0)) + 1
+    pitch = (bar[2] - bar[0] + 5.0) / count
+    return [stack(cell, "m3", "tm2", (bar[0] + k * pitch, bar[1], bar[0] + (k + 1) * pitch - 5.0, vdd_bottom))
+            for k in range(count)]
 
 
 def ground(cell, area, rail_top):
@@ -368,78 +382,109 @@ def ground(cell, area, rail_top):
 
 
 def amp(top, x, rail_top):
-    """M1's cells in a row on the VSS rail. M2 and the PMOS load above M1's left part, the bleed
-    mirrored onto the x bar over its right part. R_F, R_D, R_PU and C_B stand on the left, between
-    the IN hub along the bottom and the OUT wire."""
-    m1_row = Row("m1", "nmos", [(M1_W, M1_NG)] * M1_CELLS, LV_L, gate="bar", outer="p", gap=1.3)
-    m2_row = Row("m2", "nmos", [(M2_W, M2_NG)] * M2_CELLS, LV_L, gate="bar")
-    load_row = Row("load", "pmos", [(LOAD_W, LOAD_NG)], PMOS_L, gate="bar", outer="n")
-    bleed_row = Row("bleed", "pmos", [(BLEED_W, BLEED_NG)], PMOS_L, gate="bar", outer="n")
-    zone = 56.0
-    xm = x + zone
+    """M1's cells in a row on the VSS rail, M2 on their drains and MP mirrored onto M2's drains, so that
+    OUT runs between the NMOS stack and MP and MP's sources and well face the VDD strips. C_B, R_F and
+    the pull resistor stand on the left between the IN hub and the OUT wire, C_C and R_B above them."""
+    bar = 0.8
+    m1_row = Row("m1", "nmos", [(M1_W, M1_NG)] * M1_CELLS, LV_L, gate="bar", outer="p", gap=1.3, bar=bar)
+    m2_row = Row("m2", "nmos", [(M2_W, M2_NG)] * M2_CELLS, LV_L, gate="bar", bar=bar)
+    mp_row = Row("mp", "pmos", [(MP_W, MP_NG)] * MP_CELLS, LV_L, gate="bar", outer="n", bar=bar)
+    cc_w, cc_l = C_C
+
+    # columns of the left part
+    cursor = x + 1.0
+    if R_PULL:
+        pull_x = cursor
+        cursor += R_PULL[1] + 3.0
+    cc_x = cursor
+    cb_x = cursor
+    cursor += CB_SIDE + 2.6
+    island_x = cursor + 1.5
+    cursor += 5.0
+    rf_w, rf_l = R_F
+    rf_x = cursor + rf_w + 2.7
+    jog_x = rf_x + 2 * rf_w + 3.7
+    xm = jog_x + 3.0
+    tab_x = cc_x + cc_w - 4.0
+    rb_x = cc_x + cc_w + 2.1
+    if not (cc_x + 0.5 < island_x - 1.5 and island_x + 1.5 < tab_x and jog_x + 2.0 < tab_x):
+        raise ValueError("C_C is too narrow for the IN island and the gp tab")
+
+    # NMOS stack and MP
     m1 = m1_row.place(top, xm, rail_top + 3.0)
     ground(top, (m1.extent[0] + 0.02, m1.extent[1] + 0.02, m1.extent[2] - 0.02, m1.down_bar[3]), rail_top)
-    m2 = m2_row.place(top, xm, m1.up_bar[1] + 1.1 + m2_row.bar)
-    load = load_row.place(top, xm, m2.up_bar[3] + 3.0 + load_row.bar + 0.3 + load_row.height, mirror=True)
-    bleed_x = xm + load_row.right + 3.0
-    bleed = bleed_row.place(top, bleed_x, m1.up_bar[1] + bleed_row.bar + 0.3 + bleed_row.height, mirror=True)
-    if bleed.extent[2] > m1.extent[2]:
-        raise ValueError("the bleed overhangs M1's x bar")
+    width = max(m2_row.right, mp_row.right)
+    stack_x = max(xm + (m1_row.right - width) / 2, rb_x + R_B[0] + 3.0)
+    m2 = m2_row.place(top, stack_x, m1.up_bar[3] + bar + 1.1)
+    mp = mp_row.place(top, stack_x, m2.y + m2_row.height + mp_row.height + 0.6 + 2 * bar, mirror=True)
+    stack(top, "m1", "m3", (min(m1.up_bar[0], m2.down_bar[0]), m1.up_bar[1], max(m1.up_bar[2], m2.down_bar[2]), m2.down_bar[3]))
+    out = stack(top, "m1", "m2", shared(m2, mp))
 
-    out = (min(m2.up_bar[0], load.up_bar[0]), m2.up_bar[1], max(m2.up_bar[2], load.up_bar[2]), load.up_bar[3])
-    stack(top, "m1", "m2", out)
-    supplies = []
-    for row in (load, bleed):
-        supply = (row.extent[0] + 0.02, row.down_bar[1], row.extent[2] - 0.02, row.extent[3] - 0.02)
-        stack(top, "m1", "m3", supply)
-        supplies.append(supply)
-
-    # VBP, on Metal3 between load and bleed
-    vbp_x = (load.extent[2] + bleed.extent[0]) / 2
-    for gate in (bleed.gate_bar, load.gate_bar):
-        box(top, "m2", min(gate[0], vbp_x - 0.4), gate[1], max(gate[2], vbp_x + 0.4), gate[3])
-        via_pad(top, "m2", "m3", vbp_x, middle(gate)[1])
-    box(top, "m3", vbp_x - 0.4, middle(bleed.gate_bar)[1] - 0.4, vbp_x + 0.4, middle(load.gate_bar)[1] + 0.4)
+    # The cells' own pSD would leave notches under 0.31 um (pSD.b) between them, so one pSD covers the row.
+    box(top, "psd", mp.active[0] - 0.18, mp.active[1] - 0.3, mp.active[2] + 0.18, mp.active[3] + 0.3)
+    supply = stack(top, "m1", "m3", (mp.extent[0] + 0.02, mp.down_bar[1], mp.extent[2] - 0.02, mp.extent[3] - 0.02))
 
     # IN hub and OUT wire
     gate = m1.gate_bar
     box(top, "m2", x + 1.0, gate[1], gate[0] + 0.5, gate[3])
     hub = box(top, "m2", x + 1.0, gate[1] - 0.4, xm - 0.5, gate[3])
-    out_wire = box(top, "m2", x + 30.0, out[1], out[0] + 0.5, out[3])
+    box(top, "m2", jog_x, out[1], out[0] + 0.5, out[3])
+
+    # gp wire from MP's gate bar to C_C's tab
+    gp = mp.gate_bar
+    box(top, "m2", tab_x, gp[1], gp[0] + 0.5, gp[3])
+    gp_wire = box(top, "m2", tab_x, gp[1], stack_x - 0.5, gp[1] + 1.0)
 
     # R_F and dummies
-    rf_x, rf_y = x + 48.0, hub[3] + 2.0
+    rf_y = hub[3] + 2.0
     bottom, head = resistor(top, rf_x, rf_y, *R_F)
     dummies(top, rf_x, rf_y, *R_F, 1.5)
     box(top, "m1", bottom[0], hub[1], bottom[2], bottom[3])
     stack(top, "m1", "m2", (bottom[0], hub[1], bottom[2], hub[3]))
-    box(top, "m1", head[0], head[1], head[2], out_wire[3])
-    stack(top, "m1", "m2", (head[0], out_wire[1], head[2], out_wire[3]))
+    head = stack(top, "m1", "m2", (head[0], head[1], head[2], head[3] + 0.5))
+    box(top, "m2", head[0], head[1], jog_x + 1.0, head[3])
+    box(top, "m2", jog_x, min(head[1], out[1]), jog_x + 1.0, max(head[3], out[3]))
 
-    # R_D and dummies
-    rd_x, rd_y = x + 32.0, out_wire[3] + 1.5
-    bottom, head = resistor(top, rd_x, rd_y, *R_D)
-    dummies(top, rd_x, rd_y, *R_D, 1.5)
-    box(top, "m1", bottom[0], out_wire[1], bottom[2], bottom[3])
-    stack(top, "m1", "m2", (bottom[0], out_wire[1], bottom[2], out_wire[3]))
-    box(top, "m1", head[0], head[1], head[2], head[3] + 1.5)
-    feeds = [(head[0], head[3] + 0.3, head[2], head[3] + 1.5)]
-
-    # R_PU
-    pu_x, pu_y = x + 14.0, hub[3] + 2.0
-    bottom, head = resistor(top, pu_x, pu_y, *R_PU)
-    box(top, "m1", bottom[0] - 0.2, hub[1], bottom[2] + 0.2, bottom[3])
-    stack(top, "m1", "m2", (bottom[0] - 0.2, hub[1], bottom[2] + 0.2, hub[3]))
-    box(top, "m1", head[0] - 0.2, head[1], head[2] + 0.2, head[3] + 1.5)
-    feeds.append((head[0] - 0.2, head[3] + 0.3, head[2] + 0.2, head[3] + 1.5))
+    # pull resistor
+    feeds = []
+    if R_PULL:
+        net, w, l = R_PULL
+        bottom, end = resistor(top, pull_x, hub[3] + 2.0, w, l)
+        box(top, "m1", bottom[0] - 0.2, hub[1], bottom[2] + 0.2, bottom[3])
+        stack(top, "m1", "m2", (bottom[0] - 0.2, hub[1], bottom[2] + 0.2, hub[3]))
+        box(top, "m1", end[0] - 0.2, end[1], end[2] + 0.2, end[3] + 1.5)
+        if net == "VSS":
+            ground(top, (end[0] - 0.2, end[1], end[2] + 0.2, end[3] + 1.5), rail_top)
+        elif net == "VDD":
+            feeds.append((end[0] - 0.2, end[3] + 0.3, end[2] + 0.2, end[3] + 1.5))
+        else:
+            raise ValueError(f"R_PULL goes to VSS or VDD, not {net}")
 
     # C_B, bottom plate down to the hub
-    cb_x, cb_y = x + 1.0, hub[3] + 4.0
+    cb_y = hub[3] + 4.0
     _, plate = mim(top, cb_x, cb_y, CB_SIDE, CB_SIDE)
     box(top, "m5", cb_x + 1.0, hub[1], cb_x + 3.0, cb_y)
     stack(top, "m2", "m5", (cb_x + 1.0, hub[1], cb_x + 3.0, hub[3] + 1.0))
-    return {"in": hub, "out": out, "vbp": load.gate_bar, "vbc": m2.gate_bar, "pad": plate,
-            "supplies": supplies, "vdd": feeds, "right": m1.extent[2]}
+
+    # C_C, top plate down to the hub, bottom plate down to the gp wire
+    cc_y = max(cb_y + CB_SIDE, head[3], gp_wire[3]) + 3.0
+    mim(top, cc_x, cc_y, cc_w, cc_l)
+    stack(top, "m2", "tm1", (island_x - 1.5, hub[1], island_x + 1.5, hub[1] + 3.0))
+    box(top, "tm1", island_x - 1.5, hub[1], island_x + 1.5, cc_y + 2.0)
+    stack(top, "m2", "m5", (tab_x, gp_wire[1], tab_x + 3.0, gp_wire[3]))
+    box(top, "m5", tab_x, gp_wire[1], tab_x + 3.0, cc_y)
+
+    # R_B beside C_C, VBP at its top
+    rb_w, rb_l = R_B
+    bottom, head = resistor(top, rb_x, gp_wire[3] + 1.5, rb_w, rb_l)
+    box(top, "m1", bottom[0] - 0.2, gp_wire[1], bottom[2] + 0.2, bottom[3])
+    stack(top, "m1", "m2", (bottom[0] - 0.2, gp_wire[1], bottom[2] + 0.2, gp_wire[3]))
+    box(top, "m1", head[0] - 0.2, head[1], head[2] + 0.2, head[3] + 1.0)
+    vbp = stack(top, "m1", "m2", (head[0] - 0.2, head[3] + 0.2, head[2] + 0.2, head[3] + 1.0))
+
+    right = max(m1.extent[2], mp.extent[2] + 1.0)
+    return {"in": hub, "out": out, "vbp": vbp, "vbc": m2.gate_bar, "gp": gp_wire, "pad": plate, "supply": supply,
+            "vdd": feeds, "right": right}
 
 
 def diodes(top, x, rail_top):
@@ -723,18 +768,12 @@ def build():
     vss_trunk = (c["vss_trunk"][0], rail_top, c["vss_trunk"][2], c["vss_trunk"][3])
     stack(top, "m3", "tm2", vss_trunk)
 
-    # D_up's sources reach the VDD rail in strips. Each stays under the 30 um slit width, and they
-    # stand 5 um apart because TM2.bR asks that of wide TopMetal2 running side by side over 50 um.
+    # D_up's and MP's sources up to the VDD rail
     bar = d["vdd_bar"]
-    count = int((bar[2] - bar[0] + 5.0) // (STRAP + 5.0)) + 1
-    pitch = (bar[2] - bar[0] + 5.0) / count
-    strips = []
-    for k in range(count):
-        strips.append(stack(top, "m3", "tm2", (bar[0] + k * pitch, bar[1], bar[0] + (k + 1) * pitch - 5.0, vdd_bottom)))
+    strips = vdd_strips(top, bar, vdd_bottom)
+    vdd_strips(top, a["supply"], vdd_bottom)
 
     # small supplies
-    for area in a["supplies"]:
-        riser(top, area, vdd_bottom, stacked=True)
     for area in a["vdd"] + t["feeds"]:
         riser(top, area, vdd_bottom)
 
@@ -769,6 +808,7 @@ def build():
     label(top, "OUT", "m2", a["out"])
     label(top, "VBP", "m2", a["vbp"])
     label(top, "VBC", "m2", a["vbc"])
+    label(top, "xamp.gp", "m2", a["gp"], pin=False)
 
     paths(a, d, c, vdd_bottom, vdd_trunk, vss_trunk, strips, port)
     return top
