@@ -43,7 +43,7 @@ R_F = (2, 4.0)
 R_B = (0.5, 60)
 C_C = (50, 50)
 # rppd from IN to VSS or from VDD to IN as (net, w, l), None when the stage has none
-R_PULL = None
+R_PULL = ("VDD", 0.5, 15.4)
 
 # C_B (spice/lna_core.spice), PAD on the top plate
 CB_SIDE = 9.42
