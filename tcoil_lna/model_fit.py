@@ -45,12 +45,13 @@ def control_transfer(params, frequency):
     return rfin * allpass(params, frequency)
 
 
-def _rc(admittance, frequency, what):
+def _rc(admittance, frequency, what, inductive=False):
+    """R || C of an admittance; with inductive=True an inductive part gives C = 0 instead of failing."""
     if admittance.real <= 0:
         raise MeasurementError(f"{what} {admittance:.4g} S has no positive real part: no R || C fits it")
-    if admittance.imag < 0:
+    if admittance.imag < 0 and not inductive:
         raise MeasurementError(f"{what} {admittance:.4g} S is inductive: no R || C fits it")
-    return 1 / admittance.real, admittance.imag / _omega(frequency)
+    return 1 / admittance.real, max(admittance.imag, 0.0) / _omega(frequency)
 
 
 def fixture(frequency):
@@ -88,10 +89,13 @@ def linear(s, frequency):
     Y11 gives R_in || C_in and Y22 gives R_out || C_out. The transconductance is then chosen so
     that the model's own S21 in the fixture equals the IP's, because MP's gate-drain capacitance
     makes Y12 large enough that Y21 alone misses S21 by more than half a decibel. The all-pass
-    takes that transconductance's phase, lagging by 0 to 360 degrees.
+    takes that transconductance's phase, lagging by 0 to 360 degrees. An input that looks
+    inductive at the fit frequency (the stage's loop lags) keeps its R_in and gets no C_in, since a
+    negative capacitance would make the model unstable in a transient. S21 is still matched, and
+    only the model's S11 differs.
     """
     y = admittances(s, frequency)
-    r_in, c_in = _rc(y[0, 0], frequency, "Y11")
+    r_in, c_in = _rc(y[0, 0], frequency, "Y11", inductive=True)
     r_out, c_out = _rc(y[1, 1], frequency, "Y22")
     params = {"r_in": r_in, "c_in": c_in, "g1": 1.0, "g3": 0.0, "r_out": r_out, "c_out": c_out, "tau": 0.0, "en": 0.0}
 

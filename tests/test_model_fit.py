@@ -174,6 +174,27 @@ def test_fit_keeps_s21_of_a_bilateral_two_port():
     assert abs(fitted["g1"] - PARAMS["g1"]) > 0.01 * PARAMS["g1"]
 
 
+def test_inductive_input_keeps_s21():
+    s = model_fit.scattering(PARAMS, LOW)
+    y = model_fit.admittances(s, LOW)
+    y[0, 0] = y[0, 0].real - 1j * abs(y[0, 0].imag)
+    chain = model_fit.fixture(LOW) @ skrf.network.z2a(skrf.network.y2z(y[None]))[0]
+    inductive = skrf.network.a2s(chain[None], 50.0)[0]
+    fitted = model_fit.linear(inductive, LOW)
+    assert fitted["c_in"] == 0.0
+    assert fitted["r_in"] == pytest.approx(PARAMS["r_in"], rel=1e-6)
+    assert model_fit.scattering(fitted, LOW)[1, 0] == pytest.approx(inductive[1, 0], rel=1e-9)
+
+
+def test_inductive_output_refused():
+    s = model_fit.scattering(PARAMS, LOW)
+    y = model_fit.admittances(s, LOW)
+    y[1, 1] = y[1, 1].real - 1j * abs(y[1, 1].imag)
+    chain = model_fit.fixture(LOW) @ skrf.network.z2a(skrf.network.y2z(y[None]))[0]
+    with pytest.raises(MeasurementError, match="Y22.*inductive"):
+        model_fit.linear(skrf.network.a2s(chain[None], 50.0)[0], LOW)
+
+
 def test_swapped_ports_refused():
     with pytest.raises(MeasurementError, match="swapped"):
         model_fit.linear(model_fit.scattering(PARAMS, LOW).T, LOW)
