@@ -8,7 +8,7 @@ rbond bond vdd 0.2
 xdecap vdd 0 decap
 
 xbias vbp vbc vbsf vbn vdd 0 bias_cgm
-xamp in out vbp vbc vdd 0 lna_amp
+xamp in out vbp vbc vdd 0 gp lna_amp
 xbuffer out rfout vbsf vbn vdd 0 sf_buffer
 rload rfout 0 50
 

@@ -16,11 +16,10 @@ set wr_singlescale
 set wr_vecnames
 
 * M1's V_GS and the nodes around MP
-* The extracted core must name MP's gate xamp.gp as the schematic does, or v_gp finds no net.
 tran 0.1n 130n
 let vgs = v(xdut.in)
 let v_vdd = v(vdd)
-let v_gp = v(xdut.xcore.xamp.gp)
+let v_gp = v(xdut.xcore.mp_gate)
 let v_out = v(xdut.out)
 wrdata esd_pos.txt vgs v_vdd v_gp v_out
 meas tran vdd_max_v max v(vdd)
@@ -30,7 +29,7 @@ alter @ipad[pulse] = [ 0 -0.3 5n 2n 2n 100n 1 ]
 tran 0.1n 130n
 let vgs = v(xdut.in)
 let v_vdd = v(vdd)
-let v_gp = v(xdut.xcore.xamp.gp)
+let v_gp = v(xdut.xcore.mp_gate)
 let v_out = v(xdut.out)
 wrdata esd_neg.txt vgs v_vdd v_gp v_out
 meas tran ct_min_v min v(xdut.ct)

@@ -1,5 +1,5 @@
 * lna_amp: current-reuse cascoded common-source stage with resistive shunt feedback
-.subckt lna_amp IN OUT VBP VBC VDD VSS
+.subckt lna_amp IN OUT VBP VBC VDD VSS GP
 
 * M1, twenty RF cells of 12 um (240 um, about 5.9 mA at tt, g_m/I_D near 9.5)
 * Each RF instance carries 40 ohm of gate resistance (rgo), so twenty cells keep it near 2 ohm.
@@ -35,18 +35,18 @@ xm2_5 OUT VBC x VSS sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 
 * MP, six RF cells of 20 um, common source from VDD and carrying M1's current
 * Its C_gd is Miller-multiplied at IN, so MP stays at six cells (g_mP near 28 mS at tt).
-xmp_0 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
-xmp_1 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
-xmp_2 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
-xmp_3 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
-xmp_4 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
-xmp_5 OUT gp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+xmp_0 OUT GP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+xmp_1 OUT GP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+xmp_2 OUT GP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+xmp_3 OUT GP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+xmp_4 OUT GP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+xmp_5 OUT GP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 
 * C_C, 3.7 pF, bottom plate on MP's gate
 * The bottom plate's 26 fF to the substrate would cost S11 at 4 GHz on IN, and MP's gate can take it.
-xcc IN gp cap_cmim w=50u l=50u
+xcc IN GP cap_cmim w=50u l=50u
 * R_B, 31 kohm, corner with C_C near 1.4 MHz
-xrb VBP gp VSS rppd w=0.5u l=60u
+xrb VBP GP VSS rppd w=0.5u l=60u
 
 * R_F, about 560 ohm
 xrf OUT IN VSS rppd w=2u l=4u
