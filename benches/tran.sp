@@ -27,7 +27,9 @@ rpace pace 0 1meg
 * restarts the loop in about 1 us, while at ss_cold it stays off without the start-up device.
 vhold hold 0 pwl(0 0 1 0)
 shold xdut.xbias.vn 0 hold 0 swhold
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+* 1 kohm on, so that the held operating point is not stiff. The start-up devices then lift vn
+* to about 70 mV at ss_cold, far under the reference's threshold.
+.model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .control
 set num_threads=1
@@ -36,7 +38,23 @@ set num_threads=1
 option method=trap
 save v(vdd_ip) vsupply#branch v(xdut.xbias.ns) v(rfout)
 
+* release run, first
+* The supply is steady at its final value and the operating point is taken with the hold on.
+* The hold opens at 0.2 us and the run goes on for 10.8 us after that, so a dead start-up reads
+* above the limit. Steps of 10 ns are fine enough here because there is no tone. The run must end
+* before the pacing source starts at 11.025 us. It runs before the ramp because its operating point
+* did not converge at ss_cold when ngspice started it from the end of the ramp run.
+let ramp = @vsupply[pwl]
+let vdd_set = ramp[3]
+alter @vsupply[pwl] = [ 0 $&vdd_set 1 $&vdd_set ]
+alter @vhold[pwl] = [ 0 1 0.2u 1 0.201u 0 2 0 ]
+tran 1n 11u 0 10n
+meas tran ns_held find v(xdut.xbias.ns) at=0.1u
+set release_plot = $curplot
+
 * ramp run
+alter @vsupply[pwl] = [ 0 0 10u $&vdd_set ]
+alter @vhold[pwl] = [ 0 0 1 0 ]
 tran 1n 11.03u 0 1n
 
 * I_ref flows through R_S, so V(xdut.xbias.ns) is I_ref times a fixed resistance and settles
@@ -66,29 +84,22 @@ meas tran int_cos integ vcos from=11.025u to=11.03u
 meas tran int_sin integ vsin from=11.025u to=11.03u
 let amp_out = 2*sqrt(int_cos^2 + int_sin^2)/5n
 let gain_db = 20*log10(amp_out/10m)
-set ramp_figures = ( $&ns_final $&vdd_final $&t_ramp_us $&p_mw $&gain_db $&ns_drift )
+set ramp_figures = ( $&ns_final $&t_ramp_us $&p_mw $&gain_db $&ns_drift )
 
-* release run
-* The supply is steady at its final value and the operating point is taken with the hold on.
-* The hold opens at 0.2 us and the run goes on for 10.8 us after that, so a dead start-up reads
-* above the limit. Steps of 10 ns are fine enough here because there is no tone. The run must end
-* before the pacing source starts at 11.025 us.
-alter @vsupply[pwl] = [ 0 $ramp_figures[2] 1 $ramp_figures[2] ]
-alter @vhold[pwl] = [ 0 1 0.2u 1 0.201u 0 2 0 ]
-tran 1n 11u 0 10n
+* release record against the ramp run's final reference
+setplot $release_plot
 let ns_final = $ramp_figures[1]
 let outside = abs(v(xdut.xbias.ns) - ns_final) gt 0.05*ns_final
 let last_out = vecmax(outside*time)
 let t_release_us = 1e6*(last_out - 0.2u)
 
-let t_ramp_us = $ramp_figures[3]
-let p_mw = $ramp_figures[4]
-let gain_db = $ramp_figures[5]
+let t_ramp_us = $ramp_figures[2]
+let p_mw = $ramp_figures[3]
+let gain_db = $ramp_figures[4]
 
 * A reference that never left its held level, or still moves at the end of the ramp record, has
 * not started within the record, so both times read as the whole release record (10.8 us).
-meas tran ns_held find v(xdut.xbias.ns) at=0.1u
-let drift = $ramp_figures[6]
+let drift = $ramp_figures[5]
 if ns_final < 10*ns_held + 1m
   let t_ramp_us = 10.8
   let t_release_us = 10.8

@@ -3,24 +3,24 @@
 tcoil_lna is a 1 to 4 GHz low-noise amplifier for IHP SG13G2 with its own ESD protection at the
 input pad. The pad diodes sit at the centre tap of a bridged T-coil, which turns their capacitance
 into part of a 50 ohm artificial line, and the amplifier's matched input terminates that line. A
-cascoded common-source stage with resistive shunt feedback gives the input match and the gain, and
-an AC-coupled source follower drives the 50 ohm load. A constant-g_m beta multiplier biases both
+cascoded common-source stage with resistive shunt feedback, in its current-reuse form (an NMOS and a
+PMOS both driven from IN and carrying one current), gives the input match and the gain, and an
+AC-coupled source follower in an isolated p-well drives the 50 ohm load. A constant-g_m beta multiplier biases both
 stages, and an RC-triggered clamp carries the pad current between the rails when the chip is
 unpowered.
 
 ```
             L1           L2                        VBP VBC
  RFIN o---+--^^^^--+ CT --^^^^--+------+ IN          |   |
-  (pad)   |        |            |      |      +------+---+------+
-          |   D_up (hv pmos) to VDD    +------| lna_amp: M1, M2  |--+ OUT
-          |   D_dn (hv nmos) to VSS    |      | PMOS load, bleed |  |
-          |                            |      | R_D, R_F, R_PU   |  |
+  (pad)   |        |            |      |      +------+---+-------+
+          |   D_up (hv pmos) to VDD    +------| lna_amp: M1, M2, |--+ OUT
+          |   D_dn (hv nmos) to VSS    |      | MP via C_C, R_B, |  |
+          |                            |      | R_F, R_PU        |  |
           +-----------| C_B |----------+      +------------------+  |
                                                                     |
-  rail_clamp (VDD to VSS)       sf_buffer: C_I, M5, tail M6, C_O ---+--o RFOUT
+  rail_clamp (VDD to VSS)       sf_buffer: C_I, M5 (isolbox), M6, C_O --o RFOUT
   decap (VDD to VSS)            bias_cgm -> VBP VBC VBSF VBN
 ```
-
 lna_core (the pad diodes, the rail clamp, the amplifier and C_B) is drawn and extracted; the coil,
 the follower, the bias and the decap are still schematics.
 
@@ -31,9 +31,9 @@ the follower, the bias and the decap are still schematics.
 | lna_core | `spice/lna_core.spice`, `layout/lna_core.py` | esd_diodes, rail_clamp, lna_amp and C_B; drawn from the kit's PCells |
 | esd_diodes | `spice/esd_diodes.spice` | D_up 2.7 mm of sg13_hv_pmos and D_dn 1.1 mm of sg13_hv_nmos, gated diodes in 50 um fingers |
 | rail_clamp | `spice/rail_clamp.spice` | 1 us RC trigger, three hv inverters with held nodes, 120 pF gate coupling, 40 mm sg13_hv_nmos clamp |
-| lna_amp | `spice/lna_amp.spice` | M1 (20 RF cells, 240 um), cascode M2, PMOS load at l = 0.5 um, bleed PMOS, R_D, R_F, R_PU |
-| sf_buffer | `spice/sf_buffer.spice` | C_I, R_G, follower M5 (6 RF cells), tail M6, C_O |
-| bias_cgm | `spice/bias_cgm.spice` | cascoded beta multiplier built from M1's cell, start-up, four filtered bias lines |
+| lna_amp | `spice/lna_amp.spice` | M1 (20 RF cells, 240 um), cascode M2 (6 cells), MP (6 RF cells of sg13_lv_pmos, 120 um) driven through C_C (3.7 pF) and biased through R_B, R_F, R_PU |
+| sf_buffer | `spice/sf_buffer.spice` | C_I, R_G, follower M5 (9 RF cells) in an isolbox with its body and n-well at its source, tail M6, C_O |
+| bias_cgm | `spice/bias_cgm.spice` | cascoded beta multiplier built from M1's cell, start-up, four filtered bias lines (VBP from one MP finger, VBSF from one M5 finger in its own isolbox) |
 | decap | `spice/decap.spice` | 44 pF of cap_cmim with series damping |
 
 ## Results

@@ -268,3 +268,84 @@ The same fault lowers S21 at 2.4 GHz by 3.3 to 3.5 dB (model bench), and a secon
 against the s21 row, which is met at ff_cold. Sign-off judges a fault by whole rows, and the s21 row
 already fails at ss_hot without the fault, so that entry could catch nothing and was dropped. The
 other rows were not run under the fault.
+
+## Current-reuse stage
+
+The second drawn design replaced the PMOS load, R_D and the bleed by MP, six sg13_lv_pmos RF cells
+whose gate follows IN through C_C, so the stage has g_m1 + g_mP at one current. The notes below are
+the failures met on the way. Figures are from `signoff sim signoff/tcoil_lna.toml BENCH --schematic`
+of 2026-12-23 unless they name the extracted core.
+
+### A replica loop for VBP would not find its operating point
+The first VBP generator held one MP finger at MP's own V_SD: the finger fed a scaled stand-in of M1
+and M2 whose gate sat at its drain, a mirror sensed the stand-in's current and a PMOS mirror
+compared it with I_ref at the VBP node. It gave the stage 17 % less current at ss_hot than at tt,
+against 24 % for a plain diode, but at ss_cold ngspice's sparse solver met NaN in gmin stepping and
+fell back to a transient operating point in 11 to 21 of 30 mismatch samples (bench sp, 30 samples).
+KLU and pivrel = 0.01 helped single runs but not the samples. VBP is now one MP finger as a diode at
+I_ref, which left no sample to the transient fallback. The cost is that the stage's current follows
+the supply (5.31, 6.08 and 6.68 mA at 1.08, 1.2 and 1.32 V at tt, `make amp`).
+
+### The isolation boxes stopped the pulse runs
+With the isolbox n-wells on VDD the esd bench stopped with "timestep too small" at every corner: at
+the end of the positive pulse the follower's p-well sits 0.35 V above the collapsing VDD, and in the
+negative pulse MP (its gate pulled down through C_C) drains VDD to -0.42 V, below the substrate. The
+kit's box model stalls ngspice once a junction is forward biased past its depletion limit: a box
+alone, its n-well swept below the substrate, stops at -0.26 V, and only the corner diode of the deep
+n-well (php 0.51 V, so 0.255 V) does so when each diode is tried alone. Tolerances, gmin, trap
+integration and cshunt did not help. Both boxes now have their n-well on their own p-well (the
+follower's source and the VBSF replica's source). The p-well to n-well junction then never
+conducts, and the n-well to substrate junction stays reverse biased in operation and within its
+limit in both pulses. It also takes the p-well to n-well capacitance off the follower's source:
+S21 at ss_hot rose from 9.47 to 9.78 dB.
+
+### The model's Y21 missed S21 by 0.7 to 0.9 dB
+MP's C_gd ties IN to OUT, so Y12 of the IP is no longer small and the unilateral Y model built from
+Y11, Y22 and Y21 missed the transistors' S21 at 2.4 GHz by 0.68 dB at ss_cold (model bench), over
+the model_s21 row. The transconductance is now chosen so that the model's own S21 in the fixture
+equals the transistors' at 2.4 GHz, with R_in, C_in, R_out and C_out still from Y11 and Y22. The
+row then checks the compiled model against the fit, and the band error (about 2 dB over 1 to 4 GHz)
+is printed beside it. An input that looks inductive at 2.4 GHz, which the follower-tail fault gave at
+ff_cold (Y11 = 20.2 - j1.6 mS), keeps its R_in with no C_in instead of stopping the fit, since a
+negative capacitance would make the model unstable in a transient.
+
+### IIP3 at ss_cold is set by the follower and the top of OUT's window
+With no DC current at IN the model gave -11.64 dBm at ss_cold, 0.36 dB over the row. A two-tone run
+at -30 dBm a tone, read at IN, OUT and RFOUT, put IM3 at -56 dBc on OUT and -50 dBc on RFOUT at
+ss_cold, so the follower (3.4 mA there, against 4.9 mA at tt) adds about as much as the stage. An
+8 kohm pull-up into IN lowers OUT by 25 to 35 mV and gave -11.06 dBm; 5 kohm gave -10.93 dBm but
+left 52 mV under OUT at ff_cold. Another 0.45 mA in the follower gave only 0.23 dB and would break the
+power row. The 8 kohm pull-up was kept, and the budget's -10 dBm at ss_cold is not reached.
+
+### OUT's window is short of +/-0.15 V
+At 1.08 V the stack leaves 0.30 V at ss_hot for both sides and M1's margin (M1 0.20 V, M2 0.24 V
+and MP 0.34 V of V_DSsat), so +/-0.15 V with 30 mV on M1 cannot fit there. With the pull-up, OUT has
+0.102 V down and 0.253 V up at tt, 0.167 V and 0.120 V at ss_hot with 11 mV of margin on M1,
+0.257 V and 0.156 V at ss_cold, and 0.076 V and 0.402 V at ff_cold (`make amp`). A pull-up centres
+the slow corners and a pull-down the fast ones, because the window needed moves with the supply
+while OUT sits at V_GS1. The iip3 row, which this window serves, is met at every corner.
+
+### More stage current lowered S21
+Seven MP cells, or six cells of eleven and twelve fingers, raised the stage's current to 6.5 to
+7.1 mA at tt and lowered the least S21 at ss_hot from 9.0 to 8.8 dB, because MP's C_gd and drain
+add to OUT and its Miller share to IN. A wider follower (nine cells) and a 3.7 pF C_I gained
+0.2 dB, and 0.5 mA more in the follower 0.1 dB.
+
+### The esd benches could not find MP's gate in the extraction
+The extraction names inner nets by the schematic's path with the dot replaced (xamp.gp becomes
+xamp_gp), so v(xdut.xcore.xamp.gp) found no vector on the extracted core. MP's gate is now a port of
+lna_amp, wired to the net mp_gate of lna_core, which both views name alike.
+
+### Layout of the new amplifier
+Each pmos PCell brings its own pSD, and at the 0.5 um gap between MP's cells the shapes were
+0.14 um apart (pSD.b, 0.31 um): one pSD now covers the row. The Metal1 end of a 0.5 um rppd was too
+narrow for R_B's via array and is widened by 0.2 um on each side. In the first drawing MP's gate bar
+ran 0.3 um beside OUT and OUT's strips crossed it, 14.4 fF of gate to OUT that acts like a Miller
+capacitance at IN. M2 and MP are now turned over, so that no gate bar lies between the drain strips
+and OUT: gate to OUT fell to 3.2 fF and the wiring on OUT from about 61 to 42 fF.
+
+### Start-up at ss_cold ends close to the tone
+The reference settles 1.36 us after the supply reaches 90 % at ss_cold, and VBP's filter after
+it, so the tran bench's power window (10.5 to 11 us) reads 4.7 mW at ss_cold against 8.2 mW from the
+operating point, and its 2.4 GHz gain 12.5 dB against 13.7 dB of S21. The power row is at tt
+alone, and the function row is met there with 3.5 dB to spare, so the bench is left as it is.
