@@ -1,13 +1,15 @@
 Design review
 =============
 
-The architecture was reviewed twice. The first round came before any circuit was designed: the
+The architecture was reviewed three times. The first round came before any circuit was designed: the
 reviewers had only the specification and the architecture, worked concrete cases through them by hand
 and with small calculations, and ran no circuit simulation. Two more cases (P1 and P2) came later from
 a reading of the architecture. The second round came after the first cut had run every row at every
 corner. Its findings (F1 and F2 from building the first cut, S1 to S5 from one reviewer who read the
 revised plan with the first cut's records) changed the plan, and the second cut is built to it. The
-last column names the run that shows each case, with its figure where the run has been made, and says
+third round came after the second cut's drawn core missed s21, s11, nf, function and yield at
+ss_hot: one reviewer read the specification and the plan revised for the current-reuse stage, and
+the current design is built to it. The last column names the run that shows each case, with its figure where the run has been made, and says
 whether the figure comes from the schematic or the extracted core.
 
 First round
@@ -174,3 +176,67 @@ drawn core.
      - Row esd at ss_hot and ``make diode``. Schematic at ss_hot: the rail peaks at 1.009 V against
        0.943 V settled (0.066 V of overshoot); at ss_cold 1.065 V against 0.973 V, whose settled value
        is over the 0.95 V budget while the sum stays under 2.35 V.
+
+Third round
+-----------
+
+Schematic figures are from ``signoff sim signoff/tcoil_lna.toml BENCH --schematic`` or the make
+targets of 2026-12-23 on the current-reuse stage; extracted figures are from the sign-off run of
+2026-12-23 on the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A pull-up into IN lowers OUT, so it cannot open the window below OUT, where the sweep's point had
+       54 mV (tt) and 25 mV (ff_cold) before M2 left saturation; IIP3 then sits near -12 dBm.
+     - serious
+     - OUT set by the DC current at IN in either direction, with +/-0.15 V of window at every corner
+       and ff_hot_low; the follower given the current its swing needs at ss_cold.
+     - ``make amp`` (schematic): with an 8 kohm pull-up OUT has 0.102 V down and 0.253 V up at tt,
+       0.167 and 0.120 V at ss_hot, 0.257 and 0.156 V at ss_cold, 0.076 and 0.402 V at ff_cold. The
+       window needed moves with the supply while OUT sits at V_GS1, so no fixed current centres it,
+       and at ss_hot the stack leaves 0.30 V for both sides; the +/-0.15 V target is missed and listed
+       (out_window). A two-tone run by section put the follower's IM3 on a par with the stage's at
+       ss_cold. Row iip3, extracted: -11.62 dBm at ss_cold (worst) to -9.65 dBm, met, short of the
+       -10 dBm budget (design notes, section IIP3 at ss_cold). COMPRESSION_LINE
+   * - T2
+     - MP's source is VDD and the follower's load current returns through VDD, so the supply
+       impedance (6 to 7 ohm) degenerates MP and feeds OUT back into the stage.
+     - moderate
+     - The amp bench carries the bond wire and decap and prints the supply impedance; the decap's
+       damping is a design figure of the stage. A 1 nF decap was refused for its MIM area.
+     - ``make amp`` (schematic): 4.7 to 5.2 ohm at 1 and 4 GHz at every corner and supply. Row s21 at
+       ss_hot: 9.78 dB on the schematic, 10.52 dB extracted, met.
+   * - T3
+     - The S21 budget counted input-network gain that a matched input cannot give; the plain follower
+       loses 5.45 dB at ss_hot, so the stage needs about 15.5 dB at 4 GHz.
+     - serious
+     - Input network budgeted at 0 +/- 0.5 dB and the follower at -5.5 dB.
+     - Section gains at 4 GHz at ss_hot (schematic, a probe of V(IN), V(OUT) and V(RFOUT)): input
+       network +0.19 dB, stage 14.74 dB, follower -5.04 dB, S21 9.89 dB; at tt -0.83, 16.97 and
+       -4.54 dB. Row s21, extracted: 10.52 dB at ss_hot, met.
+   * - T4
+     - The coil and diodes lose 0.52 dB at 1.33 pF and count 1.23 times at 85 C, so the flipped
+       follower's 0.3 dB would break the nf budget.
+     - serious
+     - Loss term corrected; the flipped follower only if the plain one's NF at ss_hot is 3.8 dB or
+       less.
+     - Row nf at ss_hot: 3.94 dB on the schematic, over 3.8 dB, so the plain follower was kept, and
+       S21 is met with it. The five largest contributors at ss_hot (schematic): MP 38.7 %, M1 27.0 %,
+       R_F 14.2 %, the coil 7.9 %, M5 4.1 %. Extracted: 3.63 dB at ss_hot, met; its ranking is per
+       finger and names R_F (15.9 %), the coil (8.7 %), M5 (4.2 %) and M6 (2.1 %).
+   * - T5
+     - rppd is 10 % off at the passive corners, so a constant-g_m reference cannot hold g_m within
+       +/-10 %, and g_mP is a PMOS that the NMOS reference does not set.
+     - serious (project item)
+     - The item becomes (g_m1 + g_mP)*R_F within +/-10 % of tt at every corner and supply.
+     - ``make amp`` (schematic): 47.16 at tt, 40.16 at ss_hot (-14.8 %), 41.64 at ss_cold, 52.72 at
+       ff_cold (+11.8 %); at tt 42.92 at 1.08 V and 50.14 at 1.32 V. Missed and listed
+       (gm_tracking): VBP is a plain MP finger at I_ref, so the stage's current follows the supply.
