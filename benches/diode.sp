@@ -10,7 +10,7 @@ iup 0 ct_up pulse(0 0.3 5n 2n 2n 100n 1)
 xdn 0 ct_dn 0 out_dn 0 0 0 0 lna_core
 idn 0 ct_dn pulse(0 -0.3 5n 2n 2n 100n 1)
 
-* rail clamp, into VDD with the load PMOS held off and CT on the rail
+* rail clamp, into VDD with MP held off through VBP and CT on the rail
 xrail 0 rail 0 out_rail rail 0 rail 0 lna_core
 irail 0 rail pulse(0 0.3 5n 2n 2n 100n 1)
 

@@ -51,7 +51,7 @@ xrb VBP GP VSS rppd w=0.5u l=60u
 * R_F, about 560 ohm
 xrf OUT IN VSS rppd w=2u l=4u
 
-* R_PU, about 8 kohm from VDD into IN, which sets OUT about 40 mV under V_GS1
+* R_PU, about 8 kohm from VDD into IN, which sets OUT 30 to 50 mV under V_GS1
 * It opens the upper side of OUT's window at 1.08 V, where the two-tone run at ss_cold clips,
 * and takes the same from the lower side at ff_cold, which has 2 dB of IIP3 to spare (bench model).
 xrpu VDD IN VSS rppd w=0.5u l=15.4u

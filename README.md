@@ -102,7 +102,7 @@ extraction. The layout fault that leaves the clamp's gate open is caught by LVS.
 | rail peak and settled value across the clamp | 0.96 and 0.88 V | 1.06 and 0.97 V (ss_cold) | schematic, `make diode` |
 
 C_D at the centre tap is 1.329 pF at tt on the extracted core (bench cd), within 0.01 % of the value
-the coil and C_B are sized for. The core measures about 1068 x 451 um (0.48 mm2), most of it the
+the coil and C_B are sized for. The core measures 1071 x 451 um (0.48 mm2), most of it the
 clamp and its MIM.
 
 What is missed, and why, is in `signoff/pending`, which CI prints. The design notes
