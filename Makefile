@@ -74,7 +74,7 @@ diode: $(MERGED)
 diode rppd_noise:
 	@mkdir -p $(RECORDS)
 	@$(SIMULATE); \
-	{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
+	{ echo "# $@ bench, lna_core extracted where the bench holds it, made by 'make $@' on $$(date -u +%F)"; \
 	  for corner in $(CORNERS); do simulate $(CONFIG) $@ --corner $$corner || exit 1; done; \
 	} | tee $(RECORDS)/$@.txt
 
@@ -93,7 +93,7 @@ amp:
 crossings: $(MERGED)
 	@mkdir -p $(RECORDS)
 	@$(SIMULATE); \
-	{ echo "# crossing corners, schematic, made by 'make crossings' on $$(date -u +%F)"; \
+	{ echo "# crossing corners, lna_core extracted where the bench holds it, made by 'make crossings' on $$(date -u +%F)"; \
 	  failed=0; \
 	  for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 		simulate crossings/tcoil_lna.toml $$bench --corner $$corner --samples 0 || failed=1; \
@@ -102,12 +102,13 @@ crossings: $(MERGED)
 	} | tee $(RECORDS)/crossings.txt
 
 # gain against input power at 2.4 GHz, transistors, at the corner of least headroom
+# The two corners run side by side, since each takes over an hour on the extracted core.
 compression: $(MERGED)
 	@mkdir -p $(RECORDS)
 	@$(SIMULATE); \
-	{ echo "# compression bench, schematic, made by 'make compression' on $$(date -u +%F)"; \
+	{ echo "# compression bench, lna_core extracted, other blocks schematic, made by 'make compression' on $$(date -u +%F)"; \
+	  simulate $(CONFIG) $@ --corner tt,ss_cold -j 2 || exit 1; \
 	  for corner in tt ss_cold; do \
-		simulate $(CONFIG) $@ --corner $$corner || exit 1; \
 		grep '^step' build/signoff/tcoil_lna.sim.$@/spec/$@/$$corner/run.log | sed "s/^/$$corner /"; \
 	  done; \
 	} | tee $(RECORDS)/$@.txt
