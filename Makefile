@@ -14,6 +14,9 @@ CROSSING_BENCHES := diode cd amp tran
 PACKAGES := build/packages.stamp
 GDS := build/gds/lna_core.gds
 MERGED := build/merged/lna_core.spice
+# drawn blocks other than lna_core, each with its script layout/NAME.py and configuration signoff/NAME.toml
+BLOCKS := sf_buffer bias_cgm decap
+BLOCK_EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 CORE_SCHEMATICS := $(addprefix spice/,lna_core.spice esd_diodes.spice rail_clamp.spice lna_amp.spice)
 
 # signoff sim exits with 1 for a missed row as well as for a failed run. Rows miss while the
@@ -35,7 +38,7 @@ signoff run signoff/lna_core.toml
 signoff run $(CONFIG)
 endef
 
-.PHONY: all sim test model diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png
+.PHONY: all sim test model diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png blocks
 
 all: test
 
@@ -134,16 +137,27 @@ plots: layout_png
 layout: | $(PACKAGES)
 	python3 layout/lna_core.py
 
-$(GDS): layout/lna_core.py | $(PACKAGES)
+$(GDS): layout/lna_core.py layout/draw.py | $(PACKAGES)
 	python3 layout/lna_core.py
 
-# the netlist that the IP's rows simulate
-# The schematics are prerequisites because signoff extract runs LVS against them first.
-extract: $(MERGED)
+# the other drawn blocks
+build/gds/%.gds: layout/%.py layout/draw.py | $(PACKAGES)
+	python3 layout/$*.py
 
-$(MERGED): $(GDS) $(CORE_SCHEMATICS) layout/merge_esd.py signoff/lna_core.toml signoff/lna_core.limits.toml
+build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml signoff/blocks.limits.toml
+	signoff extract signoff/$*.toml
+
+blocks: $(BLOCK_EXTRACTED)
+
+# the netlists that the IP's rows simulate
+# The schematics are prerequisites because signoff extract runs LVS against them first.
+extract: $(MERGED) $(BLOCK_EXTRACTED)
+
+build/extracted/lna_core.spice: $(GDS) $(CORE_SCHEMATICS) signoff/lna_core.toml signoff/lna_core.limits.toml
 	signoff extract signoff/lna_core.toml
+
+$(MERGED): build/extracted/lna_core.spice layout/merge_esd.py
 	python3 layout/merge_esd.py build/extracted/lna_core.spice $@
 
 layout_png: layout
-	python3 layout/render.py doc/lna_core.png
+	python3 layout/render.py $(GDS) doc/lna_core.png
