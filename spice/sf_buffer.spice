@@ -16,20 +16,17 @@ xm5_5 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xm5_6 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xm5_7 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xm5_8 VDD g s s sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-* isolation box, 20 x 30 um estimated for the nine cells, its n-well tied to the p-well
+* isolation box as drawn (68.5 x 9.5 um outside its n-well ring), its n-well tied to the p-well
 * With the n-well on VDD, the unpowered pad pulses forward-bias the box's junctions past the point
 * where ngspice's model of them stops converging (bench esd). Tied to the source, the p-well to
 * n-well junction never conducts and no longer loads the source, and the n-well to substrate
 * junction stays reverse biased in operation.
-xwell s s VSS isolbox w=20u l=30u
+xwell s s VSS isolbox w=9.5u l=68.5u
 
 * M6 tail, 90 fingers, a mirror of the one-finger VBN diode (about 4.9 mA at tt)
 xm6 s VBN VSS VSS sg13_lv_nmos w=360u l=0.5u ng=90
 
-* C_O, 10 pF at bcs
-xco s OUT cap_cmim w=86u l=86u
-
-* wire loads
-xwire_g g VSS cparasitic c=10f
-xwire_out OUT VSS cparasitic c=20f
+* C_O, 10 pF at bcs in two halves, bottom plates on the source
+xco_0 OUT s cap_cmim w=43u l=86u
+xco_1 OUT s cap_cmim w=43u l=86u
 .ends sf_buffer
