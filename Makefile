@@ -147,6 +147,18 @@ build/gds/%.gds: layout/%.py layout/draw.py | $(PACKAGES)
 build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml signoff/blocks.limits.toml
 	signoff extract signoff/$*.toml
 
+# Magic extracts no isolbox, so a block that holds one is simulated from Magic's netlist of its
+# schematic without the boxes, with each box added as drawn once the GDS shows it tied and filled
+# as the schematic says. The block's configuration names that netlist as its extracted one.
+ISOLATED := sf_buffer bias_cgm
+
+build/isolbox/%.spice: build/gds/%.gds spice/%.spice layout/isolbox.py signoff/blocks.limits.toml
+	python3 layout/isolbox.py split $*
+	signoff extract build/isolbox/$*.toml --to build/isolbox/magic
+	python3 layout/isolbox.py join $*
+
+$(ISOLATED:%=build/extracted/%.spice): build/extracted/%.spice: build/isolbox/%.spice
+
 blocks: $(BLOCK_EXTRACTED)
 
 # the netlists that the IP's rows simulate

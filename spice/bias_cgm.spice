@@ -1,5 +1,6 @@
 * bias_cgm: constant-g_m beta multiplier with start-up and the four bias line generators
 .subckt bias_cgm VBP VBC VBSF VBN VDD VSS
+* The layout's shorted dummies (pair row, PMOS row, beside R_S, R_C and R_SF) are not listed.
 
 * beta multiplier, K = 4, built from M1's own cell
 * Both NMOS devices are cascoded from the VBC line, so they sit at M1's V_DS and do not follow
@@ -7,10 +8,12 @@
 * and 1.32 V.
 xmn1 d1 vn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xmc1 vn bc d1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+* xmn2 as four units of xmn1's size, two on each side of it
 xmn2 d2 vn ns VSS sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 xmc2 vp bc d2 VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 * R_S about 900 ohm for I_ref near 110 uA
 xrs ns VSS VSS rppd w=1u l=3.22u
+* xmp3 and xmp4 as four units of 16 um each, interleaved ABBAABBA
 xmp3 vn vp VDD VDD sg13_lv_pmos w=64u l=1u ng=16
 xmp4 vp vp VDD VDD sg13_lv_pmos w=64u l=1u ng=16
 
@@ -24,6 +27,7 @@ xms2 VDD vp bc VSS sg13_lv_nmos w=1u l=1u
 
 * VBC, replica of one M2 finger at 1.4 I_ref
 * V(x) is I*R_C, which tracks M1's V_DSsat because the reference holds g_m
+* two halves of 44 um, one on each side of the mirror
 xmp_bc bc vp VDD VDD sg13_lv_pmos w=88u l=1u ng=22
 xmn_bc bc bc nc VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 xrc nc VSS VSS rppd w=1u l=5.93u
@@ -44,10 +48,11 @@ xrf_bp bp VBP VSS rppd w=0.5u l=38u
 xcf_bp VBP VDD cap_cmim w=36u l=36u
 
 * VBSF, replica of one M5 finger in its own isolated well at I_ref/2
+* two halves of 16 um, one on each side of the mirror
 xmp_sf sf vp VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 xmn_sf sf sf nsf nsf sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-* its n-well tied to the p-well as in sf_buffer
-xwell_sf nsf nsf VSS isolbox w=6u l=6u
+* its n-well tied to the p-well as in sf_buffer, the box 7.11 x 9.1 um as drawn
+xwell_sf nsf nsf VSS isolbox w=9.1u l=7.11u
 * sets the tail's V_DS
 xrsf nsf VSS VSS rppd w=1u l=26.6u
 * 4 MHz filter
@@ -55,6 +60,7 @@ xrf_sf sf VBSF VSS rppd w=0.5u l=38u
 xcf_sf VBSF VSS cap_cmim w=36u l=36u
 
 * VBN, tail mirror diode of one M6 finger at I_ref/2
+* two halves of 16 um, one on each side of the mirror
 xmp_bn bn vp VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 xmn_bn bn bn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 * 4 MHz filter

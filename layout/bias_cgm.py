@@ -1,0 +1,345 @@
+#!/usr/bin/env python3
+"""Draws bias_cgm from the SG13G2 PCells and writes build/gds/bias_cgm.gds."""
+from pathlib import Path
+
+from draw import box, dummies, grow, label, layout, middle, mim, pcell, resistor, Row, stack, tap
+
+OUTPUT = Path("build/gds/bias_cgm.gds")
+
+# devices (spice/bias_cgm.spice): w um in ng fingers, l um
+LV_L = 0.13
+UNIT = (4, 2)               # M1's cell finger for finger
+MIRROR_L = 1.0
+MIRROR_UNIT = (16, 4)       # mp3 and mp4 in four units each
+LINE_HALVES = {"bn": (16, 4), "sf": (16, 4), "bc": (44, 11)}
+STARTUP = (1, 1, 1.0)
+R_S = (1, 3.22)
+R_C = (1, 5.93)
+R_SF = (1, 26.6)
+R_FILTER = (0.5, 38)
+C_FILTER = 36
+C_BP = 20
+ISOLATION = 1.0             # from the isolbox's inner edge to the replica's cell
+
+# wiring
+GAP = 0.6
+SLOT = 1.32 + GAP           # pitch of the NMOS units
+TRACK, PITCH = 0.5, 0.9     # Metal2 tracks
+RISER = 0.6                 # Metal3 risers
+RAIL = 2.4
+# Free band between each line's generator and its filter, and beside the start-up devices,
+# for the enable's inverter, switches and cut-off devices.
+GENERATOR_ROOM = 8.0
+STARTUP_ROOM = 8.0
+
+CELLS = {}
+
+
+def unit(model, w, ng, l, up="drain", gate="bar", dummy=False, taps=None):
+    """One MOS device in a cell of its own, made once for each kind. A dummy has its gate tied to its
+    source strips and its drain strips joined to them over the top of the active."""
+    key = (model, w, ng, l, up, gate, dummy, taps)
+    if key not in CELLS:
+        name = f"{model}_{w}_{ng}_{round(l * 1000)}" + (f"_{up}" if up != "drain" else "") \
+            + ("_dummy" if dummy else "_tied" if gate == "tied" else "") + (f"_{taps}tap" if taps else "")
+        row = Row(name, model, [(w, ng)], l, up=up, gate="tied" if dummy else gate, taps=taps)
+        if dummy:
+            box(row.cell, "m1", row.left + 0.07, row.height - 0.1, row.right - 0.07, row.height + 0.3 + row.bar)
+        CELLS[key] = row
+    return CELLS[key]
+
+
+def line_up(parent, rows, x, y, mirror=False):
+    placed = []
+    for row in rows:
+        placed.append(row.place(parent, x, y, mirror=mirror))
+        x += row.right - row.left + GAP
+    return placed
+
+
+class Tracks:
+    """Horizontal Metal2 tracks, one a net, each drawn over every x that reaches it."""
+
+    def __init__(self, nets, bottom):
+        self.y = {net: bottom + k * PITCH for k, net in enumerate(nets)}
+        self.xs = {net: [] for net in nets}
+        self.top = bottom + (len(nets) - 1) * PITCH + TRACK
+
+    def stub(self, cell, net, x, edge):
+        """Metal1 from a bar's edge to the net's track, with a via on the track."""
+        y = self.y[net]
+        box(cell, "m1", x - 0.25, min(edge, y), x + 0.25, max(edge, y + TRACK))
+        stack(cell, "m1", "m2", (x - 0.25, y, x + 0.25, y + TRACK))
+        self.xs[net].append(x)
+
+    def riser(self, cell, net, x):
+        y = self.y[net]
+        stack(cell, "m2", "m3", (x - RISER / 2, y, x + RISER / 2, y + TRACK))
+        self.xs[net].append(x)
+
+    def draw(self, cell):
+        for net, xs in self.xs.items():
+            if xs:
+                box(cell, "m2", min(xs) - 0.3, self.y[net], max(xs) + 0.3, self.y[net] + TRACK)
+
+
+def riser(cell, x, y1, y2):
+    return box(cell, "m3", x - RISER / 2, y1, x + RISER / 2, y2)
+
+
+def pad(cell, bottom, top, x, y, size=0.6):
+    return stack(cell, bottom, top, (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+def gate_riser(cell, x, bar):
+    """A Metal2 gate line's end taken up to a Metal3 riser at x."""
+    stack(cell, "m2", "m3", (x - RISER / 2, bar[1] - 0.06, x + RISER / 2, bar[3] + 0.06))
+
+
+def to_vss(cell, bottom, head):
+    """A resistor's bottom head down into the VSS rail and a via on its top head; returns the via."""
+    box(cell, "m1", bottom[0], RAIL - 0.5, bottom[2], bottom[3])
+    box(cell, "m1", head[0], head[1], head[2], head[1] + 0.6)
+    x = middle(head)[0]
+    return stack(cell, "m1", "m2", (x - 0.25, head[1] + 0.05, x + 0.25, head[1] + 0.55))
+
+
+def build():
+    top = layout.create_cell("bias_cgm")
+    nmos = unit("nmos", *UNIT, LV_L)
+    nmos_dummy = unit("nmos", *UNIT, LV_L, dummy=True)
+    mirror = unit("pmos", *MIRROR_UNIT, MIRROR_L)
+    pmos_dummy = unit("pmos", 8, 2, MIRROR_L, dummy=True)
+    halves = {net: unit("pmos", w, ng, MIRROR_L) for net, (w, ng) in LINE_HALVES.items()}
+
+    # PMOS row: mp3 (A) and mp4 (B) in common centroid, each line's source in halves on both sides
+    sides = ["bn", "sf", "bc"]
+    pmos_nets = ["dummy"] + sides + list("ABBAABBA") + sides[::-1] + ["dummy"]
+    pmos_rows = [pmos_dummy if n == "dummy" else mirror if n in "AB" else halves[n] for n in pmos_nets]
+    mirror_offset = sum(r.right - r.left + GAP for r in pmos_rows[:4])
+    mirror_width = 8 * mirror.right + 7 * GAP
+
+    # x plan: the VBP capacitor and replica on the left, the pair centred under mp3 and mp4
+    x_spine = 3.0
+    x_bp_cap = x_spine + 2.5
+    x_bp = x_bp_cap + C_BP + 3.0
+    x_pmos = x_bp + 2.5
+    x_n = x_pmos + mirror_offset + mirror_width / 2 - 4 * SLOT + GAP / 2
+    x_vn = x_n - 1.2
+    x_rs = x_vn - 6.0
+    x_bc = x_n + 7 * SLOT + 0.66
+    x_startup = x_n + 8 * SLOT + 1.05
+
+    # y plan, from the VSS rail up to the VDD rail
+    ns_y = RAIL + 0.6
+    n1_y = ns_y + TRACK + 2.3
+    d2_y = n1_y + 3.5
+    n2_y = d2_y + TRACK + 2.3
+    lower = Tracks(["bp", "bc", "vn", "vp"], n2_y + 3.5)
+    upper = Tracks(["vn", "vp", "bc", "sf", "bn"], lower.top + 0.8)
+    p_y = upper.top + 5.5
+    vdd_y = p_y + 2.3
+
+    # K = 4 pair: dummy, mn_bp (P), B B A B B, dummy, where A is mn1 and the B are mn2's units
+    pair_nets = ["dummy", "P", "B", "B", "A", "B", "B", "dummy"]
+    n1 = line_up(top, [nmos_dummy if n == "dummy" else nmos for n in pair_nets], x_n, n1_y)
+
+    # cascodes over P, B and A, the VBC replica (one M2 finger) beside them
+    cascodes = {1: "bp", 3: "vp", 4: "vn"}
+    n2 = {slot: nmos.place(top, x_n + slot * SLOT, n2_y) for slot in cascodes}
+    n2[6] = unit("nmos", 2, 1, LV_L).place(top, x_n + 6 * SLOT, n2_y)
+
+    # pair sources: mn2's on the ns track, the others straight down into VSS
+    for placed, net in zip(n1, pair_nets):
+        x = middle(placed.down_bar)[0]
+        if net == "B":
+            box(top, "m1", x - 0.25, ns_y, x + 0.25, placed.down_bar[1])
+            stack(top, "m1", "m2", (x - 0.25, ns_y, x + 0.25, ns_y + TRACK))
+        else:
+            box(top, "m1", x - 0.25, RAIL - 0.5, x + 0.25, placed.down_bar[1] + 0.1)
+    ns = box(top, "m2", x_rs - 0.5, ns_y, middle(n1[6].down_bar)[0] + 0.3, ns_y + TRACK)
+
+    # pair gates (vn)
+    gate = box(top, "m2", x_vn - RISER / 2, n1[1].gate_bar[1], n1[6].gate_bar[2], n1[1].gate_bar[3])
+    gate_riser(top, x_vn, gate)
+
+    # pair drains: d1 and dbp straight up into their cascodes, d2 on a track
+    for slot in (1, 3, 4):
+        x = middle(n1[slot].up_bar)[0]
+        box(top, "m1", x - 0.25, n1[slot].up_bar[3] - 0.1, x + 0.25, n2[slot].down_bar[1] + 0.1)
+    d2 = Tracks(["d2"], d2_y)
+    for slot in (2, 3, 5, 6):
+        d2.stub(top, "d2", middle(n1[slot].up_bar)[0], n1[slot].up_bar[3] - 0.1)
+    d2.draw(top)
+
+    # cascode gates (bc), with the replica's
+    gate = box(top, "m2", n2[1].gate_bar[0], n2[1].gate_bar[1], x_bc + RISER / 2, n2[1].gate_bar[3])
+    gate_riser(top, x_bc, gate)
+    riser(top, x_bc, gate[1] - 0.06, lower.y["bc"] + TRACK)
+    for slot, net in list(cascodes.items()) + [(6, "bc")]:
+        lower.stub(top, net, middle(n2[slot].up_bar)[0], n2[slot].up_bar[3] - 0.1)
+
+    # start-up devices: sources on vn and bc, gates on vp, drains on VDD
+    startup = unit("nmos", *STARTUP, up="source")
+    ms1 = startup.place(top, x_startup, n2_y + 1.0)
+    ms2 = startup.place(top, x_startup + 2.8, n2_y + 1.0)
+    lower.stub(top, "vn", ms1.up_bar[0] + 0.6, ms1.up_bar[3] - 0.1)
+    lower.stub(top, "bc", ms2.up_bar[0] + 0.6, ms2.up_bar[3] - 0.1)
+    drains = box(top, "m1", ms1.down_bar[0], ms1.down_bar[1], ms2.down_bar[2] + 0.6, ms1.down_bar[3])
+    x_vdd = ms2.down_bar[2] + 0.3
+    pad(top, "m1", "m3", x_vdd, middle(drains)[1], 0.8)
+    gate = box(top, "m2", ms1.gate_bar[0], ms1.gate_bar[1], ms2.gate_bar[2] + 3.4, ms1.gate_bar[3])
+    x_vp = gate[2] - RISER / 2
+    gate_riser(top, x_vp, gate)
+    vp_bottom = gate[1] - 0.06
+
+    # R_S from ns to VSS
+    y = RAIL + 0.9
+    bottom, head = resistor(top, x_rs, y, *R_S)
+    dummies(top, x_rs, y, *R_S, 1.2)
+    via = to_vss(top, bottom, head)
+    box(top, "m2", via[0], ns[1], via[2], via[3])
+
+    # R_C from the VBC replica's source (nc) to VSS
+    x_rc = x_vp + STARTUP_ROOM
+    bottom, head = resistor(top, x_rc, y, *R_C)
+    dummies(top, x_rc, y, *R_C, 1.2)
+    via = to_vss(top, bottom, head)
+    source = n2[6].down_bar
+    nc = box(top, "m1", source[0], source[1], source[0] + 0.5, source[3])
+    stack(top, "m1", "m2", (nc[0], nc[1] + 0.15, nc[2], nc[3] - 0.15))
+    box(top, "m2", nc[0], nc[1] + 0.15, via[2], nc[3] - 0.15)
+    box(top, "m2", via[0], nc[1] + 0.15, via[2], via[3])
+
+    # VBN replica, one M6 finger as a diode, its source on the VSS rail
+    replica = unit("nmos", 4, 1, 0.5, up="source", gate="tied").place(top, x_rc + R_C[0] + 5.5, RAIL + 5.1, mirror=True)
+    x_bn = middle(replica.down_bar)[0] + 1.2
+    box(top, "m1", replica.up_bar[0], RAIL - 0.5, replica.up_bar[2], replica.up_bar[3])
+    bn = box(top, "m1", replica.down_bar[0], replica.down_bar[1], x_bn + 0.4, replica.down_bar[3])
+    bn_bottom = middle(bn)[1]
+    pad(top, "m1", "m3", x_bn, bn_bottom, 0.8)
+
+    # PMOS row under the VDD rail, sources up into it, drains down to the upper tracks
+    prow = line_up(top, pmos_rows, x_pmos, p_y, mirror=True)
+    first, last = prow[0], prow[-1]
+    # one pSD over the row, as in lna_core
+    box(top, "psd", first.active[0] - 0.18, first.active[1] - 0.3, last.active[2] + 0.18, last.active[3] + 0.3)
+    for placed, net in zip(prow, pmos_nets):
+        bar = placed.down_bar
+        box(top, "m1", bar[0], bar[1], bar[2], vdd_y + 0.5)
+        if net != "dummy":
+            upper.stub(top, {"A": "vn", "B": "vp"}.get(net, net), middle(placed.up_bar)[0], placed.up_bar[1] + 0.1)
+    gates = [p.gate_bar for p, net in zip(prow, pmos_nets) if net != "dummy"]
+    p_gate = box(top, "m2", gates[0][0], gates[0][1], max(gates[-1][2], x_vp + RISER / 2), gates[0][3])
+    gate_riser(top, x_vp, p_gate)
+
+    # VBP replica, one MP finger as a diode beside the row
+    replica = unit("pmos", 2, 1, LV_L, up="source", gate="tied").place(top, x_pmos - 2.2, vdd_y - 3.5)
+    box(top, "m1", replica.up_bar[0], replica.up_bar[1], replica.up_bar[2], vdd_y + 0.5)
+    bp = box(top, "m1", x_bp - 0.4, replica.down_bar[1], replica.down_bar[2], replica.down_bar[3])
+    pad(top, "m1", "m3", x_bp, middle(bp)[1], 0.8)
+
+    # n-well over the row and the VDD rail's tap
+    well_right = last.extent[2] + 1.0
+    box(top, "nwell", x_bp - 1.2, first.extent[1] - 0.9, well_right, vdd_y + RAIL + 0.8)
+    tap(top, "n", x_bp - 0.6, vdd_y + 0.3, well_right - 0.6, vdd_y + RAIL - 0.3)
+
+    # risers through the tracks: vn to the pair's gates, vp to the row's and the start-up gates
+    for tracks in (lower, upper):
+        tracks.riser(top, "vn", x_vn)
+        tracks.riser(top, "vp", x_vp)
+        tracks.riser(top, "bc", x_bc)
+    lower.riser(top, "bp", x_bp)
+    upper.riser(top, "bn", x_bn)
+    riser(top, x_vn, n1[1].gate_bar[1] - 0.06, upper.y["vn"] + TRACK)
+    riser(top, x_vp, vp_bottom, p_gate[3] + 0.06)
+    riser(top, x_vdd, middle(drains)[1] - 0.4, vdd_y + RAIL)
+    pad(top, "m2", "m3", x_vdd, vdd_y + RAIL / 2, 0.8)
+
+    # VBSF replica, one M5 finger as a diode in its own isolated p-well, its taps on the source bar
+    replica = unit("nmos", 2, 1, LV_L, taps="p").place(top, well_right + 4.0, RAIL + 5.0)
+    x_sf = middle(replica.gate_bar)[0]
+    drain = replica.up_bar
+    box(top, "m2", replica.gate_bar[0], replica.gate_bar[1], replica.gate_bar[2], drain[3])
+    pad(top, "m1", "m3", x_sf, middle(drain)[1])
+    upper.riser(top, "sf", x_sf)
+    lower.draw(top)
+    upper.draw(top)
+
+    # The box's origin is the inner corner of its n-well ring, whose outer edge is 1.05 um further out.
+    inner = grow(replica.extent, ISOLATION)
+    isolbox = (round(inner[2] - inner[0] + 2.1, 2), round(inner[3] - inner[1] + 2.1, 2))
+    pcell(top, "isolbox", inner[0], inner[1], l=isolbox[0], w=isolbox[1], cont_ring="O")
+    source = replica.down_bar
+    box(top, "m1", source[0], inner[1] - 0.68, source[2], source[3])
+    nsf = pad(top, "m1", "m2", middle(source)[0], middle(source)[1])
+    label(top, "nsf", "m2", nsf, pin=False)
+
+    # R_SF from nsf to VSS
+    x_rsf = inner[2] + 5.05
+    bottom, head = resistor(top, x_rsf, y, *R_SF)
+    dummies(top, x_rsf, y, *R_SF, 1.2)
+    via = to_vss(top, bottom, head)
+    box(top, "m2", nsf[0], nsf[1], via[2], nsf[3])
+    box(top, "m2", via[0], nsf[1], via[2], via[3])
+
+    # filters and their capacitors, VBP VBC VBSF VBN from the left, each filter left of its capacitor
+    band_y = vdd_y + RAIL + 1.2
+    filter_y = band_y + GENERATOR_ROOM
+    cap_y = filter_y + 3.0
+    x_caps = [x_bp_cap + 4.0 + k * (C_FILTER + 6.0) for k in range(4)]
+    lines = {"VBP": (x_bp, middle(bp)[1]), "VBC": (x_bc, lower.y["bc"]), "VBSF": (x_sf, middle(drain)[1]), "VBN": (x_bn, bn_bottom)}
+    plates = {}
+    for k, ((port, (x_line, y_line)), x_cap) in enumerate(zip(lines.items(), x_caps)):
+        x_filter = x_cap - 3.5
+        y = band_y + 0.6 + 1.2 * k
+        riser(top, x_line, y_line, y + 0.3)
+        pad(top, "m3", "m4", x_line, y)
+        box(top, "m4", min(x_line, x_filter) - 0.3, y - 0.3, max(x_line, x_filter) + 0.3, y + 0.3)
+        pad(top, "m1", "m4", x_filter + R_FILTER[0] / 2, y)
+        bottom, head = resistor(top, x_filter, filter_y, *R_FILTER)
+        box(top, "m1", bottom[0], y, bottom[2], bottom[3])
+        _, plates[port] = mim(top, x_cap, cap_y, C_FILTER, C_FILTER)
+        link = pad(top, "m1", "tm1", *middle(head), 1.8)
+        box(top, "tm1", link[0], link[1], plates[port][0] + 2.0, link[3])
+
+    # VBP's capacitor on VDD, the others on VSS through a rail above them
+    right = max(x_caps[-1] + C_FILTER + 3.0, x_rsf + R_SF[0] + 3.0)
+    top_rail = box(top, "m5", 0, cap_y + C_FILTER + 2.2, right, cap_y + C_FILTER + 5.2)
+    for x_cap in x_caps[1:]:
+        box(top, "m5", x_cap + 4.0, cap_y + C_FILTER, x_cap + C_FILTER - 4.0, top_rail[1] + 0.5)
+    x_tab = x_caps[0] + 2.0
+    box(top, "m5", x_tab, vdd_y + 0.2, x_tab + 4.0, cap_y)
+    stack(top, "m2", "m5", (x_tab, vdd_y + 0.2, x_tab + 4.0, vdd_y + RAIL - 0.2))
+
+    # C_L of the VBP replica, on VDD
+    bp_cap_y = RAIL + 3.0
+    _, plate = mim(top, x_bp_cap, bp_cap_y, C_BP, C_BP)
+    x_tab = x_bp_cap + 12.0
+    box(top, "m5", x_tab, bp_cap_y + C_BP, x_tab + 4.0, vdd_y + RAIL - 0.2)
+    stack(top, "m2", "m5", (x_tab, vdd_y + 0.2, x_tab + 4.0, vdd_y + RAIL - 0.2))
+    riser(top, x_bp, bp_cap_y + C_BP / 2, middle(bp)[1])
+    link = pad(top, "m3", "tm1", x_bp, bp_cap_y + C_BP / 2, 1.8)
+    box(top, "tm1", plate[2] - 2.0, link[1], link[2], link[3])
+
+    # rails, and the VSS spine on the left edge up to the capacitors' rail
+    stack(top, "m1", "m2", (x_spine + 1.0, vdd_y, well_right, vdd_y + RAIL))
+    stack(top, "m1", "m2", (0, 0, right, RAIL))
+    tap(top, "p", 0.5, 0.4, right - 0.5, RAIL - 0.4)
+    stack(top, "m2", "m3", (0, 0, x_spine, RAIL))
+    stack(top, "m3", "m5", (0, 0, x_spine, top_rail[3]))
+
+    # ports
+    for port, plate in plates.items():
+        label(top, port, "tm1", plate)
+    label(top, "VDD", "m2", (x_vdd - 5.0, vdd_y, x_vdd + 5.0, vdd_y + RAIL))
+    label(top, "VSS", "m2", (right / 2 - 5.0, 0, right / 2 + 5.0, RAIL))
+    return top, isolbox
+
+
+if __name__ == "__main__":
+    top, isolbox = build()
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    size = top.dbbox()
+    print(f"wrote {OUTPUT}: {size.width():.2f} x {size.height():.2f} um, isolbox l = {isolbox[0]} um, w = {isolbox[1]} um")
