@@ -150,7 +150,7 @@ build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml signoff/bl
 # Magic extracts no isolbox, so a block that holds one is simulated from Magic's netlist of its
 # schematic without the boxes, with each box added as drawn once the GDS shows it tied and filled
 # as the schematic says. The block's configuration names that netlist as its extracted one.
-ISOLATED := sf_buffer
+ISOLATED := sf_buffer bias_cgm
 
 build/isolbox/%.spice: build/gds/%.gds spice/%.spice layout/isolbox.py signoff/blocks.limits.toml
 	python3 layout/isolbox.py split $*
