@@ -2,6 +2,8 @@
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
+# drawings and netlists that later targets read stay, though pattern rules made them
+.SECONDARY:
 
 CONFIG := signoff/tcoil_lna.toml
 CORNERS := tt ss_hot ss_cold ff_cold
@@ -10,6 +12,9 @@ RECORDS := doc/records
 
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := diode cd amp tran
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 PACKAGES := build/packages.stamp
 GDS := build/gds/lna_core.gds
@@ -17,6 +22,7 @@ MERGED := build/merged/lna_core.spice
 # drawn blocks other than lna_core, each with its script layout/NAME.py and configuration signoff/NAME.toml
 BLOCKS := sf_buffer bias_cgm decap
 BLOCK_EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 CORE_SCHEMATICS := $(addprefix spice/,lna_core.spice esd_diodes.spice rail_clamp.spice lna_amp.spice)
 
 # signoff sim exits with 1 for a missed row as well as for a failed run. Rows miss while the
@@ -33,10 +39,25 @@ SIMULATE = simulate() { \
 	return $$status; \
 }
 
-define SIGNOFF_RUNS
-signoff run signoff/lna_core.toml
-signoff run $(CONFIG)
-endef
+# The five configurations run side by side, each in its own build/signoff/NAME, and each log is
+# printed as its run ends. The IP takes most of the cores; of the blocks only lna_core, with its
+# LVS and layout fault, runs for long.
+CORES := $(shell nproc)
+SIGNOFF_CORES := tcoil_lna:$(CORES) lna_core:2 sf_buffer:1 bias_cgm:1 decap:1
+SIGNOFF_RUNS = mkdir -p build/logs; declare -A runs; \
+	for entry in $(SIGNOFF_CORES); do \
+		name=$${entry%%:*}; \
+		signoff run signoff/$$name.toml -j $${entry\#\#*:} > build/logs/signoff.$$name.log 2>&1 & \
+		runs[$$!]=$$name; \
+	done; \
+	status=0; \
+	while [ $${\#runs[@]} -gt 0 ]; do \
+		finished=; wait -n -p finished $${!runs[@]} || status=1; \
+		echo "== signoff run signoff/$${runs[$$finished]}.toml"; \
+		cat build/logs/signoff.$${runs[$$finished]}.log; \
+		unset "runs[$$finished]"; \
+	done; \
+	exit $$status
 
 .PHONY: all sim test model diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png blocks
 
@@ -48,12 +69,10 @@ $(PACKAGES): requirements.txt
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# typical-corner benches, one after another
-sim: $(MERGED) | $(PACKAGES)
-	@$(SIMULATE); \
-	for bench in $(TYPICAL_BENCHES); do \
-		simulate $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# typical-corner benches side by side, a run folder each, behind one extraction of each block
+sim: | $(PACKAGES)
+	$(MAKE) -j$(CORES) extract
+	@$(SIMULATE); simulate $(CONFIG) $(TYPICAL_BENCHES) --corner tt -j $(words $(TYPICAL_BENCHES))
 
 # the Verilog-A model, compiled from source
 model: build/model/lna.osdi
@@ -63,16 +82,18 @@ build/model/lna.osdi: model/lna.va
 	openvaf model/lna.va -o $@
 
 # what CI runs
-test: extract model | $(PACKAGES)
+test: | $(PACKAGES)
+	$(MAKE) -j$(CORES) extract model
 	python3 -m pytest -q -rx tests
-	$(SIGNOFF_RUNS)
+	@$(SIGNOFF_RUNS)
 
-signoff: extract model | $(PACKAGES)
-	$(SIGNOFF_RUNS)
+signoff: | $(PACKAGES)
+	$(MAKE) -j$(CORES) extract model
+	@$(SIGNOFF_RUNS)
 
 # block benches, recorded at every corner; amp also at both ends of the supply range
 # The diode bench holds lna_core, so it runs on the extraction. amp and rppd_noise need none.
-diode: $(MERGED)
+diode: extract
 
 diode rppd_noise:
 	@mkdir -p $(RECORDS)
@@ -93,23 +114,20 @@ amp:
 
 # each block's shortest bench at the crossings of the ranges, failures recorded too
 # Every crossing is run before a failed one fails the target, so the record is complete.
-crossings: $(MERGED)
+crossings: extract
 	@mkdir -p $(RECORDS)
 	@$(SIMULATE); \
-	{ echo "# crossing corners, lna_core extracted where the bench holds it, made by 'make crossings' on $$(date -u +%F)"; \
-	  failed=0; \
-	  for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-		simulate crossings/tcoil_lna.toml $$bench --corner $$corner --samples 0 || failed=1; \
-	  done; done; \
-	  exit $$failed; \
+	{ echo "# crossing corners, every block extracted, made by 'make crossings' on $$(date -u +%F)"; \
+	  simulate crossings/tcoil_lna.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+		--samples 0 -j $(CORES); \
 	} | tee $(RECORDS)/crossings.txt
 
 # gain against input power at 2.4 GHz, transistors, at the corner of least headroom
 # The two corners run side by side, since each takes over an hour on the extracted core.
-compression: $(MERGED)
+compression: extract
 	@mkdir -p $(RECORDS)
 	@$(SIMULATE); \
-	{ echo "# compression bench, lna_core extracted, other blocks schematic, made by 'make compression' on $$(date -u +%F)"; \
+	{ echo "# compression bench, every block extracted, made by 'make compression' on $$(date -u +%F)"; \
 	  simulate $(CONFIG) $@ --corner tt,ss_cold -j 2 || exit 1; \
 	  for corner in tt ss_cold; do \
 		grep '^step' build/signoff/tcoil_lna.sim.$@/spec/$@/$$corner/run.log | sed "s/^/$$corner /"; \
@@ -163,7 +181,7 @@ blocks: $(BLOCK_EXTRACTED)
 
 # the netlists that the IP's rows simulate
 # The schematics are prerequisites because signoff extract runs LVS against them first.
-extract: $(MERGED) $(BLOCK_EXTRACTED)
+extract: $(MERGED) $(BLOCK_EXTRACTED) $(BLOCK_GDS)
 
 build/extracted/lna_core.spice: $(GDS) $(CORE_SCHEMATICS) signoff/lna_core.toml signoff/lna_core.limits.toml
 	signoff extract signoff/lna_core.toml

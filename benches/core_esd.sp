@@ -18,9 +18,10 @@ set num_threads=1
 option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
+save v(in) v(vdd) v(xdut.mp_gate) v(out)
 
-* M1's V_GS and the nodes around MP
-tran 0.1n 130n
+* M1's V_GS and the nodes around MP, to 3 ns after the pulse's falling edge as in the IP's bench
+tran 0.1n 112n
 let vgs = v(in)
 let v_vdd = v(vdd)
 let v_gp = v(xdut.mp_gate)
@@ -29,7 +30,7 @@ wrdata esd_pos.txt vgs v_vdd v_gp v_out
 meas tran vdd_max_v max v(vdd)
 
 alter @ipad[pulse] = [ 0 -0.3 5n 2n 2n 100n 1 ]
-tran 0.1n 130n
+tran 0.1n 112n
 let vgs = v(in)
 let v_vdd = v(vdd)
 let v_gp = v(xdut.mp_gate)

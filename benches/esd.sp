@@ -14,9 +14,13 @@ set num_threads=1
 option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
+save v(xdut.in) v(vdd) v(xdut.xcore.mp_gate) v(xdut.out) v(xdut.ct)
 
 * M1's V_GS and the nodes around MP
-tran 0.1n 130n
+* Each record ends 3 ns after the pulse's falling edge, past the peak and the coil's ringing. Later
+* on, M5's source is left above the floating VDD, and its NQS model holds the step under 1 ps: at
+* ff_cold the tail from 112 to 130 ns took 13 minutes and held no peak.
+tran 0.1n 112n
 let vgs = v(xdut.in)
 let v_vdd = v(vdd)
 let v_gp = v(xdut.xcore.mp_gate)
@@ -26,7 +30,7 @@ meas tran vdd_max_v max v(vdd)
 meas tran ct_max_v max v(xdut.ct)
 
 alter @ipad[pulse] = [ 0 -0.3 5n 2n 2n 100n 1 ]
-tran 0.1n 130n
+tran 0.1n 112n
 let vgs = v(xdut.in)
 let v_vdd = v(vdd)
 let v_gp = v(xdut.xcore.mp_gate)

@@ -1,7 +1,9 @@
 """Drawing helpers shared by the layout scripts: boxes, via stacks, taps and rings, rows of MOS
 fingers and the kit's PCells, all in one klayout.db Layout that the calling script writes."""
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 if not os.environ.get("PDK_ROOT"):
@@ -12,7 +14,14 @@ if not KLAYOUT.is_dir():
 sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes its modules to fixed names in the temporary folder as it loads and
+# deletes them after, so two drawings that start together break each other. Each process loads it
+# from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pycells_")
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 GRID = 0.005
 

@@ -8,4 +8,8 @@ xcore RFIN CT IN OUT VBP VBC VDD VSS lna_core
 xbuffer OUT RFOUT VBSF VBN VDD VSS sf_buffer
 xbias VBP VBC VBSF VBN VDD VSS bias_cgm
 xdecap VDD VSS decap
+
+* wires between the blocks, estimated until the IP is assembled on the chip
+xwire_out OUT VSS cparasitic c=20f
+xwire_rfout RFOUT VSS cparasitic c=20f
 .ends tcoil_lna

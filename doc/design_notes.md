@@ -346,6 +346,88 @@ and OUT: gate to OUT fell to 3.2 fF and the wiring on OUT from about 61 to 42 fF
 
 ### Start-up at ss_cold ends close to the tone
 The reference settles 1.36 us after the supply reaches 90 % at ss_cold, and VBP's filter after
-it, so the tran bench's power window (10.5 to 11 us) reads 4.7 mW at ss_cold against 8.2 mW from the
-operating point, and its 2.4 GHz gain 12.5 dB against 13.7 dB of S21. The power row is at tt
-alone, and the function row is met there with 3.5 dB to spare, so the bench is left as it is.
+it, so the tran bench's power window (10.5 to 11 us) read 4.7 mW at ss_cold against 8.2 mW from the
+operating point, and its 2.4 GHz gain 12.5 dB against 13.7 dB of S21. The IP's supply current was
+1.74 mA at 10.5 us against 7.73 mA once settled, so the function figure at ss_cold came from a
+part-on IP. The bench now reads the power and the tone only from 19.5 us on, once the supply
+current is within 3 % and OUT within 10 mV of the release run's settled values, and its start-up
+figure is the later of the reference's start-up and that settling (section Every block drawn).
+
+## Every block drawn
+
+The follower, the bias and the decap are drawn by their own scripts on the helpers that lna_core
+uses, each with its own sign-off, and the IP's rows run on all four extractions.
+
+### Magic extracts no isolbox
+With the box in the schematic, signoff's LVS hands the cell to the kit's KLayout deck and then finds
+no device called isolbox, so nothing is compared, and its own extraction refuses the cell. The kit's
+deck run alone extracts the box but leaves its NWell terminal on the nBuLay by itself, because the
+ring's Activ lies under Recog.diode and is not taken as an n-tap. Magic does isolate the p-well, so
+its LVS of the schematic without the box matches, with M5's bodies on s. The netlist that the IP
+simulates is Magic's with the box added at its drawn size, once `layout/isolbox.py join` has found
+in the GDS the box's size, its ring and every p-tap on s and the fingers inside it. signoff compares
+a box's pins only, so the size check is ours. The LVS items of sf_buffer and bias_cgm stay in
+`signoff/pending` as tool rows.
+
+### Drawing sf_buffer
+The TopMetal1 band across C_O's two halves left 1.36 um notches against the 1.64 um of TM1.b, so the
+halves now stand 1.6 um apart with their bottom plates bridged in Metal5. With the tail fault's 22
+fingers M6 became narrower, and the box, centred on M6, moved onto R_G and its dummies, so the box
+and M6 now share one centre line. C_O's bottom plates face s, which is driven from about 1/g_m5
+(30 ohm) where RFOUT sees 50 ohm; a schematic trial with cap_rfcmim gave 0.012 to 0.015 dB more gain
+that way.
+
+### Drawing bias_cgm
+The vp riser stood 0.085 um from the VDD riser of the start-up drains (M3.b) and moved 0.8 um out.
+The VSS spine's via stack began at Metal1 over the rail's own Metal1 to Metal2 stack, and the two via
+arrays overlapped (24 V1.a errors); the spine now joins the rail from Metal2 up. The cascode gate
+line, which also carries the VBC replica's gate, was not joined to the bc track, so LVS found the
+replica without its gate-drain tie; the line now runs out to the bc riser.
+
+### A stale netlist passed for a new layout
+With `extracted` set, `signoff extract` copies whatever netlist the configuration names, even one
+from an older drawing, and rejects it only if it no longer matches the schematic. `isolbox.py split`
+now deletes the old netlist first. A change of M6 in the layout alone would fail Magic's match, so
+the tail fault narrows the schematic's M6 too.
+
+### Two drawings at once broke each other
+The kit's PCell library writes its modules under fixed names in the temporary folder as it loads and
+deletes them after, so `make -j` stopped with a missing `/tmp/rfnmos_code_pre.py`. `layout/draw.py`
+now loads the library from a temporary folder of its own in every process. Make also deleted the
+block GDS files as intermediates once their extractions existed, which the IP's layout keys need,
+so nothing a pattern rule makes is deleted now.
+
+### The esd bench spent its time after the pulse
+At ff_cold the IP's esd deck took 13 minutes, 40,376 of its 41,991 time points after 112 ns, where
+nothing peaks. After the positive pulse M5's source holds 0.79 V on C_O while the floating VDD falls
+to 0.46 V, so M5 runs backwards with its body-drain junction forward biased, and the internal nodes
+of its NQS model alternate from step to step with the step near 0.07 ps. With the bench's own
+settings, the trapezoidal rule or trtol = 40, the run was still short of 113 ns after 15 minutes; a
+looser abstol and chgtol and a first-order gear were slower and were stopped after 10 minutes. Every part of the figure peaks by 107.1 ns (M1 at the falling edge) and falls steadily
+after 109 ns, so both records now end at 112 ns, 3 ns after the falling edge, and save only the
+nodes that the figure reads. The four corners take 2 to 4 minutes each with the same figures as
+before, 2.075 V at ff_cold against 2.083 V.
+
+### The held operating point lost the floating follower
+With the bias held off, VBSF, the follower's gate and source and the VBSF replica's well float on
+junction leakage alone, and at ss_cold on the extracted blocks gmin stepping, source stepping and the
+transient fallback all failed, the last on the isolbox's diode. The tran bench sets rshunt = 1e12
+(1 pA at 1 V on every node), with which the held point converges.
+
+### The end of the gain window stalled the ramp run
+Moved to 20 us, the run ended on one of the pacing source's breakpoints, every 10 ps through the
+window, and the step collapsed to 1e-21 s at 20.03 us and to zero at 20.031 us. The run now ends
+5 ps after the window, between two breakpoints.
+
+### The sparse solver set the pace of the transients
+With every block extracted the IP holds 522 sg13_lv fingers, each with the NQS model's internal
+nodes, and the sparse solver's factorisation took 70 % of the tran bench's time, 0.12 s an
+iteration, so the bench ran past signoff's 30 minutes at ss_cold. With KLU a 1 us stretch of the
+ramp took 4.9 s against 71 s, with the same time points, and the settled supply current and OUT
+level agree with the sparse solver's operating point within 3 ppm. The tran bench and the model
+bench's two-tone record of the transistors use KLU; the S-parameter runs (2 s against 5.6 s, the
+same S-parameters to 2e-6 dB) keep the sparse solver, and so does every .noise run, which KLU breaks.
+
+### The supply bench read no spot impedance
+`ac lin 2 1G 4G` wrote one data row, so indexing its second point failed and neither figure was
+printed. The bench uses `ac lin 4 1G 4G` and reads points 0 and 3, as the amp bench does.
