@@ -18,6 +18,9 @@ rload rfout 0 50
 
 .control
 set num_threads=1
+* KLU, as in the tran bench: with every block extracted the sparse solver's factorisation set the
+* pace of the 17 records.
+option klu
 save v(rfout) v(xdut.out)
 
 * Each step starts from the operating point and runs 20 ns, so the follower's 20 ns input

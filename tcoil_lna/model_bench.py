@@ -116,8 +116,8 @@ def transistor_runs(folder, header, netlist, root):
     circuit = TRANSISTORS.format(root=root) + FIXTURE
     simulate(folder, "sp_transistors", circuit + SP.format(pre="", name="sp_transistors"), header, netlist)
     simulate(folder, "noise_transistors", circuit + NOISE.format(pre="", name="noise_transistors"), header, netlist)
-    # KLU, because with every block extracted the sparse solver's factorisation took most of each of
-    # the record's 6,000 steps. It breaks .noise, so the other runs keep the sparse solver.
+    # KLU runs the transistors' record about 2.5 times as fast as the sparse solver with every block
+    # extracted. It breaks .noise, so the other runs keep the sparse solver.
     start, stop = TRANSISTOR_RECORD
     simulate(folder, "twotone_transistors", circuit + TWOTONE.format(
         pre="option klu\n", name="twotone_transistors", first=TONES[0], second=TONES[1], emf=emf(TRANSISTOR_DBM),

@@ -424,9 +424,11 @@ With every block extracted the IP holds 522 sg13_lv fingers, each with the NQS m
 nodes, and the sparse solver's factorisation took 70 % of the tran bench's time, 0.12 s an
 iteration, so the bench ran past signoff's 30 minutes at ss_cold. With KLU a 1 us stretch of the
 ramp took 4.9 s against 71 s, with the same time points, and the settled supply current and OUT
-level agree with the sparse solver's operating point within 3 ppm. The tran bench and the model
-bench's two-tone record of the transistors use KLU; the S-parameter runs (2 s against 5.6 s, the
-same S-parameters to 2e-6 dB) keep the sparse solver, and so does every .noise run, which KLU breaks.
+level agree with the sparse solver's operating point within 3 ppm. The tran bench, the compression
+bench and the model bench's two-tone record of the transistors use KLU (the first nanosecond of
+that record took 3.5 s against 8.7 s, with the same time points). The S-parameter runs (2 s
+against 5.6 s, the same S-parameters to 2e-6 dB) keep the sparse solver, and so does every .noise
+run, which KLU breaks.
 
 ### The supply bench read no spot impedance
 `ac lin 2 1G 4G` wrote one data row, so indexing its second point failed and neither figure was
