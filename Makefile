@@ -189,6 +189,6 @@ build/extracted/lna_core.spice: $(GDS) $(CORE_SCHEMATICS) signoff/lna_core.toml 
 $(MERGED): build/extracted/lna_core.spice layout/merge_esd.py
 	python3 layout/merge_esd.py build/extracted/lna_core.spice $@
 
-layout_png: layout $(BLOCK_GDS)
+layout_png: $(GDS) $(BLOCK_GDS)
 	python3 layout/render.py $(GDS) doc/lna_core.png
 	for block in $(BLOCKS); do python3 layout/render.py build/gds/$$block.gds doc/$$block.png 800; done

@@ -240,3 +240,40 @@ targets of 2026-12-23 on the current-reuse stage; extracted figures are from the
      - ``make amp`` (schematic): 47.16 at tt, 40.16 at ss_hot (-14.8 %), 41.64 at ss_cold, 52.72 at
        ff_cold (+11.8 %); at tt 42.92 at 1.08 V and 50.14 at 1.32 V. Missed and listed
        (gm_tracking): VBP is a plain MP finger at I_ref, so the stage's current follows the supply.
+
+Fourth round
+------------
+
+The enable's findings (U1 to U3) are taken up with the enable, which is not built yet. The figures
+below are from ``make signoff`` of 2026-12-24 on this tree, with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U4
+     - Once sf_buffer has its layout key, the IP simulates its extraction and the schematic is only
+       LVS's reference, so the follower-tail patch to the schematic moves nothing and its entry fails.
+     - serious
+     - The patch cuts M6 to 22 of 90 fingers in ``layout/sf_buffer.py``, and in the schematic so that
+       the redrawn block still matches; the entry's build redraws sf_buffer and makes its netlist in
+       the fault's copy.
+     - Fault follower_tail of ``signoff run signoff/tcoil_lna.toml``: caught by iip3 at every corner,
+       -14.08 to -16.17 dBm (ss_cold) against -11.68 dBm unfaulted at ss_cold. The start-up fault
+       comes with the enable and is listed as not built.
+   * - U5
+     - lna_core's DRC, extraction, LVS and layout fault ran ahead of the IP, the drawn blocks nearly
+       doubled the IP's sg13_lv fingers, and the IP's esd deck at ff_cold took 24 minutes alone,
+       most of it on the smooth tail after the pulse.
+     - serious
+     - The five configurations run side by side, the IP on all the cores; each esd record ends 3 ns
+       after the falling edge and saves only the nodes it reads; the tran bench and the transistors'
+       two-tone record use KLU.
+     - ``make signoff``: all five runs done in 17.4 minutes on the 8-core machine (IP 17.4, lna_core
+       12.4, the three other blocks 2.1 or less). The IP's esd bench takes 2 to 4 minutes a corner with
+       the same figures, 2.075 V at ff_cold against 2.083 V. CI_ROW_LINE

@@ -45,11 +45,12 @@ from one MP finger as a diode at I_ref, VBC from a replica of one M2 finger, VBS
 in its own isolbox at I_ref/2, and VBN from one M6 finger at I_ref/2. Each line has its own 4 MHz
 filter.
 
-lna_core holds the two diodes, C_B, the rail clamp and the amplifier. It is drawn, clean in DRC and
-LVS (`signoff run signoff/lna_core.toml` of 2026-12-23, SIGNOFF PASS), and simulated from its
-extraction. The coil is a lumped model with a Q of 10 at 2.4 GHz, sized for the C_D of the drawn
-diodes (1.329 pF at tt). The follower, the bias and the decap are still schematics, and none of
-these three has a layout yet.
+Every block but the coil is drawn and simulated from its extraction: lna_core (the two diodes,
+C_B, the rail clamp and the amplifier), sf_buffer, bias_cgm and the decap (four branches of 11 pF,
+each damped by 23 ohm). Each is clean in DRC, and lna_core and the decap match in LVS. The LVS of
+sf_buffer and bias_cgm cannot run in signoff because of their isolboxes, and a check of our own
+stands in (section Area and layout). The coil is a lumped model with a Q of 10 at 2.4 GHz, sized
+for the C_D of the drawn diodes (1.329 pF at tt).
 
 ## Pins
 
@@ -60,7 +61,7 @@ these three has a layout yet.
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | reference of every figure below |
 
-The DC levels are those of the centre tap in the testbench cd of the sign-off run (extracted core),
+The DC levels are those of the centre tap in the testbench cd of the sign-off run (extracted IP),
 which the coil ties to RFIN and IN at DC.
 
 ## Operating conditions
@@ -87,76 +88,68 @@ worse.
 ## Performance
 
 Every transistor figure in this sheet comes from `signoff run signoff/tcoil_lna.toml` of
-2026-12-23, unless it names another run. That run simulated lna_core from its extracted layout
-(Magic's capacitance-only extraction, with the hv devices' parallel fingers merged into the kit's m)
-and the coil, follower, bias and decap from their schematics.
-
-In that run the tran bench failed to find the operating point of its release run at ss_cold, so
-the function and startup rows were not measured there. The bench now runs its release run first,
-and the switch that holds the reference off has 1 kohm on. The fixed bench was run alone on the
-same extracted core with `signoff sim signoff/tcoil_lna.toml tran --corner
-tt,ss_hot,ss_cold,ff_cold` (2026-12-23), and every transient figure in this sheet (gain, start-up
-time and power) is from that run. The sign-off run itself did not end in SIGNOFF PASS, and a whole
-sign-off run with the fixed tran bench has not been made yet.
+2026-12-24, made by `make signoff`, unless it names another run. That run simulated all four blocks
+from their extracted layouts (Magic's capacitance-only extraction, with the hv devices' parallel
+fingers merged into the kit's m and each isolbox added at its drawn size) and ended SIGNOFF PASS.
 
 The limits are the specification's, except those of mu and of the coil's match, which are rows of
 the project's own. The worst value is the worst of the four corners.
 
 | figure | limit | tt | worst | source | status |
 |---|---|---|---|---|---|
-| transient gain of a -30 dBm 2.4 GHz tone after a supply ramp, tt | >= 9 dB | 15.03 dB | | extracted core, tran run alone | met |
-| the same at every corner | >= 9 dB | 15.03 dB | 13.47 dB (ss_hot) | extracted core, tran run alone | met |
-| least S21, 1 to 4 GHz | >= 9 dB | 12.37 dB | 10.52 dB (ss_hot) | extracted core | met |
-| largest S11, 1 to 4 GHz | <= -9 dB | -14.23 dB | -10.59 dB (ss_hot) | extracted core | met |
-| largest S11, 1 to 4 GHz (stretch) | <= -12 dB | -14.23 dB | -10.59 dB (ss_hot) | extracted core | missed at ss_hot and ss_cold (-11.37 dB) |
-| least Rollett K, 0.1 to 10 GHz | > 1 | 3.19 | 3.09 (ff_cold) | extracted core | met |
-| least Edwards-Sinsky mu, 0.1 to 10 GHz | > 1 | 1.089 | 1.062 (ff_cold) | extracted core | met |
-| noise figure at 2.4 GHz, 290 K source | <= 4.5 dB | 2.71 dB | 3.63 dB (ss_hot) | extracted core | met |
-| noise figure at 2.4 GHz (stretch) | <= 3.5 dB | 2.71 dB | 3.63 dB (ss_hot) | extracted core | missed at ss_hot only |
-| bias start-up after the supply ramp | <= 10 us | 0.06 us | 1.37 us (ss_cold) | extracted core, tran run alone | met |
-| supply power, tt | <= 14 mW | 13.86 mW | | extracted core | met |
-| largest V_GS of M1, or V_GS and V_GD of MP, under +/-0.3 A into the pad, unpowered | <= 2.5 V | 2.14 V | 2.28 V (ss_cold) | extracted core | met |
-| samples of 30 with S21 >= 9 dB and S11 <= -9 dB at 2.4 GHz, 1.08 V | >= 28 | 30 | 30 at every corner | extracted core | met |
-| lossless coil and the measured C_D into 50 ohm, 1 to 4 GHz | <= -30 dB | -152.6 dB | -151.7 dB (ss_cold) | extracted core | met |
-| IIP3 at 2.4 GHz | >= -12 dBm | -10.20 dBm | -11.62 dBm (ss_cold) | model fitted to the extracted core | met |
-| \|S21 of the model - S21 of the transistors\| at 2.4 GHz | <= 0.5 dB | 0.000 dB | 0.002 dB (ss_cold) | model and extracted core | met |
+| transient gain of a -30 dBm 2.4 GHz tone after a supply ramp, tt | >= 9 dB | 14.84 dB | | extracted | met |
+| the same at every corner | >= 9 dB | 14.84 dB | 13.21 dB (ss_hot) | extracted | met |
+| least S21, 1 to 4 GHz | >= 9 dB | 12.01 dB | 10.02 dB (ss_hot) | extracted | met |
+| largest S11, 1 to 4 GHz | <= -9 dB | -13.78 dB | -9.93 dB (ss_hot) | extracted | met |
+| largest S11, 1 to 4 GHz (stretch) | <= -12 dB | -13.78 dB | -9.93 dB (ss_hot) | extracted | missed at ss_hot and ss_cold (-10.63 dB) |
+| least Rollett K, 0.1 to 10 GHz | > 1 | 3.24 | 3.13 (ff_cold) | extracted | met |
+| least Edwards-Sinsky mu, 0.1 to 10 GHz | > 1 | 1.088 | 1.062 (ff_cold) | extracted | met |
+| noise figure at 2.4 GHz, 290 K source | <= 4.5 dB | 2.70 dB | 3.62 dB (ss_hot) | extracted | met |
+| noise figure at 2.4 GHz (stretch) | <= 3.5 dB | 2.70 dB | 3.62 dB (ss_hot) | extracted | missed at ss_hot only |
+| start-up: the later of the bias reference and the whole IP settling, after the supply ramp | <= 10 us | 1.11 us | 2.78 us (ss_cold) | extracted | met |
+| supply power, tt | <= 14 mW | 13.79 mW | | extracted | met |
+| largest V_GS of M1, or V_GS and V_GD of MP, under +/-0.3 A into the pad, unpowered | <= 2.5 V | 2.15 V | 2.29 V (ss_cold) | extracted | met |
+| samples of 30 with S21 >= 9 dB and S11 <= -9 dB at 2.4 GHz, 1.08 V | >= 28 | 30 | 30 at every corner | extracted | met |
+| lossless coil and the measured C_D into 50 ohm, 1 to 4 GHz | <= -30 dB | -152.1 dB | -151.7 dB (ff_cold) | extracted | met |
+| IIP3 at 2.4 GHz | >= -12 dBm | -10.31 dBm | -11.68 dBm (ss_cold) | model fitted to the extracted IP | met |
+| \|S21 of the model - S21 of the transistors\| at 2.4 GHz | <= 0.5 dB | 0.000 dB | 0.003 dB (ss_cold) | model and extracted IP | met |
 
-Every row of the specification is met on the extracted core. The two stretch rows
-are printed by sign-off and gate nothing. The power at tt reads 13.86 mW in both the sign-off run
-and the tran run alone. The yield row's samples combine the process corner with a fixed-seed
-mismatch draw at 1.08 V, and its figure is the count that passes at 2.4 GHz. Over all 120 samples
-the least S21 at 2.4 GHz is 13.29 dB and the largest S11 is -12.58 dB, both at ss_hot. The last two
-rows come from the model bench of the sign-off run, which fits the Verilog-A model to the transistors
-at each corner (section Linearity).
+Every row of the specification is met on the extracted IP. The two stretch rows are printed by
+sign-off and gate nothing. The yield row's samples combine the process corner with a fixed-seed
+mismatch draw at 1.08 V, with the bias drawn, and its figure is the count that passes at 2.4 GHz.
+The last two rows come from the model bench of the same run, which fits the Verilog-A model to the
+transistors at each corner (section Linearity).
+
+The tran bench takes its references from a run in which the supply is steady and the bias is
+released from a forced stop, and it reads the power and the tone only once the IP's supply current
+is within 3 % and OUT within 10 mV of them. The start-up figure is the later of the reference
+settling within 5 % and the whole IP settling. At ss_cold the reference settles 1.42 us after the
+supply reaches 90 % and the IP 2.78 us after it, and at tt 0 and 1.11 us.
 
 Sign-off also plants two circuit faults and expects a row to catch each. A coil with its coupling
 reversed gives -2.87 to -1.95 dB in the coil_match row, against -30 dB. A follower tail cut to 22
-of its 90 fingers drops the model's IIP3 to between -13.95 dBm (ff_cold) and -16.23 dBm (ss_cold),
-so the iip3 row catches it at every corner. Both are from the fault runs of the same sign-off run.
+of its 90 fingers, redrawn and extracted in the fault's copy, drops the model's IIP3 to between
+-14.08 dBm and -16.17 dBm (ss_cold), so the iip3 row catches it at every corner. Both are from the
+fault runs of the same sign-off run.
 
 The same runs give these figures by corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| least S21, 1 to 4 GHz | 12.37 dB | 10.52 dB | 11.22 dB | 13.37 dB |
-| S21 at 2.4 GHz | 15.14 dB | 13.60 dB | 14.33 dB | 15.73 dB |
-| largest S11, 1 to 4 GHz | -14.23 dB | -10.59 dB | -11.37 dB | -15.78 dB |
-| S11 at 2.4 GHz | -24.51 dB | -13.45 dB | -15.61 dB | -21.60 dB |
-| noise figure at 2.4 GHz | 2.71 dB | 3.63 dB | 2.49 dB | 2.01 dB |
-| least K and mu, 0.1 to 10 GHz | 3.19 and 1.089 | 3.39 and 1.125 | 3.36 and 1.124 | 3.09 and 1.062 |
-| largest V_GS of M1 at 0.3 A | 2.14 V | 2.19 V | 2.28 V | 2.08 V |
-| transient gain at 2.4 GHz (tran run alone) | 15.03 dB | 13.47 dB | 13.88 dB | 15.64 dB |
-| bias start-up (tran run alone) | 0.06 us | 0.32 us | 1.37 us | 0.03 us |
-| supply power after start-up (tran run alone) | 13.86 mW | 10.03 mW | 5.29 mW | 18.06 mW |
-| supply power at the operating point (model bench) | 13.82 mW | 10.00 mW | 8.35 mW | 18.03 mW |
+| least S21, 1 to 4 GHz | 12.01 dB | 10.02 dB | 10.72 dB | 13.12 dB |
+| S21 at 2.4 GHz | 14.95 dB | 13.34 dB | 14.07 dB | 15.58 dB |
+| largest S11, 1 to 4 GHz | -13.78 dB | -9.93 dB | -10.63 dB | -16.70 dB |
+| S11 at 2.4 GHz | -22.42 dB | -12.55 dB | -14.33 dB | -24.64 dB |
+| noise figure at 2.4 GHz | 2.70 dB | 3.62 dB | 2.48 dB | 2.00 dB |
+| least K and mu, 0.1 to 10 GHz | 3.24 and 1.088 | 3.44 and 1.124 | 3.41 and 1.123 | 3.13 and 1.062 |
+| largest V_GS of M1 at 0.3 A | 2.15 V | 2.19 V | 2.29 V | 2.07 V |
+| transient gain at 2.4 GHz | 14.84 dB | 13.21 dB | 13.91 dB | 15.49 dB |
+| start-up, reference and whole IP | 0 and 1.11 us | 0.32 and 0.69 us | 1.42 and 2.78 us | 0 and 1.12 us |
+| supply power once settled | 13.79 mW | 9.99 mW | 8.33 mW | 17.99 mW |
 | C_D at the centre tap (testbench cd) | 1.329 pF | 1.395 pF | 1.365 pF | 1.274 pF |
 
-The power limit is stated at tt alone, and ff_cold draws 18.06 mW at 1.32 V. At ss_cold the tran
-bench reads its power between 10.5 and 11 us, 1.5 us after the supply reaches 90 %, and gets
-5.29 mW against 8.35 mW at the operating point of the same core. The design notes put this down to
-the bias still settling at ss_cold (section Start-up at ss_cold ends close to the tone). The
-transient gain there is 0.45 dB under S21 at 2.4 GHz, while at the other corners the two agree
-within 0.13 dB.
+The power limit is stated at tt alone, and ff_cold draws 17.99 mW at 1.32 V. The transient gain lies
+0.09 to 0.16 dB under S21 at 2.4 GHz at every corner.
 
 The amplifier's block bench (`make amp` of 2026-12-23) gives its operating point on the schematic,
 with lna_amp, the follower and the bias driven from 50 ohm without the coil. The room for OUT is
@@ -179,10 +172,8 @@ over its V_DSsat.
 | C at OUT (1 GHz) | 497 fF | 482 fF | 477 fF | 498 fF |
 | supply impedance at 1 and 4 GHz | 4.96 and 4.71 ohm | 4.98 and 5.19 ohm | 4.91 and 5.13 ohm | 5.00 and 4.25 ohm |
 
-On the extracted core the operating point of the model bench puts OUT 38 mV under IN at tt, 29 mV
-at ss_hot, 27 mV at ss_cold and 48 mV at ff_cold. Because VBP comes from a plain MP finger, the
-stage's current follows the supply (5.31, 6.08 and 6.68 mA at 1.08, 1.2 and 1.32 V at tt,
-`make amp`).
+Because VBP comes from a plain MP finger, the stage's current follows the supply (5.31, 6.08 and
+6.68 mA at 1.08, 1.2 and 1.32 V at tt, `make amp`).
 
 Two of the project's own targets are not met, and both are listed in `signoff/pending`:
 
@@ -193,30 +184,30 @@ Two of the project's own targets are not met, and both are listed in `signoff/pe
   M1's margin together (design notes, section OUT's window is short of +/-0.15 V). The iip3 row,
   which the window serves, is met.
 
-![S21, S11 and S22 at the four corners, extracted core](sparameters.png)
+![S21, S11 and S22 at the four corners, extracted IP](sparameters.png)
 
-S21, S11 and S22 from 0.1 to 10 GHz, from the testbench sp of the sign-off run (extracted core). The
-band is shaded, and the limits are drawn across it. S21 peaks at 15.1 to 16.4 dB between 1.2 and
-1.5 GHz and falls toward 4 GHz, where every corner has its least in-band value. S11 has its minimum
-between 1.1 and 2.6 GHz (-34 dB near 1.3 GHz at tt) and rises toward 4 GHz, where every corner
-has its largest in-band value. Above the band it climbs to about -5 dB. S22 has no limit and lies
-between -5.4 and -10.8 dB in the band, highest at ff_cold.
+S21, S11 and S22 from 0.1 to 10 GHz, from the testbench sp of the sign-off run (extracted IP). The
+band is shaded, and the limits are drawn across it. S21 peaks at 15.0 to 16.2 dB between 1.2 and
+1.5 GHz and falls toward 4 GHz, where every corner has its least in-band value. S11 has its in-band
+minimum between 1.0 and 2.7 GHz (-32 dB near 1.2 GHz at tt) and rises toward 4 GHz, where every
+corner has its largest in-band value. Above the band it climbs to about -4.4 dB. S22 has
+no limit and lies between -5.3 and -10.0 dB in the band, highest at ff_cold.
 
-![Noise figure over the band at the four corners, extracted core](noise.png)
+![Noise figure over the band at the four corners, extracted IP](noise.png)
 
-The noise figure from 1 to 4 GHz is from the testbench noise of the sign-off run (extracted core),
+The noise figure from 1 to 4 GHz is from the testbench noise of the sign-off run (extracted IP),
 and its point at 2.4 GHz is the nf row's figure. The source resistor is noiseless in the testbench,
 and the noise figure refers the input noise to a 50 ohm source at 290 K, so the coil's loss, the
 diodes and every device of the IP are in it. The noise figure rises with frequency at every corner,
-at tt from 2.45 dB at 1 GHz to 3.17 dB at 4 GHz and at ss_hot from 3.25 dB to 4.19 dB. At 2.4 GHz
-and tt, MP gives 35 % of the output noise, M1 25 %, R_F 20 %, the coil's loss 11 % and the
-follower's M5 and M6 together 5 %. These shares come from the bench's list of device noise,
-summed over each transistor's extracted fingers.
+at tt from 2.44 dB at 1 GHz to 3.16 dB at 4 GHz and at ss_hot from 3.24 dB to 4.19 dB. At 2.4 GHz
+and tt, MP gives 36 % of the output noise, M1 25 %, R_F 20 %, the coil's loss 11 % and the
+follower's M5 and M6 together 5 % (at ss_hot 39, 27, 16, 9 and 6 %). These shares come from the
+bench's list of device noise, summed over each transistor's extracted fingers.
 
 ## Linearity
 
 IIP3 is judged on the Verilog-A model. At each corner the model bench first runs the transistors
-(the extracted core with the schematic blocks) in a two-tone transient at 2.4 and 2.5 GHz, -40 dBm
+(the extracted IP) in a two-tone transient at 2.4 and 2.5 GHz, -40 dBm
 a tone, and sets the model's cubic term g3 from the larger of the two IM3 products. The model alone
 then runs 100 ns records at six levels from -45 to -20 dBm a tone, and its IIP3 is where lines of
 slope 1 and 3 through the three lowest levels (-45 to -35 dBm) cross. Above -30 dBm the model's
@@ -225,16 +216,16 @@ drawn but left out of the intercept. The figures below are from the model bench 
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| IIP3, model (iip3 row) | -10.20 dBm | -10.99 dBm | -11.62 dBm | -9.65 dBm |
-| IIP3, transistors at -40 dBm a tone | -10.16 dBm | -10.99 dBm | -11.61 dBm | -9.59 dBm |
-| S21 at 2.4 GHz, transistors and model | 15.14 dB | 13.60 dB | 14.33 dB | 15.73 dB |
-| largest S21 difference, 1 to 4 GHz | 1.85 dB | 2.23 dB | 2.28 dB | 1.25 dB |
-| NF at 2.4 GHz, transistors and model | 2.71 dB | 3.63 dB | 2.49 dB | 2.01 dB |
-| compression of the model's fundamental at -25 dBm | 0.89 dB | 1.08 dB | 1.26 dB | 0.78 dB |
+| IIP3, model (iip3 row) | -10.31 dBm | -10.96 dBm | -11.68 dBm | -9.81 dBm |
+| IIP3, transistors at -40 dBm a tone | -10.26 dBm | -10.96 dBm | -11.68 dBm | -9.75 dBm |
+| S21 at 2.4 GHz, transistors and model | 14.95 dB | 13.34 dB | 14.07 dB | 15.58 dB |
+| largest S21 difference, 1 to 4 GHz | 1.80 dB | 2.19 dB | 2.24 dB | 1.21 dB |
+| NF at 2.4 GHz, transistors and model | 2.70 dB | 3.62 dB | 2.48 dB | 2.00 dB |
+| compression of the model's fundamental at -25 dBm | 0.92 dB | 1.08 dB | 1.28 dB | 0.81 dB |
 
 The model's S21 and NF at 2.4 GHz agree with the transistors' within 0.003 dB at every corner. At
-every corner the IM3 phase against its fundamentals lies 170 to 179 degrees away from in-phase, so
-the cubic term compresses (g3 has the opposite sign to g1). The margin to the row is 0.38 dB at
+every corner the IM3 phase against its fundamentals lies 170 to 180 degrees away from in-phase, so
+the cubic term compresses (g3 has the opposite sign to g1). The margin to the row is 0.32 dB at
 ss_cold, where the follower adds about as much IM3 as the stage and the top of OUT's window is
 close (design notes, section IIP3 at ss_cold is set by the follower and the top of OUT's window).
 
@@ -243,7 +234,7 @@ close (design notes, section IIP3 at ss_cold is set by the follower and the top 
 Output power per tone of the fundamental and of IM3 against input power per tone at tt, from the
 model bench of the sign-off run. Circles and squares are the model's six levels, and the diamond
 and triangle are the transistors' run at -40 dBm, which lands on the model's points. The dotted
-lines of slope 1 and 3 through the three lowest levels cross at the IIP3 of -10.20 dBm, and the
+lines of slope 1 and 3 through the three lowest levels cross at the IIP3 of -10.31 dBm, and the
 dashed line marks the -12 dBm limit. From -25 dBm on the fundamental falls under its line.
 
 The transistors' 1 dB compression point is left out until `make compression` has been recorded for
@@ -261,40 +252,57 @@ ESD model was simulated.
 
 | figure at 0.3 A | tt | worst | source |
 |---|---|---|---|
-| V_GS of M1, positive pulse | 2.14 V | 2.28 V (ss_cold) | extracted core, testbench esd of the IP run |
-| V_GS of M1, negative pulse | -1.63 V | -1.69 V (ss_hot) | extracted core, testbench esd of the IP run |
-| V_GS of MP, positive and negative pulse | -1.15 V and 1.42 V | -1.20 V (ss_cold) and 1.49 V (ss_hot) | extracted core, testbench esd of the IP run |
-| V_GD of MP, positive and negative pulse | 0.46 V and -1.38 V | 0.53 V (ss_cold) and -1.45 V (ss_hot) | extracted core, testbench esd of the IP run |
-| V_GS of M1, positive pulse, core alone | 2.13 V | 2.27 V (ss_cold) | Magic's extraction as it is, `signoff run signoff/lna_core.toml` of 2026-12-23 |
+| V_GS of M1, positive pulse | 2.15 V | 2.29 V (ss_cold) | extracted IP, testbench esd of the IP run |
+| V_GS of M1, negative pulse | -1.63 V | -1.68 V (ss_hot) | extracted IP, testbench esd of the IP run |
+| V_GS of MP, positive and negative pulse | -1.16 V and 1.42 V | -1.20 V (ss_cold) and 1.50 V (ss_hot) | extracted IP, testbench esd of the IP run |
+| V_GD of MP, positive and negative pulse | 0.47 V and -1.38 V | 0.54 V (ss_cold) and -1.45 V (ss_hot) | extracted IP, testbench esd of the IP run |
+| V_GS of M1, positive pulse, core alone | 2.13 V | 2.27 V (ss_cold) | Magic's extraction as it is, `signoff run signoff/lna_core.toml` of 2026-12-24 |
 | metal drop of the positive path, from the drawn widths and lengths | 0.102 V | | `make layout` |
 | metal drop of the negative path | 0.002 V | | `make layout` |
-| V_GS of M1, positive pulse, with that metal drop added | 2.24 V | 2.38 V (ss_cold) | extracted core and `make layout` |
+| V_GS of M1, positive pulse, with that metal drop added | 2.25 V | 2.39 V (ss_cold) | extracted IP and `make layout` |
 | D_up and D_dn forward drop | 1.20 V and 1.65 V | 1.24 V (ss_cold) and 1.74 V (ss_hot) | schematic, `make diode` of 2026-12-22 |
 | VDD across the clamp, peak and settled | 0.96 V and 0.88 V | 1.06 V and 0.97 V (ss_cold) | schematic, `make diode` of 2026-12-22 |
 
 The extraction is capacitance only, so the simulated V_GS leaves out the metal of the pulse path,
 and the layout script computes that drop from the drawing instead. Added to the worst corner it
-still leaves 0.12 V to the limit. The diode record dates from before the current-reuse stage, while
+still leaves 0.11 V to the limit. The diode record dates from before the current-reuse stage, while
 the diodes and the clamp have kept their sizes since. Note that the Metal1 strip of each diode
 finger carries more than the 10 mA/um that the drawn wiring is held to (design notes, section Diode
 finger strips above the density budget).
 
-![V_GS of M1 under the +0.3 A and -0.3 A pulses, extracted core](esd.png)
+![V_GS of M1 under the +0.3 A and -0.3 A pulses, extracted IP](esd.png)
 
 V_GS of M1 under the positive (solid) and negative (dashed) pulse at the four corners, from the
-testbench esd of the sign-off run (extracted core), with the 2.5 V limit dotted on both sides.
-V_GS jumps by 0.12 to 0.15 V at each edge of the pulse and is flat in between, at 1.94 to 2.13 V for
-the positive pulse and -1.42 to -1.57 V for the negative one. After the pulse it decays, to
-0.5 to 0.8 V and -0.4 to -0.5 V at 130 ns.
+testbench esd of the sign-off run (extracted IP), with the 2.5 V limit dotted on both sides.
+V_GS jumps by 0.12 to 0.16 V at each edge of the pulse and is flat in between, at 1.94 to 2.13 V for
+the positive pulse and -1.42 to -1.57 V for the negative one. Each record ends at 112 ns, 3 ns
+after the falling edge, where V_GS has decayed to 0.74 to 1.04 V and -0.42 to -0.53 V. Later
+points hold no peak and cost most of the run (design notes, section The esd bench spent its time
+after the pulse).
 
-## Area
+## Area and layout
 
-lna_core measures 1071 x 451 um (482,852 um2, 0.48 mm2, from `signoff run
-signoff/lna_core.toml`). Most of it is the rail clamp, and the core holds 0.149 mm2 of MIM, measured
-on the MIM layer of the same drawing. The coil, the follower, the bias and the decap are not drawn
-yet, so the area of the whole IP is not known. Their schematics hold another 0.045 mm2 of MIM, so
-the IP would come to about 0.19 mm2, which is over the kit's recommended 0.175 mm2 for a chip
-(design notes, section MIMs over the kit's largest single area).
+| block | size | area | MIM | verdict of its own configuration |
+|---|---|---|---|---|
+| lna_core | 1071 x 451 um | 0.483 mm2 | 0.149 mm2 | SIGNOFF PASS |
+| sf_buffer | 235 x 113 um | 0.027 mm2 | 0.010 mm2 | SIGNOFF OPEN (LVS, tool row) |
+| bias_cgm | 175 x 87 um | 0.015 mm2 | 0.006 mm2 | SIGNOFF OPEN (LVS, tool row) |
+| decap | 185 x 229 um | 0.042 mm2 | 0.030 mm2 | SIGNOFF PASS |
+| all four | | 0.567 mm2 | 0.194 mm2 | |
+
+Sizes and areas are from the blocks' own sign-off runs of 2026-12-24 (`make signoff`), and the MIM
+from the drawn capacitors. The coil is not drawn, so the IP's own area is larger by the coil's. The
+IP's MIM is over the kit's recommended 0.175 mm2 for a whole chip (MIM.gR, design notes, section
+MIMs over the kit's largest single area), most of it in the clamp's coupling and holding
+capacitors. Each block also has a row of the project's own in its configuration, met at every
+corner on its extraction:
+
+| block | row | limit | tt | worst |
+|---|---|---|---|---|
+| lna_core | esd of the core alone, through the coil model | <= 2.5 V | 2.13 V | 2.27 V (ss_cold) |
+| sf_buffer | gain into 50 ohm at 2.4 GHz, driven by lna_amp | >= -5.5 dB | -4.63 dB | -5.11 dB (ss_hot) |
+| bias_cgm | supply current of the reference and its line generators | 0.35 to 0.7 mA | 0.584 mA | 0.426 mA (ss_cold), 0.664 mA (ff_cold) |
+| decap | largest supply impedance behind the bond wire, 0.1 to 10 GHz | <= 10 ohm | 6.57 ohm | 7.01 ohm (ff_cold) |
 
 ![lna_core as drawn](lna_core.png)
 
@@ -305,13 +313,45 @@ hatched rows above and below the rails are the clamp's coupling and holding capa
 sign-off run of the core catches its planted layout fault, which leaves the clamp's gate open, in
 LVS.
 
+![sf_buffer as drawn](sf_buffer.png)
+
+In sf_buffer M5's nine RF cells stand in one row inside one isolbox (68.5 x 9.5 um), with p-taps
+between the cells. Their source bar crosses the box's ring into the S bus, so the ring, the taps and
+the bodies all sit on the source. M6's 90 fingers hang below the bus on the VSS rail, C_I (left)
+has its bottom plate on M5's gate and R_G between shorted dummies, and C_O (right) is two halves of
+43 x 86 um with their bottom plates on the source, which is driven from about 30 ohm where RFOUT
+sees 50 ohm.
+
+![bias_cgm as drawn](bias_cgm.png)
+
+In bias_cgm the PMOS mirror is the long middle row, ABBAABBA between the two halves of each line
+generator's PMOS source and a dummy at each end, with the VBP replica (one MP finger) at its end. The
+K = 4 pair is one common-centroid row under it (a dummy, the VBP branch's NMOS, B B A B B, a dummy)
+with its cascodes and the VBC replica above. The VBSF replica stands in its own isolbox at the right,
+beside R_SF, and R_S and R_C have dummies too. The four filter capacitors of
+36 x 36 um sit along the top with the ports on their top plates.
+
+![decap as drawn](decap.png)
+
+The decap's four branches stand side by side between the VDD rail (top) and the VSS rail (bottom),
+each two cmim halves of 43 x 86 um under its 23 ohm rppd, so that the bond wire sees the four
+damping resistors in parallel.
+
+signoff cannot compare a schematic that holds an isolbox, so the LVS items of sf_buffer and bias_cgm
+stand in `signoff/pending` as tool rows. In their place `make extract` runs Magic's LVS of the
+schematic without the box, which must match the layout, and `layout/isolbox.py` checks in the GDS
+that each box is drawn at its schematic size with its n-well ring and every p-tap on the well's net
+and the right number of gate fingers inside. The netlist the IP simulates is Magic's with each box
+added at its drawn size.
+
 ## Simulating the IP
 
 The transistor netlist is the top `spice/tcoil_lna.spice` (subcircuit tcoil_lna with the pins RFIN,
 RFOUT, VDD and VSS), the coil model `spice/tcoil.spice` included beside it, and the cells lna_core,
 sf_buffer, bias_cgm and decap. Each cell's schematic is `spice/CELL.spice`, and lna_core's schematic
-includes esd_diodes, rail_clamp and lna_amp. The extracted lna_core, which the figures above use, is
-written to `build/merged/lna_core.spice` by `make extract`. The coil takes the C_D it is sized for
+includes esd_diodes, rail_clamp and lna_amp. The extracted netlists, which the figures above use, are
+written by `make extract`: `build/merged/lna_core.spice`, `build/isolbox/sf_buffer.spice`,
+`build/isolbox/bias_cgm.spice` and `build/extracted/decap.spice`. The coil takes the C_D it is sized for
 as its parameter cd, which the top reads from `spice/tcoil_cd.spice` (1329f), and its Q at 2.4 GHz
 as q.
 
