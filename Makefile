@@ -11,7 +11,7 @@ TYPICAL_BENCHES := cd sp noise esd tran
 RECORDS := doc/records
 
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := diode cd amp tran
+CROSSING_BENCHES := diode cd tran
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -92,7 +92,8 @@ signoff: | $(PACKAGES)
 	@$(SIGNOFF_RUNS)
 
 # block benches, recorded at every corner; amp also at both ends of the supply range
-# The diode bench holds lna_core, so it runs on the extraction. amp and rppd_noise need none.
+# The diode bench holds lna_core, so it runs on the extraction. amp reads its devices by their
+# schematic names, so it runs on the schematics; rppd_noise holds no block.
 diode: extract
 
 diode rppd_noise:
@@ -107,19 +108,24 @@ amp:
 	@$(SIMULATE); \
 	{ echo "# $@ bench, schematic, made by 'make $@' on $$(date -u +%F)"; \
 	  for corner in $(CORNERS); do \
-		simulate $(CONFIG) $@ --corner $$corner || exit 1; \
-		simulate $(CONFIG) $@ --corner $$corner --at vdd=1.08,1.32 || exit 1; \
+		simulate $(CONFIG) $@ --schematic --corner $$corner || exit 1; \
+		simulate $(CONFIG) $@ --schematic --corner $$corner --at vdd=1.08,1.32 || exit 1; \
 	  done; \
 	} | tee $(RECORDS)/$@.txt
 
 # each block's shortest bench at the crossings of the ranges, failures recorded too
-# Every crossing is run before a failed one fails the target, so the record is complete.
+# Every crossing is run before a failed one fails the target, so the record is complete. The amp
+# bench runs on the schematics, as in make amp.
 crossings: extract
 	@mkdir -p $(RECORDS)
 	@$(SIMULATE); \
-	{ echo "# crossing corners, every block extracted, made by 'make crossings' on $$(date -u +%F)"; \
+	{ echo "# crossing corners, every block extracted but in the amp bench, made by 'make crossings' on $$(date -u +%F)"; \
+	  failed=0; \
 	  simulate crossings/tcoil_lna.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
-		--samples 0 -j $(CORES); \
+		--samples 0 -j $(CORES) || failed=1; \
+	  simulate crossings/tcoil_lna.toml amp --schematic --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+		-j $(CORES) || failed=1; \
+	  exit $$failed; \
 	} | tee $(RECORDS)/crossings.txt
 
 # gain against input power at 2.4 GHz, transistors, at the corner of least headroom

@@ -2,7 +2,7 @@
 """Draws bias_cgm from the SG13G2 PCells and writes build/gds/bias_cgm.gds."""
 from pathlib import Path
 
-from draw import box, dummies, grow, label, layout, middle, mim, pcell, resistor, Row, stack, tap
+from draw import box, dummies, grow, label, layout, middle, mim, pcell, resistor, Row, stack, tap, write
 
 OUTPUT = Path("build/gds/bias_cgm.gds")
 
@@ -339,7 +339,5 @@ def build():
 
 if __name__ == "__main__":
     top, isolbox = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    size = top.dbbox()
-    print(f"wrote {OUTPUT}: {size.width():.2f} x {size.height():.2f} um, isolbox l = {isolbox[0]} um, w = {isolbox[1]} um")
+    write(top, OUTPUT)
+    print(f"isolbox l = {isolbox[0]} um, w = {isolbox[1]} um")

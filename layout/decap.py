@@ -2,7 +2,7 @@
 """Draws decap from the SG13G2 PCells and writes build/gds/decap.gds."""
 from pathlib import Path
 
-from draw import box, label, layout, mim, resistor, stack, tap
+from draw import box, label, layout, mim, resistor, stack, tap, write
 
 OUTPUT = Path("build/gds/decap.gds")
 
@@ -65,8 +65,4 @@ def build():
 
 
 if __name__ == "__main__":
-    top = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    size = top.dbbox()
-    print(f"wrote {OUTPUT}, {size.width():.1f} x {size.height():.1f} um")
+    write(build(), OUTPUT)

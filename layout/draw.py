@@ -296,3 +296,11 @@ def mim(cell, x, y, w, l):
     device = pcell(cell, "cmim", x, y, w=w, l=l)
     plate = shapes_of(device, "tm1")[0]
     return (x, y, x + w, y + l), (x + plate[0], y + plate[1], x + plate[2], y + plate[3])
+
+
+def write(cell, output):
+    """Writes the layout to output and says the top cell's size."""
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    size = cell.dbbox()
+    print(f"wrote {output}, {size.width():.2f} x {size.height():.2f} um")

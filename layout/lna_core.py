@@ -2,7 +2,7 @@
 """Draws lna_core from the SG13G2 PCells and writes build/gds/lna_core.gds."""
 from pathlib import Path
 
-from draw import box, column, dummies, grow, label, layout, METALS, middle, mim, resistor, ring, Row, shared, stack, via_pad
+from draw import box, column, dummies, grow, label, layout, METALS, middle, mim, resistor, ring, Row, shared, stack, via_pad, write
 
 OUTPUT = Path("build/gds/lna_core.gds")
 
@@ -570,8 +570,5 @@ def paths(a, d, c, vdd_bottom, vdd_trunk, vss_trunk, strips, port):
 
 
 if __name__ == "__main__":
-    build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    print(f"wrote {OUTPUT}")
+    write(build(), OUTPUT)
     report()

@@ -2,7 +2,7 @@
 """Draws sf_buffer from the SG13G2 PCells and writes build/gds/sf_buffer.gds."""
 from pathlib import Path
 
-from draw import box, dummies, label, layout, mim, pcell, resistor, Row, stack
+from draw import box, dummies, label, layout, mim, pcell, resistor, Row, stack, write
 
 OUTPUT = Path("build/gds/sf_buffer.gds")
 
@@ -133,8 +133,4 @@ def build():
 
 
 if __name__ == "__main__":
-    cell = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    size = cell.dbbox()
-    print(f"wrote {OUTPUT}, {size.width():.1f} x {size.height():.1f} um")
+    write(build(), OUTPUT)

@@ -358,6 +358,18 @@ figure is the later of the reference's start-up and that settling (section Every
 The follower, the bias and the decap are drawn by their own scripts on the helpers that lna_core
 uses, each with its own sign-off, and the IP's rows run on all four extractions.
 
+### What drawing the follower and the bias cost at ss_hot
+With lna_core extracted and the other blocks as schematics, the sign-off run of 2026-12-23 gave at
+ss_hot a least S21 of 10.52 dB, a largest S11 of -10.59 dB and an NF of 3.63 dB. With all four
+blocks extracted (`make signoff` of 2026-12-24) the same figures are 10.02 dB, -9.93 dB and 3.62 dB.
+The schematic follower carried 10 fF on its gate and 20 fF on RFOUT as wire estimates, and nothing
+on its input. Its extraction puts 10.2 fF on its input (the stage's OUT), 61.9 fF on its gate, which
+C_I (3.7 pF) passes almost whole to OUT, and 29.2 fF on RFOUT, and the top netlist now carries
+20 fF on OUT and on RFOUT for the wires between the blocks. So OUT gained about 80 fF, which is what
+lowers the stage's gain and lifts R_in at 4 GHz. The follower's own gain into 50 ohm at ss_hot fell
+from -4.97 to -5.11 dB (`signoff sim signoff/sf_buffer.toml follower`, schematic and extracted).
+The drawn bias reproduces the schematic's I_ref and line voltages to five digits (bench bias).
+
 ### Magic extracts no isolbox
 With the box in the schematic, signoff's LVS hands the cell to the kit's KLayout deck and then finds
 no device called isolbox, so nothing is compared, and its own extraction refuses the cell. The kit's
