@@ -442,6 +442,16 @@ that record took 3.5 s against 8.7 s, with the same time points). The S-paramete
 against 5.6 s, the same S-parameters to 2e-6 dB) keep the sparse solver, and so does every .noise
 run, which KLU breaks.
 
+### The crossings with every block drawn
+`make crossings` of 2026-12-24 ran the diode, cd and tran benches on the extracted IP and the amp
+bench on the schematics at ss_cold, ff_hot_low, ss_hot_bcs and ff_cold_wcs. The function figure
+holds at all four (12.41 dB at ss_hot_bcs is the least) and the IP settles within 2.78 us. At
+ff_hot_low and ss_hot_bcs M1 sits 2 and 6 mV inside triode and M2 has 23 mV left at ff_hot_low,
+because the fast or hot devices at 1.08 V leave OUT's window shortest there. This belongs to the
+out_window item in `signoff/pending`. The supply power reads 14.92 mW at ff_hot_low and 14.08 mW at
+ff_cold_wcs, over the power row's 14 mW, which the specification states at the typical corner alone
+(13.79 mW there).
+
 ### The supply bench read no spot impedance
 `ac lin 2 1G 4G` wrote one data row, so indexing its second point failed and neither figure was
 printed. The bench uses `ac lin 4 1G 4G` and reads points 0 and 3, as the amp bench does.
