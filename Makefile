@@ -129,7 +129,7 @@ crossings: extract
 	} | tee $(RECORDS)/crossings.txt
 
 # gain against input power at 2.4 GHz, transistors, at the corner of least headroom
-# The two corners run side by side, since each takes over an hour on the extracted core.
+# The two corners run side by side, since each takes about 40 minutes on the extracted IP.
 compression: extract
 	@mkdir -p $(RECORDS)
 	@$(SIMULATE); \
@@ -151,7 +151,7 @@ cases:
 clean:
 	rm -rf build
 
-# datasheet plots from the last sign-off run, and the picture of the core
+# datasheet plots from the last sign-off run, and the pictures of the drawn blocks
 plots: layout_png
 	python3 -m tcoil_lna.plots doc
 
