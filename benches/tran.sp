@@ -10,7 +10,8 @@ rbond bond vdd_ip 0.2
 xdut rfin rfout vdd_ip 0 tcoil_lna
 
 * -30 dBm available at 2.4 GHz (20 mV EMF, 10 mV into a matched load), from 20 us on
-* The ramp ends at 10 us, so an IP that settles within the startup row's 10 us is settled before it.
+* The supply reaches 90 % at 9 us, so an IP that meets the startup row's 10 us has settled before
+* the power window opens at 19.5 us.
 vtone tone 0 sin(0 20m 2.4g 20u)
 rsource tone port 50
 cblock port rfin 100p
