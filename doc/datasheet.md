@@ -151,7 +151,7 @@ The same runs give these figures by corner.
 The power limit is stated at tt alone, and ff_cold draws 17.99 mW at 1.32 V. The transient gain lies
 0.09 to 0.16 dB under S21 at 2.4 GHz at every corner.
 
-The amplifier's block bench (`make amp` of 2026-12-23) gives its operating point on the schematic,
+The amplifier's block bench (`make amp` of 2026-12-24) gives its operating point on the schematic,
 with lna_amp, the follower and the bias driven from 50 ohm without the coil. The room for OUT is
 how far it can move before M2 (down) or MP (up) reaches its V_DSsat, and M1's margin is its V_DS
 over its V_DSsat.
@@ -167,10 +167,10 @@ over its V_DSsat.
 | OUT at DC | 0.605 V | 0.621 V | 0.660 V | 0.590 V |
 | room for OUT, down and up | 0.102 and 0.253 V | 0.167 and 0.120 V | 0.257 and 0.156 V | 0.076 and 0.402 V |
 | M1's margin | 42 mV | 11 mV | 36 mV | 42 mV |
-| C_in, and Z_in at 4 GHz | 440 fF, 42.1 - j28.8 ohm | 449 fF, 44.1 - j40.2 ohm | 451 fF, 43.6 - j37.4 ohm | 460 fF, 37.4 - j21.5 ohm |
-| S11 of the amplifier alone at 4 GHz | -10.19 dB | -8.03 dB | -8.48 dB | -11.15 dB |
-| C at OUT (1 GHz) | 497 fF | 482 fF | 477 fF | 498 fF |
-| supply impedance at 1 and 4 GHz | 4.96 and 4.71 ohm | 4.98 and 5.19 ohm | 4.91 and 5.13 ohm | 5.00 and 4.25 ohm |
+| C_in, and Z_in at 4 GHz | 443 fF, 41.7 - j28.3 ohm | 450 fF, 43.9 - j39.4 ohm | 453 fF, 43.3 - j36.7 ohm | 464 fF, 37.0 - j21.2 ohm |
+| S11 of the amplifier alone at 4 GHz | -10.26 dB | -8.15 dB | -8.60 dB | -11.12 dB |
+| C at OUT (1 GHz) | 489 fF | 472 fF | 467 fF | 492 fF |
+| supply impedance at 1 and 4 GHz | 4.95 and 4.69 ohm | 4.97 and 5.18 ohm | 4.90 and 5.12 ohm | 4.99 and 4.24 ohm |
 
 Because VBP comes from a plain MP finger, the stage's current follows the supply (5.31, 6.08 and
 6.68 mA at 1.08, 1.2 and 1.32 V at tt, `make amp`).
