@@ -129,7 +129,7 @@ crossings: extract
 	} | tee $(RECORDS)/crossings.txt
 
 # gain against input power at 2.4 GHz, transistors, at the corner of least headroom
-# The two corners run side by side, since each takes about 40 minutes on the extracted IP.
+# The two corners run side by side, since each takes about an hour on the extracted IP.
 compression: extract
 	@mkdir -p $(RECORDS)
 	@$(SIMULATE); \

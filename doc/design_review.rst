@@ -205,7 +205,10 @@ targets of 2026-12-23 on the current-reuse stage; extracted figures are from the
        and at ss_hot the stack leaves 0.30 V for both sides; the +/-0.15 V target is missed and listed
        (out_window). A two-tone run by section put the follower's IM3 on a par with the stage's at
        ss_cold. Row iip3, extracted: -11.62 dBm at ss_cold (worst) to -9.65 dBm, met, short of the
-       -10 dBm budget (design notes, section IIP3 at ss_cold). COMPRESSION_LINE
+       -10 dBm budget (design notes, section IIP3 at ss_cold). ``make
+       compression`` (every block extracted, 2026-12-24): 1 dB compression at -19.9 dBm in at tt and
+       -21.7 dBm at ss_cold, where OUT swings 0.26 V at -20 dBm in; at the -30 dBm of the function rows
+       the gain is down 0.09 and 0.12 dB.
    * - T2
      - MP's source is VDD and the follower's load current returns through VDD, so the supply
        impedance (6 to 7 ohm) degenerates MP and feeds OUT back into the stage.

@@ -237,8 +237,18 @@ and triangle are the transistors' run at -40 dBm, which lands on the model's poi
 lines of slope 1 and 3 through the three lowest levels cross at the IIP3 of -10.31 dBm, and the
 dashed line marks the -12 dBm limit. From -25 dBm on the fundamental falls under its line.
 
-The transistors' 1 dB compression point is left out until `make compression` has been recorded for
-the current-reuse stage.
+The transistors' own compression comes from `make compression` of 2026-12-24 on the extracted IP,
+a 2.4 GHz tone stepped from -40 to 0 dBm in 2.5 dB steps.
+
+| figure (extracted IP) | tt | ss_cold |
+|---|---|---|
+| small-signal transient gain | 14.93 dB | 14.05 dB |
+| gain lost at -30 dBm | 0.09 dB | 0.12 dB |
+| input 1 dB compression point | -19.9 dBm | -21.7 dBm |
+| OUT's swing at -20 dBm, amplitude | 0.27 V | 0.26 V |
+
+The usual 9.6 dB between the two intercepts of a cubic puts IIP3 near -10.3 and -12.1 dBm, close to
+the model's -10.31 and -11.68 dBm.
 
 ## Protection
 
