@@ -279,4 +279,5 @@ below are from ``make signoff`` of 2026-12-24 on this tree, with every block ext
        two-tone record use KLU.
      - ``make signoff``: all five runs done in 17.4 minutes on the 8-core machine (IP 17.4, lna_core
        12.4, the three other blocks 2.1 or less). The IP's esd bench takes 2 to 4 minutes a corner with
-       the same figures, 2.075 V at ff_cold against 2.083 V. CI_ROW_LINE
+       the same figures, 2.075 V at ff_cold against 2.083 V. ``.ci/run`` on a clean clone with an
+       empty HOME: 27 minutes in all, the IP's run ending 22 minutes after the extractions.
