@@ -40,7 +40,8 @@ model outside the drawn cells.
 ## Results
 
 Every figure below is from one whole run, `signoff run signoff/tcoil_lna.toml` of 2026-12-24 on this
-tree, made by `make signoff` beside the four block configurations. All four blocks were simulated
+tree, made by `make signoff` beside the four block configurations; the clean-clone CI run of the same day
+(section Running it) gave the same figures to the last digit. All four blocks were simulated
 from their extracted layouts (Magic's capacitance-only extraction; in lna_core the ESD devices'
 parallel fingers are merged into the kit's m, and the follower's and the bias's isolboxes are added
 to Magic's netlist at their drawn size). The run ended SIGNOFF PASS with every row met and both
