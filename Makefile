@@ -59,7 +59,7 @@ SIGNOFF_RUNS = mkdir -p build/logs; declare -A runs; \
 	done; \
 	exit $$status
 
-.PHONY: all sim test model diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png blocks
+.PHONY: all sim test model diode amp rppd_noise crossings compression tables cases signoff plots clean layout extract layout_png
 
 all: test
 
@@ -182,8 +182,6 @@ build/isolbox/%.spice: build/gds/%.gds spice/%.spice layout/isolbox.py signoff/b
 	python3 layout/isolbox.py join $*
 
 $(ISOLATED:%=build/extracted/%.spice): build/extracted/%.spice: build/isolbox/%.spice
-
-blocks: $(BLOCK_EXTRACTED)
 
 # the netlists that the IP's rows simulate
 # The schematics are prerequisites because signoff extract runs LVS against them first.

@@ -452,6 +452,14 @@ out_window item in `signoff/pending`. The supply power reads 14.92 mW at ff_hot_
 ff_cold_wcs, over the power row's 14 mW, which the specification states at the typical corner alone
 (13.79 mW there).
 
+### Two record benches failed on the drawn IP
+The amp bench reads g_m and currents by the schematic's device names (@n.xbuffer.xm6...), which the
+extraction renumbers, so at the crossings it stopped with "no such device". `make amp` and the
+crossings run it on the schematics (`--schematic`), which is what its record always said. The
+compression bench's 17 records ran past signoff's 30 minutes a run on the extracted IP even with
+KLU, so `make compression` failed with 11 of 17 steps done. The bench now has 90 minutes; each
+corner took 65.
+
 ### The supply bench read no spot impedance
 `ac lin 2 1G 4G` wrote one data row, so indexing its second point failed and neither figure was
 printed. The bench uses `ac lin 4 1G 4G` and reads points 0 and 3, as the amp bench does.
