@@ -7,8 +7,8 @@ lbond supply bond 1n
 rbond bond vdd 0.2
 xdecap vdd 0 decap
 
-xbias vbp vbc vbsf vbn vdd 0 bias_cgm
-xamp in out vbp vbc vdd 0 gp lna_amp
+xbias vbp vbc vbsf vbn vdd vdd 0 bias_cgm
+xamp in out vbp vbc vdd 0 gp x lna_amp
 xbuffer out rfout vbsf vbn vdd 0 sf_buffer
 rload rfout 0 50
 
@@ -43,7 +43,7 @@ let vdsat_cascode = abs(@n.xamp.xm2_0.nsg13_lv_nmos[vdss])
 let vdsat_mp = abs(@n.xamp.xmp_0.nsg13_lv_pmos[vdss])
 let vdsat_tail = abs(@n.xbuffer.xm6.nsg13_lv_nmos[vdss])
 let vout = v(out)
-let vx = v(xamp.x)
+let vx = v(x)
 
 * OUT may fall to V(x) + V_DSsat2 and rise to VDD - V_DSsat,P; M1 keeps V(x) - V_DSsat1
 let low = vout - vx - vdsat_cascode

@@ -8,7 +8,7 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 lbond supply bond 1n
 rbond bond vdd 0.2
 
-xbias vbp vbc vbsf vbn vdd 0 bias_cgm
+xbias vbp vbc vbsf vbn vdd vdd 0 bias_cgm
 
 * loads on a supply of their own with its decap, so that vsupply carries the bias current alone
 vload load_supply 0 pwl(0 0 10u {vdd})
@@ -16,7 +16,7 @@ lload load_supply load_bond 1n
 rload_bond load_bond vdd_load 0.2
 xdecap vdd_load 0 decap
 
-xamp in out vbp vbc vdd_load 0 gp lna_amp
+xamp in out vbp vbc vdd_load 0 gp x lna_amp
 xbuffer out rfout vbsf vbn vdd_load 0 sf_buffer
 rload rfout 0 50
 rsource port 0 50

@@ -9,7 +9,7 @@
 vsupply supply 0 {vdd}
 lbond supply bond 1n
 rbond bond vdd 0.2
-xdut rfin rfout vdd 0 tcoil_lna
+xdut rfin rfout vdd 0 vdd tcoil_lna
 cblock rfin source 100p
 rsource source 0 50
 cpad rfin 0 40f

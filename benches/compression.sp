@@ -7,7 +7,7 @@ vsupply supply 0 {vdd}
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
 
-xdut rfin rfout vdd_ip 0 tcoil_lna
+xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
 
 * tone from a 50 ohm source through the DC block; amplitude set per step below
 vtone tone 0 dc 0 sin(0 1m 2.4g 0)

@@ -3,7 +3,8 @@
 .include $ROOT/spice/tcoil.spice
 
 * VDD is left open and floats on the IP's own capacitance
-xdut rfin rfout vdd 0 tcoil_lna
+* EN at VSS: its driver is unpowered with the chip
+xdut rfin rfout vdd 0 0 tcoil_lna
 cpad rfin 0 40f
 rload rfout 0 50
 ipad 0 rfin pulse(0 0.3 5n 2n 2n 100n 1)

@@ -7,7 +7,7 @@ vsupply supply 0 {vdd}
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
 
-xdut rfin rfout vdd_ip 0 tcoil_lna
+xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
 
 * pad estimate and external DC block
 xpad rfin 0 cparasitic c=40f

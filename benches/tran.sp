@@ -7,7 +7,7 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
 
-xdut rfin rfout vdd_ip 0 tcoil_lna
+xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
 
 * -30 dBm available at 2.4 GHz (20 mV EMF, 10 mV into a matched load), from 20 us on
 * The supply reaches 90 % at 9 us, so an IP that meets the startup row's 10 us has settled before

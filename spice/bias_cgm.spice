@@ -1,5 +1,7 @@
-* bias_cgm: constant-g_m beta multiplier with start-up and the four bias line generators
-.subckt bias_cgm VBP VBC VBSF VBN VDD VSS
+* bias_cgm: constant-g_m beta multiplier with start-up, the four bias line generators and the enable
+* EN high: on. EN low: the reference, its start-up and every line draw nothing, each line parked by a
+* switch on the generator's side of its RC filter, so that the RF side sees only its filter.
+.subckt bias_cgm VBP VBC VBSF VBN EN VDD VSS
 * The layout's shorted dummies (pair row, PMOS row, beside R_S, R_C and R_SF) are not listed.
 
 * beta multiplier, K = 4, built from M1's own cell
@@ -22,8 +24,11 @@ xmp4 vp vp VDD VDD sg13_lv_pmos w=64u l=1u ng=16
 * cascode line, which both must rise before any current flows. Once the loop runs, vp sits 0.35 to
 * 0.47 V under bc and within 0.2 V of vn, so they carry at most about 1 nA (ff_cold). sg13_hv
 * devices here left the loop off at ss_cold, because their threshold is above vp - vn there.
-xms1 VDD vp vn VSS sg13_lv_nmos w=1u l=1u
-xms2 VDD vp bc VSS sg13_lv_nmos w=1u l=1u
+xms1 su vp vn VSS sg13_lv_nmos w=1u l=1u
+xms2 su vp bc VSS sg13_lv_nmos w=1u l=1u
+* cut-off switch in series, open with EN low, when vp is parked at VDD and vn and bc at VSS and the
+* start-up devices would otherwise conduct into the held lines
+xms_cut su enb VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * VBC, replica of one M2 finger at 1.4 I_ref
 * V(x) is I*R_C, which tracks M1's V_DSsat because the reference holds g_m
@@ -54,7 +59,9 @@ xmn_sf sf sf nsf nsf sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 * its n-well tied to the p-well as in sf_buffer, the box 7.11 x 9.1 um as drawn
 xwell_sf nsf nsf VSS isolbox w=9.1u l=7.11u
 * sets the tail's V_DS
-xrsf nsf VSS VSS rppd w=1u l=26.6u
+xrsf nsf rsf VSS rppd w=1u l=26.6u
+* cut-off of the replica's current with EN low, when its drain is parked at VDD
+xsf_cut rsf EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 * 4 MHz filter
 xrf_sf sf VBSF VSS rppd w=0.5u l=38u
 xcf_sf VBSF VSS cap_cmim w=36u l=36u
@@ -66,4 +73,23 @@ xmn_bn bn bn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 * 4 MHz filter
 xrf_bn bn VBN VSS rppd w=0.5u l=38u
 xcf_bn VBN VSS cap_cmim w=36u l=36u
+* enable
+* ENB from EN, a CMOS level from the radio's control logic on the same supply
+xen_p enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u
+xen_n enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+* restart kick: ENB's fall pulls vp about 0.5 V down, so that every mirror leg conducts at once
+* Without it the start-up devices lift bc only to vp less an NMOS threshold with body effect, the
+* pair's cascodes starve the loop, and the restart took 0.6 to 1.5 us at ss_cold. ENB is driven
+* hard so that the kick is fast; with a 1.2 pF kick and a 0.5 um inverter the loop stayed stuck.
+xkick vp enb cap_cmim w=36u l=36u
+* With EN low: the reference's NMOS gate line to VSS and its PMOS gate line to VDD
+xoff_vn vn enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xoff_vp vp EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* VBP to VDD (MP off), VBC and VBN to VSS (M2 and M6 off)
+xoff_bp bp EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+xoff_bc bc enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xoff_bn bn enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+* VBSF to VDD rather than VSS: OUT sits at VDD while off, so C_I keeps about its on-state charge,
+* and the turn-on step through C_I cannot drive M5's gate under VSS
+xoff_sf sf EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends bias_cgm

@@ -1,5 +1,5 @@
 * lna_amp: current-reuse cascoded common-source stage with resistive shunt feedback
-.subckt lna_amp IN OUT VBP VBC VDD VSS GP
+.subckt lna_amp IN OUT VBP VBC VDD VSS GP X
 
 * M1, twenty RF cells of 12 um (240 um, about 5.9 mA at tt, g_m/I_D near 9.5)
 * Each RF instance carries 40 ohm of gate resistance (rgo), so twenty cells keep it near 2 ohm.

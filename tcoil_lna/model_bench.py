@@ -39,7 +39,7 @@ TRANSISTORS = """\
 vsupply supply 0 {{vdd}}
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
-xdut rfin rfout vdd_ip 0 tcoil_lna
+xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
 """
 
 MODEL = """\

@@ -1,0 +1,201 @@
+* enable: supply current with EN low and turn-on time after EN rises, tcoil_lna behind the bond wire
+.include $ROOT/spice/tcoil_lna.spice
+.include $ROOT/spice/tcoil.spice
+
+* steady supply through the bond wire
+vsupply supply 0 {vdd}
+lbond supply bond 1n
+rbond bond vdd_ip 0.2
+
+xdut rfin rfout vdd_ip 0 en tcoil_lna
+
+* EN from the radio's control logic on the same supply, through 100 ohm with 100 ps edges
+* on from the operating point; low at 1.1 us for 6 us; high at 7.1 us; a 100 ns low at 8.7 us
+ven en_drive 0 pwl(0 {vdd} 1.1u {vdd} 1.1001u 0 7.1u 0 7.1001u {vdd} 8.7u {vdd} 8.7001u 0 8.8u 0 8.8001u {vdd})
+ren en_drive en 100
+
+* -30 dBm available at 2.4 GHz (20 mV EMF) in two bursts of 156 cycles, each ending with its 5 ns
+* gain window: one in the on-state part, one 1 us after EN rises. A burst is a sine started at its
+* first instant and a sine of opposite sign started a whole number of cycles later.
+vtone_a tone_a 0 sin(0 20m 2.4g 0.94u)
+vstop_a tone_b tone_a sin(0 -20m 2.4g 1.005u)
+vtone_b tone_c tone_b sin(0 20m 2.4g 8.04u)
+vstop_b tone tone_c sin(0 -20m 2.4g 8.105u)
+rsource tone port 50
+* the external DC block
+cblock port rfin 100p
+xpad rfin 0 cparasitic c=40f
+rload rfout 0 50
+
+* Step pacing for the two gain windows: 500 pulses whose corners are breakpoints every 5 ps over the
+* last 5 ns of each burst. They drive nothing else.
+vpace pace 0 pulse(0 1 1u 5p 5p 0 10p 500)
+rpace pace 0 1meg
+vpace_b pace_b 0 pulse(0 1 8.1u 5p 5p 0 10p 500)
+rpace_b pace_b 0 1meg
+
+.control
+set num_threads=1
+* KLU, as in the tran bench: with every block extracted the sparse factorisation dominates the run.
+option klu
+* The off state leaves the follower's source and the replica's well on the isolboxes' junctions.
+option rshunt=1e12
+* At turn-on OUT falls from VDD and M5's gate follows it through C_I faster than the tail can pull
+* the source down, so M5 is briefly cut off. Its NQS model's internal charges then held the step under
+* 1 ps for minutes a nanosecond. A charge floor of 1 pC in the truncation error test (errors up to
+* reltol times that, 0.1 fC a step) lets them through.
+option chgtol=1e-12
+save v(en) vsupply#branch v(vdd_ip) v(rfout)
+save v(xdut.out) v(xdut.in) v(xdut.vbc) v(xdut.vbn) v(xdut.vbp) v(xdut.xcore.mp_gate) v(xdut.xcore.m1_drain)
+save v(xdut.xbuffer.g) v(xdut.xbuffer.s) v(xdut.xbias.ns)
+* 1 ns steps at most: the settling criteria need no tone, and the bursts are paced on their own.
+tran 1n 10.4u 0 1n
+
+let isupply = -vsupply#branch
+let en_half = 0.5*v(en)[0]
+
+* on-state references from the settled part before the first burst
+meas tran i_on avg isupply from=0.5u to=0.9u
+meas tran out_on avg v(xdut.out) from=0.5u to=0.9u
+meas tran gp_on avg v(xdut.xcore.mp_gate) from=0.5u to=0.9u
+meas tran g5_on avg v(xdut.xbuffer.g) from=0.5u to=0.9u
+meas tran vbc_on avg v(xdut.vbc) from=0.5u to=0.9u
+meas tran i_on_pp pp isupply from=0.5u to=0.9u
+meas tran out_on_pp pp v(xdut.out) from=0.5u to=0.9u
+let i_on_ma = 1e3*i_on
+
+* off current over the last 0.5 us of the 6 us low, and how much it still moves there
+meas tran i_off avg isupply from=6.6u to=7.1u
+meas tran i_off_pp pp isupply from=6.6u to=7.1u
+let i_off_ua = 1e6*i_off
+let i_off_pp_ua = 1e6*i_off_pp
+
+* EN's 50 % points
+meas tran t_rise_long when v(en)=$&en_half rise=1
+meas tran t_fall_short when v(en)=$&en_half fall=2
+meas tran t_rise_short when v(en)=$&en_half rise=2
+
+* unsettled: supply current outside 3 % of its on-state value, or OUT, MP's gate, M5's gate or VBC
+* outside 10 mV of theirs
+let unsettled = (abs(isupply - i_on) gt 0.03*i_on) + (abs(v(xdut.out) - out_on) gt 10m)
+let unsettled = unsettled + (abs(v(xdut.xcore.mp_gate) - gp_on) gt 10m)
+let unsettled = unsettled + (abs(v(xdut.xbuffer.g) - g5_on) gt 10m) + (abs(v(xdut.vbc) - vbc_on) gt 10m)
+let unsettled = unsettled gt 0
+
+* long low: from EN's rise at 7.1 us to the low pulse at 8.7 us, the second burst left out
+* The burst from 8.04 to 8.105 us moves OUT and the current by itself, so it reads nothing; an IP
+* still unsettled as the burst starts counts as unsettled until 20 ns after the burst.
+let in_long = (time gt t_rise_long)*(time lt 8.7u)*((time lt 8.04u) + (time gt 8.125u))
+let last_long = vecmax(unsettled*in_long*time)
+if last_long gt 8.03u
+  let last_long = 8.125u
+end
+let t_on_long_us = 1e6*(last_long - t_rise_long)
+if t_on_long_us lt 0
+  let t_on_long_us = 0
+end
+* the same criteria over the last 0.2 us before the low pulse: an IP still moving reads the whole
+* stretch after EN's rise
+meas tran i_long_pp pp isupply from=8.5u to=8.7u
+meas tran out_long_pp pp v(xdut.out) from=8.5u to=8.7u
+meas tran gp_long_pp pp v(xdut.xcore.mp_gate) from=8.5u to=8.7u
+meas tran g5_long_pp pp v(xdut.xbuffer.g) from=8.5u to=8.7u
+meas tran vbc_long_pp pp v(xdut.vbc) from=8.5u to=8.7u
+let moving = (i_long_pp gt 0.03*i_on) + (out_long_pp gt 10m) + (gp_long_pp gt 10m) + (g5_long_pp gt 10m) + (vbc_long_pp gt 10m)
+if moving gt 0
+  let t_on_long_us = 1e6*(8.7u - t_rise_long)
+end
+
+* 100 ns low: from EN's second rise to the record's end, its last 0.2 us checked the same way
+let in_short = time gt t_rise_short
+let last_short = vecmax(unsettled*in_short*time)
+let t_on_short_us = 1e6*(last_short - t_rise_short)
+if t_on_short_us lt 0
+  let t_on_short_us = 0
+end
+meas tran i_short_pp pp isupply from=10.2u to=10.4u
+meas tran out_short_pp pp v(xdut.out) from=10.2u to=10.4u
+meas tran gp_short_pp pp v(xdut.xcore.mp_gate) from=10.2u to=10.4u
+meas tran g5_short_pp pp v(xdut.xbuffer.g) from=10.2u to=10.4u
+meas tran vbc_short_pp pp v(xdut.vbc) from=10.2u to=10.4u
+let moving = (i_short_pp gt 0.03*i_on) + (out_short_pp gt 10m) + (gp_short_pp gt 10m) + (g5_short_pp gt 10m) + (vbc_short_pp gt 10m)
+if moving gt 0
+  let t_on_short_us = 1e6*(10.4u - t_rise_short)
+end
+let t_on_us = t_on_long_us
+if t_on_short_us gt t_on_us
+  let t_on_us = t_on_short_us
+end
+
+* gain from the 2.4 GHz Fourier component of each 5 ns window (12 cycles)
+let wt = 2*pi*2.4e9*time
+let vcos = v(rfout)*cos(wt)
+let vsin = v(rfout)*sin(wt)
+meas tran on_cos integ vcos from=1u to=1.005u
+meas tran on_sin integ vsin from=1u to=1.005u
+meas tran en_cos integ vcos from=8.1u to=8.105u
+meas tran en_sin integ vsin from=8.1u to=8.105u
+let gain_on_db = 20*log10(2*sqrt(on_cos^2 + on_sin^2)/5n/10m)
+let gain_en_db = 20*log10(2*sqrt(en_cos^2 + en_sin^2)/5n/10m)
+let gain_step_db = abs(gain_en_db - gain_on_db)
+
+* largest |V_GS| and |V_GD| of the thin-oxide RF devices through the whole record
+let vdd_n = v(vdd_ip)
+let v_in = v(xdut.in)
+let v_x = v(xdut.xcore.m1_drain)
+let v_out = v(xdut.out)
+let v_gp = v(xdut.xcore.mp_gate)
+let v_bc = v(xdut.vbc)
+let v_g5 = v(xdut.xbuffer.g)
+let v_s5 = v(xdut.xbuffer.s)
+let v_bn = v(xdut.vbn)
+let m1_v = vecmax(abs(v_in))
+let m1_gd = vecmax(abs(v_in - v_x))
+let mp_v = vecmax(abs(v_gp - vdd_n))
+let mp_gd = vecmax(abs(v_gp - v_out))
+let m2_v = vecmax(abs(v_bc - v_x))
+let m2_gd = vecmax(abs(v_bc - v_out))
+let m5_v = vecmax(abs(v_g5 - v_s5))
+let m5_gd = vecmax(abs(v_g5 - vdd_n))
+let m6_v = vecmax(abs(v_bn))
+let m6_gd = vecmax(abs(v_bn - v_s5))
+if m1_gd gt m1_v
+  let m1_v = m1_gd
+end
+if mp_gd gt mp_v
+  let mp_v = mp_gd
+end
+if m2_gd gt m2_v
+  let m2_v = m2_gd
+end
+if m5_gd gt m5_v
+  let m5_v = m5_gd
+end
+if m6_gd gt m6_v
+  let m6_v = m6_gd
+end
+let each = vector(5)
+let each[0] = m1_v
+let each[1] = mp_v
+let each[2] = m2_v
+let each[3] = m5_v
+let each[4] = m6_v
+let oxide_v = vecmax(each)
+
+echo "i_on_ma = $&i_on_ma"
+echo "i_off_ua = $&i_off_ua"
+echo "i_off_pp_ua = $&i_off_pp_ua"
+echo "t_on_long_us = $&t_on_long_us"
+echo "t_on_short_us = $&t_on_short_us"
+echo "t_on_us = $&t_on_us"
+echo "gain_on_db = $&gain_on_db"
+echo "gain_en_db = $&gain_en_db"
+echo "gain_step_db = $&gain_step_db"
+echo "m1_vmax_v = $&m1_v"
+echo "mp_vmax_v = $&mp_v"
+echo "m2_vmax_v = $&m2_v"
+echo "m5_vmax_v = $&m5_v"
+echo "m6_vmax_v = $&m6_v"
+echo "oxide_vmax_v = $&oxide_v"
+.endc
+.end
