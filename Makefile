@@ -11,7 +11,7 @@ TYPICAL_BENCHES := cd sp noise esd tran
 RECORDS := doc/records
 
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := diode cd tran
+CROSSING_BENCHES := diode cd tran enable
 comma := ,
 empty :=
 space := $(empty) $(empty)

@@ -55,6 +55,8 @@ let gmp_ms = 1e3*gmp
 let id1_ma = 1e3*id1
 let id5_ma = 1e3*@n.xbuffer.xm6.nsg13_lv_nmos[ids]
 let iref_ua = 1e6*@n.xbias.xmn1.nsg13_lv_nmos[ids]
+* what the start-up devices still carry once the loop runs
+let startup_na = 1e9*(@n.xbias.xms1.nsg13_lv_nmos[ids] + @n.xbias.xms2.nsg13_lv_nmos[ids])
 echo "gm1_ms = $&gm1_ms"
 echo "gmp_ms = $&gmp_ms"
 echo "r_f_ohm = $&r_f"
@@ -62,6 +64,7 @@ echo "gm_rf = $&gm_rf"
 echo "id_stage_ma = $&id1_ma"
 echo "id_follower_ma = $&id5_ma"
 echo "iref_ua = $&iref_ua"
+echo "startup_na = $&startup_na"
 echo "vout_dc_v = $&vout"
 echo "headroom_low_v = $&low"
 echo "headroom_high_v = $&high"

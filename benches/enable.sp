@@ -47,12 +47,20 @@ option rshunt=1e12
 option chgtol=1e-12
 save v(en) vsupply#branch v(vdd_ip) v(rfout)
 save v(xdut.out) v(xdut.in) v(xdut.vbc) v(xdut.vbn) v(xdut.vbp) v(xdut.xcore.mp_gate) v(xdut.xcore.m1_drain)
-save v(xdut.xbuffer.g) v(xdut.xbuffer.s) v(xdut.xbias.ns)
+save v(xdut.xbuffer.g) v(xdut.xbuffer.s) v(xdut.xbias.ns) v(xdut.vbsf)
 * 1 ns steps at most: the settling criteria need no tone, and the bursts are paced on their own.
 tran 1n 10.4u 0 1n
 
 let isupply = -vsupply#branch
 let en_half = 0.5*v(en)[0]
+
+* record for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+let v_en = v(en)
+let v_rfout = v(rfout)
+let v_out = v(xdut.out)
+wrdata enable.txt v_en isupply v_out v_rfout
 
 * on-state references from the settled part before the first burst
 meas tran i_on avg isupply from=0.5u to=0.9u
@@ -105,6 +113,25 @@ let moving = (i_long_pp gt 0.03*i_on) + (out_long_pp gt 10m) + (gp_long_pp gt 10
 if moving gt 0
   let t_on_long_us = 1e6*(8.7u - t_rise_long)
 end
+
+* the turn-on chain after the long low, each link from EN's rise: the reference (V(ns), I_ref times
+* R_S, within 1 %), the four lines, IN's return, and the coupling nodes (each within 10 mV)
+meas tran ns_on avg v(xdut.xbias.ns) from=0.5u to=0.9u
+meas tran vbn_on avg v(xdut.vbn) from=0.5u to=0.9u
+meas tran vbp_on avg v(xdut.vbp) from=0.5u to=0.9u
+meas tran vbsf_on avg v(xdut.vbsf) from=0.5u to=0.9u
+meas tran in_on avg v(xdut.in) from=0.5u to=0.9u
+let off_ref = abs(v(xdut.xbias.ns) - ns_on) gt 0.01*ns_on
+let off_lines = (abs(v(xdut.vbc) - vbc_on) gt 10m) + (abs(v(xdut.vbn) - vbn_on) gt 10m)
+let off_lines = off_lines + (abs(v(xdut.vbp) - vbp_on) gt 10m) + (abs(v(xdut.vbsf) - vbsf_on) gt 10m)
+let off_in = abs(v(xdut.in) - in_on) gt 10m
+let off_gp = abs(v(xdut.xcore.mp_gate) - gp_on) gt 10m
+let off_g5 = abs(v(xdut.xbuffer.g) - g5_on) gt 10m
+let t_ref_us = 1e6*(vecmax((off_ref gt 0)*in_long*time) - t_rise_long)
+let t_lines_us = 1e6*(vecmax((off_lines gt 0)*in_long*time) - t_rise_long)
+let t_in_us = 1e6*(vecmax((off_in gt 0)*in_long*time) - t_rise_long)
+let t_gp_us = 1e6*(vecmax((off_gp gt 0)*in_long*time) - t_rise_long)
+let t_g5_us = 1e6*(vecmax((off_g5 gt 0)*in_long*time) - t_rise_long)
 
 * 100 ns low: from EN's second rise to the record's end, its last 0.2 us checked the same way
 let in_short = time gt t_rise_short
@@ -188,6 +215,11 @@ echo "i_off_pp_ua = $&i_off_pp_ua"
 echo "t_on_long_us = $&t_on_long_us"
 echo "t_on_short_us = $&t_on_short_us"
 echo "t_on_us = $&t_on_us"
+echo "t_ref_us = $&t_ref_us"
+echo "t_lines_us = $&t_lines_us"
+echo "t_in_us = $&t_in_us"
+echo "t_gp_us = $&t_gp_us"
+echo "t_g5_us = $&t_g5_us"
 echo "gain_on_db = $&gain_on_db"
 echo "gain_en_db = $&gain_en_db"
 echo "gain_step_db = $&gain_step_db"

@@ -30,7 +30,7 @@ M2_CELLS, M2_W, M2_NG = 6, 20, 10
 MP_CELLS, MP_W, MP_NG = 6, 20, 10
 LV_L = 0.13
 R_F = (2, 4.0)
-R_B = (0.5, 60)
+R_B = (0.5, 19.4)
 C_C = (50, 50)
 # rppd from IN to VSS or from VDD to IN as (net, w, l), None when the stage has none
 R_PULL = ("VDD", 0.5, 15.4)

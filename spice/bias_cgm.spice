@@ -48,8 +48,10 @@ xmp_bp bp bp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1
 xmn_bp dbp vn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xmc_bp bp bc dbp VSS sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xcl_bp bp VDD cap_cmim w=20u l=20u
-* 4 MHz filter, referred to VDD like MP's source
-xrf_bp bp VBP VSS rppd w=0.5u l=38u
+* 16 MHz filter, referred to VDD like MP's source
+* R_B and C_C filter the line again at MP's gate, near 4.3 MHz. C_C recharges through this resistor
+* and R_B in series at turn-on, so it is a quarter of the others' (bench enable).
+xrf_bp bp VBP VSS rppd w=0.5u l=9.5u
 xcf_bp VBP VDD cap_cmim w=36u l=36u
 
 * VBSF, replica of one M5 finger in its own isolated well at I_ref/2
@@ -62,8 +64,9 @@ xwell_sf nsf nsf VSS isolbox w=9.1u l=7.11u
 xrsf nsf rsf VSS rppd w=1u l=26.6u
 * cut-off of the replica's current with EN low, when its drain is parked at VDD
 xsf_cut rsf EN VSS VSS sg13_lv_nmos w=4u l=0.13u
-* 4 MHz filter
-xrf_sf sf VBSF VSS rppd w=0.5u l=38u
+* 16 MHz filter, a quarter of the others' as for VBP
+* R_G and C_I filter the line again at M5's gate, near 3.4 MHz.
+xrf_sf sf VBSF VSS rppd w=0.5u l=9.5u
 xcf_sf VBSF VSS cap_cmim w=36u l=36u
 
 * VBN, tail mirror diode of one M6 finger at I_ref/2

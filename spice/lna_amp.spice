@@ -45,8 +45,11 @@ xmp_5 OUT GP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 * C_C, 3.7 pF, bottom plate on MP's gate
 * The bottom plate's 26 fF to the substrate would cost S11 at 4 GHz on IN, and MP's gate can take it.
 xcc IN GP cap_cmim w=50u l=50u
-* R_B, 31 kohm, corner with C_C near 1.4 MHz
-xrb VBP GP VSS rppd w=0.5u l=60u
+* R_B, 10 kohm, corner with C_C near 4.3 MHz
+* At turn-on C_C recharges through R_B and VBP's filter resistor in series. With 31 kohm MP's gate
+* took over 1 us to come within 10 mV at ss_cold (bench enable). As a shunt at IN it costs about
+* 0.02 dB of NF.
+xrb VBP GP VSS rppd w=0.5u l=19.4u
 
 * R_F, about 560 ohm
 xrf OUT IN VSS rppd w=2u l=4u

@@ -98,6 +98,37 @@ def esd(runs, folder):
     save(figure, folder / "esd.png", runs)
 
 
+
+def enable(runs, folder):
+    """Supply current through the EN sequence at every corner, and the two gain windows at tt."""
+    figure, (current, window) = plt.subplots(1, 2, figsize=(11, 3.4), layout="constrained",
+                                             gridspec_kw={"width_ratios": [2, 1]})
+    for corner in CORNERS:
+        columns = measure.read_wrdata(runs / "enable" / corner / "enable.txt", ["isupply", "v_en"])
+        # edges drive the decap's current through zero, so the log axis shows its floor there
+        current.plot(columns["time"] * 1e6, np.clip(columns["isupply"], 1e-9, None) * 1e3, label=corner, linewidth=0.9)
+    current.set_yscale("log")
+    current.set_xlabel("time (us)")
+    current.set_ylabel("supply current (mA)")
+    current.set_title("EN low 1.1 to 7.1 us and 8.7 to 8.8 us")
+    current.grid(True, which="both", linewidth=0.3)
+    current.legend(fontsize=8)
+
+    columns = measure.read_wrdata(runs / "enable" / "tt" / "enable.txt", ["v_rfout"])
+    time = columns["time"]
+    for start, label in ((1.0e-6, "on-state window"), (8.1e-6, "1 us after EN rises")):
+        inside = (time >= start) & (time <= start + 5e-9)
+        if not inside.any():
+            raise measure.MeasurementError(f"enable.txt holds no points in the window from {start * 1e6} us")
+        window.plot((time[inside] - start) * 1e9, columns["v_rfout"][inside] * 1e3, label=label, linewidth=0.9)
+    window.set_xlabel("time in the window (ns)")
+    window.set_ylabel("RFOUT (mV)")
+    window.set_title("-30 dBm at 2.4 GHz, tt")
+    window.grid(True, linewidth=0.3)
+    window.legend(fontsize=8)
+    save(figure, folder / "enable.png", runs)
+
+
 # two-tone records of the model bench
 
 def read_twotone(path, least_rows=1):
@@ -156,7 +187,7 @@ def linearity(runs, folder):
     save(figure, folder / "linearity.png", runs)
 
 
-PLOTS = [sparameters, noise, esd, linearity]
+PLOTS = [sparameters, noise, esd, enable, linearity]
 
 
 def main(argv):
