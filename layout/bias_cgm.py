@@ -21,16 +21,25 @@ C_FILTER = 36
 C_BP = 20
 ISOLATION = 1.0             # from the isolbox's inner edge to the replica's cell
 
+# enable, every device l = LV_L in one finger, w um
+INVERTER = {"pmos": 4, "nmos": 2}
+SWITCH = 1                  # each line's switch
+STARTUP_CUT = 2             # PMOS between the start-up drains (su) and VDD
+REPLICA_CUT = 4             # NMOS between R_SF (rsf) and VSS
+C_KICK = 36
+STARTUP_CUT_GATE = "enb"
+
 # wiring
 GAP = 0.6
 SLOT = 1.32 + GAP           # pitch of the NMOS units
 TRACK, PITCH = 0.5, 0.9     # Metal2 tracks
 RISER = 0.6                 # Metal3 risers
+NMOS_PITCH = 3.0            # EN's NMOS on the VSS rail
 RAIL = 2.4
-# Free band between each line's generator and its filter, and beside the start-up devices,
-# for the enable's inverter, switches and cut-off devices.
+# band between the VDD rail and the filters, for the lines' Metal4
 GENERATOR_ROOM = 8.0
-STARTUP_ROOM = 8.0
+# beside the start-up devices, for their cut-off
+STARTUP_ROOM = 10.0
 
 CELLS = {}
 
@@ -83,6 +92,31 @@ class Tracks:
                 box(cell, "m2", min(xs) - 0.3, self.y[net], max(xs) + 0.3, self.y[net] + TRACK)
 
 
+class Wires:
+    """Horizontal Metal4 wires under the filter band, one a net, free to cross every lower layer."""
+
+    def __init__(self, rows):
+        self.y = dict(rows)
+        self.xs = {net: [] for net in rows}
+
+    def stub(self, cell, net, x, edge):
+        """Metal1 from a bar's edge to the net's wire, with a via stack on the wire."""
+        y = self.y[net]
+        box(cell, "m1", x - 0.25, min(edge, y), x + 0.25, max(edge, y + TRACK))
+        stack(cell, "m1", "m4", (x - 0.25, y, x + 0.25, y + TRACK))
+        self.xs[net].append(x)
+
+    def riser(self, cell, net, x):
+        y = self.y[net]
+        stack(cell, "m3", "m4", (x - RISER / 2, y, x + RISER / 2, y + TRACK))
+        self.xs[net].append(x)
+
+    def draw(self, cell):
+        for net, xs in self.xs.items():
+            if xs:
+                box(cell, "m4", min(xs) - 0.3, self.y[net], max(xs) + 0.3, self.y[net] + TRACK)
+
+
 def riser(cell, x, y1, y2):
     return box(cell, "m3", x - RISER / 2, y1, x + RISER / 2, y2)
 
@@ -96,12 +130,27 @@ def gate_riser(cell, x, bar):
     stack(cell, "m2", "m3", (x - RISER / 2, bar[1] - 0.06, x + RISER / 2, bar[3] + 0.06))
 
 
-def to_vss(cell, bottom, head):
-    """A resistor's bottom head down into the VSS rail and a via on its top head; returns the via."""
-    box(cell, "m1", bottom[0], RAIL - 0.5, bottom[2], bottom[3])
+def head_via(cell, head):
+    """A via on a resistor's top head; returns it."""
     box(cell, "m1", head[0], head[1], head[2], head[1] + 0.6)
     x = middle(head)[0]
     return stack(cell, "m1", "m2", (x - 0.25, head[1] + 0.05, x + 0.25, head[1] + 0.55))
+
+
+def to_vss(cell, bottom, head):
+    """A resistor's bottom head down into the VSS rail and a via on its top head; returns the via."""
+    box(cell, "m1", bottom[0], RAIL - 0.5, bottom[2], bottom[3])
+    return head_via(cell, head)
+
+
+def gate_to(cell, wires, net, placed, x):
+    """A gate bar's Metal2 out to a riser at x and up or down to the net's wire."""
+    bar = placed.gate_bar
+    gate = box(cell, "m2", min(bar[0], x - RISER / 2), bar[1], max(bar[2], x + RISER / 2), bar[3])
+    gate_riser(cell, x, gate)
+    y = wires.y[net]
+    riser(cell, x, min(gate[1] - 0.06, y), max(gate[3] + 0.06, y + TRACK))
+    wires.riser(cell, net, x)
 
 
 def build():
@@ -136,7 +185,7 @@ def build():
     d2_y = n1_y + 3.5
     n2_y = d2_y + TRACK + 2.3
     lower = Tracks(["bp", "bc", "vn", "vp"], n2_y + 3.5)
-    upper = Tracks(["vn", "vp", "bc", "sf", "bn"], lower.top + 0.8)
+    upper = Tracks(["vn", "vp", "bc", "sf", "bn", "bp"], lower.top + 0.8)
     p_y = upper.top + 5.5
     vdd_y = p_y + 2.3
 
@@ -179,19 +228,35 @@ def build():
     for slot, net in list(cascodes.items()) + [(6, "bc")]:
         lower.stub(top, net, middle(n2[slot].up_bar)[0], n2[slot].up_bar[3] - 0.1)
 
-    # start-up devices: sources on vn and bc, gates on vp, drains on VDD
+    # start-up devices: sources on vn and bc, gates on vp, drains on su
     startup = unit("nmos", *STARTUP, up="source")
     ms1 = startup.place(top, x_startup, n2_y + 1.0)
     ms2 = startup.place(top, x_startup + 2.8, n2_y + 1.0)
     lower.stub(top, "vn", ms1.up_bar[0] + 0.6, ms1.up_bar[3] - 0.1)
     lower.stub(top, "bc", ms2.up_bar[0] + 0.6, ms2.up_bar[3] - 0.1)
-    drains = box(top, "m1", ms1.down_bar[0], ms1.down_bar[1], ms2.down_bar[2] + 0.6, ms1.down_bar[3])
-    x_vdd = ms2.down_bar[2] + 0.3
-    pad(top, "m1", "m3", x_vdd, middle(drains)[1], 0.8)
     gate = box(top, "m2", ms1.gate_bar[0], ms1.gate_bar[1], ms2.gate_bar[2] + 3.4, ms1.gate_bar[3])
     x_vp = gate[2] - RISER / 2
     gate_riser(top, x_vp, gate)
     vp_bottom = gate[1] - 0.06
+
+    # enable wires: EN, enb, and vp out to the kick capacitor
+    enable = Wires({"EN": n2_y + 0.8, "enb": n2_y + 0.8 + PITCH, "vp": n2_y + 0.8 + 3 * PITCH})
+    enable.riser(top, "vp", x_vp)
+
+    # start-up cut-off in its own n-well, drain on su, source and tap on VDD
+    ms_cut = unit("pmos", STARTUP_CUT, 1, LV_L, up="source").place(top, x_vp + 1.8, n2_y + 1.0)
+    box(top, "m1", ms1.down_bar[0], ms1.down_bar[1], ms_cut.down_bar[2], ms1.down_bar[3])
+    source = ms_cut.up_bar
+    x_vdd = middle(source)[0]
+    pad(top, "m1", "m3", x_vdd, middle(source)[1], 0.8)
+    tap(top, "n", source[0], source[3] + 0.3, source[2], source[3] + 1.1)
+    box(top, "m1", source[0], source[1], source[2], source[3] + 0.5)
+    box(top, "nwell", source[0] - 0.6, ms_cut.extent[1] + 0.8, ms_cut.extent[2] + 1.0, source[3] + 1.6)
+    # Both EN and enb pass over the cut-off's gate riser, so its gate can take either.
+    x_cut_gate = ms_cut.extent[2] + 1.0
+    for net in ("EN", "enb"):
+        enable.xs[net].append(x_cut_gate)
+    gate_to(top, enable, STARTUP_CUT_GATE, ms_cut, x_cut_gate)
 
     # R_S from ns to VSS
     y = RAIL + 0.9
@@ -221,17 +286,38 @@ def build():
 
     # PMOS row under the VDD rail, sources up into it, drains down to the upper tracks
     prow = line_up(top, pmos_rows, x_pmos, p_y, mirror=True)
-    first, last = prow[0], prow[-1]
-    # one pSD over the row, as in lna_core
-    box(top, "psd", first.active[0] - 0.18, first.active[1] - 0.3, last.active[2] + 0.18, last.active[3] + 0.3)
+    first = prow[0]
     for placed, net in zip(prow, pmos_nets):
-        bar = placed.down_bar
-        box(top, "m1", bar[0], bar[1], bar[2], vdd_y + 0.5)
         if net != "dummy":
             upper.stub(top, {"A": "vn", "B": "vp"}.get(net, net), middle(placed.up_bar)[0], placed.up_bar[1] + 0.1)
     gates = [p.gate_bar for p, net in zip(prow, pmos_nets) if net != "dummy"]
     p_gate = box(top, "m2", gates[0][0], gates[0][1], max(gates[-1][2], x_vp + RISER / 2), gates[0][3])
     gate_riser(top, x_vp, p_gate)
+
+    # EN's PMOS beyond the row's dummy: the inverter's and the switches of bp, sf and vp
+    switches = ["enb", "bp", "sf", "vp"]
+    sizes = [INVERTER["pmos"]] + [SWITCH] * 3
+    placed = line_up(top, [unit("pmos", w, 1, LV_L) for w in sizes], prow[-1].extent[2] + 2 * GAP, p_y, mirror=True)
+    for device, net in zip(placed, switches):
+        x = middle(device.up_bar)[0]
+        if net == "enb":
+            enable.stub(top, "enb", x, device.up_bar[1] + 0.1)
+        else:
+            upper.stub(top, net, x, device.up_bar[1] + 0.1)
+    x_en = placed[-1].extent[2] + 1.0
+    bar = placed[0].gate_bar
+    gate = box(top, "m2", bar[0], bar[1], x_en + RISER / 2, bar[3])
+    gate_riser(top, x_en, gate)
+    riser(top, x_en, enable.y["EN"], gate[3] + 0.06)
+    enable.riser(top, "EN", x_en)
+    prow += placed
+    last = prow[-1]
+
+    # one pSD over the row, as in lna_core
+    box(top, "psd", first.active[0] - 0.18, first.active[1] - 0.3, last.active[2] + 0.18, first.active[3] + 0.3)
+    for placed in prow:
+        bar = placed.down_bar
+        box(top, "m1", bar[0], bar[1], bar[2], vdd_y + 0.5)
 
     # VBP replica, one MP finger as a diode beside the row
     replica = unit("pmos", 2, 1, LV_L, up="source", gate="tied").place(top, x_pmos - 2.2, vdd_y - 3.5)
@@ -240,7 +326,7 @@ def build():
     pad(top, "m1", "m3", x_bp, middle(bp)[1], 0.8)
 
     # n-well over the row and the VDD rail's tap
-    well_right = last.extent[2] + 1.0
+    well_right = x_en + 1.0
     box(top, "nwell", x_bp - 1.2, first.extent[1] - 0.9, well_right, vdd_y + RAIL + 0.8)
     tap(top, "n", x_bp - 0.6, vdd_y + 0.3, well_right - 0.6, vdd_y + RAIL - 0.3)
 
@@ -250,11 +336,29 @@ def build():
         tracks.riser(top, "vp", x_vp)
         tracks.riser(top, "bc", x_bc)
     lower.riser(top, "bp", x_bp)
+    upper.riser(top, "bp", x_bp)
     upper.riser(top, "bn", x_bn)
     riser(top, x_vn, n1[1].gate_bar[1] - 0.06, upper.y["vn"] + TRACK)
     riser(top, x_vp, vp_bottom, p_gate[3] + 0.06)
-    riser(top, x_vdd, middle(drains)[1] - 0.4, vdd_y + RAIL)
+    riser(top, x_vdd, middle(ms_cut.up_bar)[1] - 0.4, vdd_y + RAIL)
     pad(top, "m2", "m3", x_vdd, vdd_y + RAIL / 2, 0.8)
+
+    # EN's NMOS on the VSS rail beyond the VBN replica: the inverter's and the switches of vn, bc and bn
+    # A drain's stub must keep clear of the row's stubs that come down to other tracks.
+    gates = {"enb": "EN", "vn": "enb", "bc": "enb", "bn": "enb"}
+    taken = [(x, net) for net, xs in upper.xs.items() for x in xs]
+    x = x_bn + 2.0
+    for net, gate_net in gates.items():
+        device = unit("nmos", INVERTER["nmos"] if net == "enb" else SWITCH, 1, LV_L)
+        while any(abs(x + middle(device.up_bar)[0] - other) < 1.0 and net != owner for other, owner in taken):
+            x += 0.5
+        device = device.place(top, x, n1_y)
+        source = middle(device.down_bar)[0]
+        box(top, "m1", source - 0.25, RAIL - 0.5, source + 0.25, device.down_bar[1] + 0.1)
+        drain = middle(device.up_bar)[0]
+        (enable if net == "enb" else upper).stub(top, net, drain, device.up_bar[3] - 0.1)
+        gate_to(top, enable, gate_net, device, device.extent[2] + 1.0)
+        x += NMOS_PITCH
 
     # VBSF replica, one M5 finger as a diode in its own isolated p-well, its taps on the source bar
     replica = unit("nmos", 2, 1, LV_L, taps="p").place(top, well_right + 4.0, RAIL + 5.0)
@@ -275,18 +379,43 @@ def build():
     nsf = pad(top, "m1", "m2", middle(source)[0], middle(source)[1])
     label(top, "nsf", "m2", nsf, pin=False)
 
-    # R_SF from nsf to VSS
-    x_rsf = inner[2] + 5.05
-    bottom, head = resistor(top, x_rsf, y, *R_SF)
-    dummies(top, x_rsf, y, *R_SF, 1.2)
-    via = to_vss(top, bottom, head)
-    box(top, "m2", nsf[0], nsf[1], via[2], nsf[3])
-    box(top, "m2", via[0], nsf[1], via[2], via[3])
+    # R_SF from nsf to rsf, over its cut-off to VSS
+    x_rsf = inner[2] + 7.0
+    y_rsf = n1_y + REPLICA_CUT + 2.0
+    bottom, head = resistor(top, x_rsf, y_rsf, *R_SF)
+    dummies(top, x_rsf, y_rsf, *R_SF, 1.2)
+    via = head_via(top, head)
+    x_nsf = inner[2] + 2.0
+    box(top, "m2", nsf[0], nsf[1], x_nsf + 0.25, nsf[3])
+    box(top, "m2", x_nsf - 0.25, nsf[1], x_nsf + 0.25, via[3])
+    box(top, "m2", x_nsf - 0.25, via[1], via[2], via[3])
+
+    sf_cut = unit("nmos", REPLICA_CUT, 1, LV_L)
+    sf_cut = sf_cut.place(top, middle(bottom)[0] - middle(sf_cut.up_bar)[0], n1_y)
+    source = middle(sf_cut.down_bar)[0]
+    box(top, "m1", source - 0.25, RAIL - 0.5, source + 0.25, sf_cut.down_bar[1] + 0.1)
+    box(top, "m1", bottom[0], sf_cut.up_bar[3] - 0.1, bottom[2], bottom[3])
+    gate_to(top, enable, "EN", sf_cut, x_rsf + R_SF[0] + 1.4)
+
+    # kick capacitor, vp on its top plate and enb on its bottom plate
+    x_kick = x_rsf + R_SF[0] + 9.0
+    y_kick = RAIL + 1.6
+    _, plate = mim(top, x_kick, y_kick, C_KICK, C_KICK)
+    y = enable.y["enb"]
+    box(top, "m5", x_kick - 2.0, y - 0.15, x_kick, y + TRACK + 0.15)
+    enable.xs["enb"].append(x_kick - 1.5)
+    stack(top, "m4", "m5", (x_kick - 1.9, y - 0.15, x_kick - 1.1, y + TRACK + 0.15))
+    y = enable.y["vp"] + TRACK / 2
+    x = x_kick - 4.0
+    enable.xs["vp"].append(x)
+    link = pad(top, "m4", "tm1", x, y, 1.8)
+    box(top, "tm1", link[0], link[1], plate[0] + 2.0, link[3])
+    enable.draw(top)
 
     # filters and their capacitors, VBP VBC VBSF VBN from the left, each filter left of its capacitor
     band_y = vdd_y + RAIL + 1.2
     filter_y = band_y + GENERATOR_ROOM
-    cap_y = filter_y + 3.0
+    cap_y = filter_y + max(3.0, R_FILTER[1] - C_FILTER + 1.0)
     x_caps = [x_bp_cap + 4.0 + k * (C_FILTER + 6.0) for k in range(4)]
     lines = {"VBP": (x_bp, middle(bp)[1]), "VBC": (x_bc, lower.y["bc"]), "VBSF": (x_sf, middle(drain)[1]), "VBN": (x_bn, bn_bottom)}
     plates = {}
@@ -304,7 +433,7 @@ def build():
         box(top, "tm1", link[0], link[1], plates[port][0] + 2.0, link[3])
 
     # VBP's capacitor on VDD, the others on VSS through a rail above them
-    right = max(x_caps[-1] + C_FILTER + 3.0, x_rsf + R_SF[0] + 3.0)
+    right = max(x_caps[-1] + C_FILTER + 3.0, x_kick + C_KICK + 3.0)
     top_rail = box(top, "m5", 0, cap_y + C_FILTER + 2.2, right, cap_y + C_FILTER + 5.2)
     for x_cap in x_caps[1:]:
         box(top, "m5", x_cap + 4.0, cap_y + C_FILTER, x_cap + C_FILTER - 4.0, top_rail[1] + 0.5)
@@ -334,6 +463,7 @@ def build():
         label(top, port, "tm1", plate)
     label(top, "VDD", "m2", (x_vdd - 5.0, vdd_y, x_vdd + 5.0, vdd_y + RAIL))
     label(top, "VSS", "m2", (right / 2 - 5.0, 0, right / 2 + 5.0, RAIL))
+    label(top, "EN", "m4", (x_bn - 3.0, enable.y["EN"], x_bn + 3.0, enable.y["EN"] + TRACK))
     return top, isolbox
 
 
