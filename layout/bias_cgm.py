@@ -16,7 +16,8 @@ STARTUP = (1, 1, 1.0)
 R_S = (1, 3.22)
 R_C = (1, 5.93)
 R_SF = (1, 26.6)
-R_FILTER = (0.5, 38)
+# VBP's and VBSF's are a quarter of the others, because C_C and C_I recharge through them at turn-on
+R_FILTER = {"VBP": (0.5, 9.5), "VBC": (0.5, 38), "VBSF": (0.5, 9.5), "VBN": (0.5, 38)}
 C_FILTER = 36
 C_BP = 20
 ISOLATION = 1.0             # from the isolbox's inner edge to the replica's cell
@@ -415,7 +416,7 @@ def build():
     # filters and their capacitors, VBP VBC VBSF VBN from the left, each filter left of its capacitor
     band_y = vdd_y + RAIL + 1.2
     filter_y = band_y + GENERATOR_ROOM
-    cap_y = filter_y + max(3.0, R_FILTER[1] - C_FILTER + 1.0)
+    cap_y = filter_y + max(3.0, max(l for _, l in R_FILTER.values()) - C_FILTER + 1.0)
     x_caps = [x_bp_cap + 4.0 + k * (C_FILTER + 6.0) for k in range(4)]
     lines = {"VBP": (x_bp, middle(bp)[1]), "VBC": (x_bc, lower.y["bc"]), "VBSF": (x_sf, middle(drain)[1]), "VBN": (x_bn, bn_bottom)}
     plates = {}
@@ -425,8 +426,8 @@ def build():
         riser(top, x_line, y_line, y + 0.3)
         pad(top, "m3", "m4", x_line, y)
         box(top, "m4", min(x_line, x_filter) - 0.3, y - 0.3, max(x_line, x_filter) + 0.3, y + 0.3)
-        pad(top, "m1", "m4", x_filter + R_FILTER[0] / 2, y)
-        bottom, head = resistor(top, x_filter, filter_y, *R_FILTER)
+        pad(top, "m1", "m4", x_filter + R_FILTER[port][0] / 2, y)
+        bottom, head = resistor(top, x_filter, filter_y, *R_FILTER[port])
         box(top, "m1", bottom[0], y, bottom[2], bottom[3])
         _, plates[port] = mim(top, x_cap, cap_y, C_FILTER, C_FILTER)
         link = pad(top, "m1", "tm1", *middle(head), 1.8)
