@@ -153,6 +153,12 @@ let t_on_us = t_on_long_us
 if t_on_short_us gt t_on_us
   let t_on_us = t_on_short_us
 end
+* References from an on-state part that is not flat, or not on at all, judge nothing, so such a
+* record reads the whole time from EN's first rise to its end.
+let unsteady = (i_on_pp gt 0.03*i_on) + (out_on_pp gt 10m) + (i_on lt 100*i_off)
+if unsteady gt 0
+  let t_on_us = 1e6*(10.4u - t_rise_long)
+end
 
 * gain from the 2.4 GHz Fourier component of each 5 ns window (12 cycles)
 let wt = 2*pi*2.4e9*time

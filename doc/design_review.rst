@@ -247,8 +247,9 @@ targets of 2026-12-23 on the current-reuse stage; extracted figures are from the
 Fourth round
 ------------
 
-The enable's findings (U1 to U3) are taken up with the enable, which is not built yet. The figures
-below are from ``make signoff`` of 2026-12-24 on this tree, with every block extracted.
+U1 to U3 were taken up with the enable, and their figures are from the enable's sign-off run
+(``make signoff`` of 2026-12-24 with EN, every block extracted). U4 and U5 give the figures of the
+run before the enable.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +260,39 @@ below are from ``make signoff`` of 2026-12-24 on this tree, with every block ext
      - Severity
      - Fix
      - Test or run
+   * - U1
+     - At ss_cold after a long low, the reference's restart (1.37 us after a forced stop), the lines'
+       filters, IN's return through R_F and the external DC block, and MP's gate through R_B and C_C
+       come one after another, so the turn-on is a sum and cannot close in 1 us.
+     - serious
+     - t_on is budgeted as a sum of links, each shown on the enable bench; R_B may come down to about
+       10 kohm.
+     - Row t_on (enable bench), met at every corner: 0.379 us (tt), 0.435 us (ss_hot), 0.466 us (ss_cold), 0.340 us (ff_cold), each the later of the
+       6 us and the 100 ns low. The bench prints each link from EN's rise
+       at ss_cold: the reference 0.030 us, the lines 0.317 us, IN 0.241 us, MP's gate 0.321 us and M5's gate
+       0.325 us, all within 0.47 us. A kick capacitor from ENB to the PMOS gate line restarts the reference,
+       R_B is 10 kohm and the VBP and VBSF filter resistors a quarter of the others; with R_B at
+       31 kohm the schematic read 1.025 us (design notes, section Turn-on missed 1 us at ss_cold).
+   * - U2
+     - With references from the record's end, an IP that never turns on is "settled" from EN's edge,
+       so t_on reads zero; the dead start-up passes.
+     - serious
+     - The on-state references come from a settled on-state part of the same deck, an IP still moving
+       over the last 0.2 us of a stretch reads the whole stretch, and the start-up fault is aimed at
+       i_off.
+     - Row i_off, met at every corner: 0.238 uA (tt), 0.467 uA (ss_hot), 0.133 uA (ss_cold), 0.146 uA (ff_cold). Fault startup_cut (the start-up's cut-off switch on EN,
+       redrawn and extracted in its copy): caught by i_off at every corner, 123.6 uA (ss_hot) to 381.8 uA (ff_cold).
+   * - U3
+     - Parked at the rails, OUT at VDD and M5's gate at 0 V leave C_I holding VDD, and the turn-on step
+       through C_I drives M5's gate to about -0.95 V, 1.8 to 2.3 V gate to drain on thin oxide.
+     - moderate
+     - VBSF is pulled to VDD with its replica's resistor cut from VSS, so M5's gate sits at VDD with
+       OUT and C_I keeps its charge; the bench prints the largest \|V_GS\| and \|V_GD\| of M1, MP, M2, M5
+       and M6 through the sequence.
+     - Enable bench: M5 at most 0.78 V (tt). The largest of all is M2's gate to drain while off, VBC at
+       VSS and OUT at VDD: 1.2004 V (tt), 1.0802 V (ss_hot), 1.0808 V (ss_cold) and 1.3201 V (ff_cold),
+       0.1 mV over 1.32 V as VBC dips under VSS at EN's rise. That 0.1 mV is listed in
+       ``signoff/pending`` (enable_oxide).
    * - U4
      - Once sf_buffer has its layout key, the IP simulates its extraction and the schematic is only
        LVS's reference, so the follower-tail patch to the schematic moves nothing and its entry fails.

@@ -69,6 +69,7 @@ def line_up(parent, rows, x, y, mirror=False):
 
 class Tracks:
     """Horizontal Metal2 tracks, one a net, each drawn over every x that reaches it."""
+    layer, riser_via = "m2", ("m2", "m3")
 
     def __init__(self, nets, bottom):
         self.y = {net: bottom + k * PITCH for k, net in enumerate(nets)}
@@ -76,46 +77,30 @@ class Tracks:
         self.top = bottom + (len(nets) - 1) * PITCH + TRACK
 
     def stub(self, cell, net, x, edge):
-        """Metal1 from a bar's edge to the net's track, with a via on the track."""
+        """Metal1 from a bar's edge to the net's track, with a via stack on the track."""
         y = self.y[net]
         box(cell, "m1", x - 0.25, min(edge, y), x + 0.25, max(edge, y + TRACK))
-        stack(cell, "m1", "m2", (x - 0.25, y, x + 0.25, y + TRACK))
+        stack(cell, "m1", self.layer, (x - 0.25, y, x + 0.25, y + TRACK))
         self.xs[net].append(x)
 
     def riser(self, cell, net, x):
         y = self.y[net]
-        stack(cell, "m2", "m3", (x - RISER / 2, y, x + RISER / 2, y + TRACK))
+        stack(cell, *self.riser_via, (x - RISER / 2, y, x + RISER / 2, y + TRACK))
         self.xs[net].append(x)
 
     def draw(self, cell):
         for net, xs in self.xs.items():
             if xs:
-                box(cell, "m2", min(xs) - 0.3, self.y[net], max(xs) + 0.3, self.y[net] + TRACK)
+                box(cell, self.layer, min(xs) - 0.3, self.y[net], max(xs) + 0.3, self.y[net] + TRACK)
 
 
-class Wires:
+class Wires(Tracks):
     """Horizontal Metal4 wires under the filter band, one a net, free to cross every lower layer."""
+    layer, riser_via = "m4", ("m3", "m4")
 
     def __init__(self, rows):
         self.y = dict(rows)
         self.xs = {net: [] for net in rows}
-
-    def stub(self, cell, net, x, edge):
-        """Metal1 from a bar's edge to the net's wire, with a via stack on the wire."""
-        y = self.y[net]
-        box(cell, "m1", x - 0.25, min(edge, y), x + 0.25, max(edge, y + TRACK))
-        stack(cell, "m1", "m4", (x - 0.25, y, x + 0.25, y + TRACK))
-        self.xs[net].append(x)
-
-    def riser(self, cell, net, x):
-        y = self.y[net]
-        stack(cell, "m3", "m4", (x - RISER / 2, y, x + RISER / 2, y + TRACK))
-        self.xs[net].append(x)
-
-    def draw(self, cell):
-        for net, xs in self.xs.items():
-            if xs:
-                box(cell, "m4", min(xs) - 0.3, self.y[net], max(xs) + 0.3, self.y[net] + TRACK)
 
 
 def riser(cell, x, y1, y2):

@@ -7,8 +7,9 @@ capacitance into part of a 50 ohm artificial line instead of a load on the input
 amplifier's matched input terminates that line. The amplifier is a cascoded common-source stage
 with resistive shunt feedback in its current-reuse form, in which an NMOS and a PMOS are both driven
 from IN and carry one current. An AC-coupled source follower drives RFOUT. A constant-g_m beta
-multiplier biases both stages from the supply alone, and an RC-triggered clamp carries the pad
-current from VDD to VSS while the chip is unpowered.
+multiplier biases both stages from the supply alone, its enable EN takes the IP down to leakage
+between receive slots, and an RC-triggered clamp carries the pad current from VDD to VSS while the
+chip is unpowered.
 
 ```
                tcoil (lumped model, not drawn)
@@ -26,14 +27,14 @@ current from VDD to VSS while the chip is unpowered.
      ..................................................|.....................       |
       lna_core (drawn)                                 | VBP, VBC                   |
                                                        |                            v
-                                  bias_cgm ------------+--------- VBSF, VBN --> sf_buffer --o RFOUT
+                        EN o----- bias_cgm ------------+--------- VBSF, VBN --> sf_buffer --o RFOUT
                                   decap, VDD to VSS
 ```
 
 In lna_amp, M1 (20 RF cells of sg13_lv_nmos, 240 um) and its cascode M2 (6 cells) pull OUT down,
 and MP (6 RF cells of sg13_lv_pmos, 120 um, common source from VDD) pulls it up. MP's gate, the net
 mp_gate of lna_core, follows IN through C_C (a 50 x 50 um cap_cmim of 3.7 pF with its bottom plate
-on the gate) and takes its DC level from VBP through R_B (31 kohm). The stage therefore works with
+on the gate) and takes its DC level from VBP through R_B (10 kohm). The stage therefore works with
 g_m1 + g_mP at the current of M1 alone. R_F (about 560 ohm) from OUT to IN sets the input resistance
 and the gain. R_PU (about 8 kohm) from VDD into IN drives a small current through R_F, so OUT sits a
 little under IN, which is M1's V_GS. This gives OUT more room to swing up at 1.08 V.
@@ -42,7 +43,7 @@ The follower sf_buffer takes OUT through C_I (3.7 pF). Its M5 (9 RF cells) sits 
 isolbox with its body and the box's n-well tied to its source, so it has no body effect, and its
 tail M6 has 90 fingers (about 4.9 mA at tt). C_O couples the source to RFOUT. bias_cgm makes VBP
 from one MP finger as a diode at I_ref, VBC from a replica of one M2 finger, VBSF from one M5 finger
-in its own isolbox at I_ref/2, and VBN from one M6 finger at I_ref/2. Each line has its own 4 MHz
+in its own isolbox at I_ref/2, and VBN from one M6 finger at I_ref/2. Each line has its own RC
 filter.
 
 Every block but the coil is drawn and simulated from its extraction: lna_core (the two diodes,
@@ -60,6 +61,7 @@ for the C_D of the drawn diodes (1.329 pF at tt).
 | RFOUT | output | AC-coupled on chip through C_O (10 pF at bcs), for a 50 ohm load |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | reference of every figure below |
+| EN | input | enable, high for on, a CMOS level on the IP's own supply from the radio's control logic (not a pad); with EN low the IP draws its off current |
 
 The DC levels are those of the centre tap in the testbench cd of the sign-off run (extracted IP),
 which the coil ties to RFIN and IN at DC.
@@ -91,28 +93,32 @@ Every transistor figure in this sheet comes from `signoff run signoff/tcoil_lna.
 2026-12-24, made by `make signoff`, unless it names another run. That run simulated all four blocks
 from their extracted layouts (Magic's capacitance-only extraction, with the hv devices' parallel
 fingers merged into the kit's m and each isolbox added at its drawn size) and ended SIGNOFF PASS.
+The run before the enable (the same date, R_B at 31 kohm) read the same rows within 0.07 dB, 0.01 dB
+of NF and 0.03 dBm of IIP3, and its start-up figure was 2.78 us at ss_cold.
 
-The limits are the specification's, except those of mu and of the coil's match, which are rows of
-the project's own. The worst value is the worst of the four corners.
+The limits are the specification's, except those of mu, of the coil's match and of the enable,
+which are rows of the project's own. The worst value is the worst of the four corners.
 
 | figure | limit | tt | worst | source | status |
 |---|---|---|---|---|---|
-| transient gain of a -30 dBm 2.4 GHz tone after a supply ramp, tt | >= 9 dB | 14.84 dB | | extracted | met |
-| the same at every corner | >= 9 dB | 14.84 dB | 13.21 dB (ss_hot) | extracted | met |
+| transient gain of a -30 dBm 2.4 GHz tone after a supply ramp, tt | >= 9 dB | 14.83 dB | | extracted | met |
+| the same at every corner | >= 9 dB | 14.83 dB | 13.21 dB (ss_hot) | extracted | met |
 | least S21, 1 to 4 GHz | >= 9 dB | 12.01 dB | 10.02 dB (ss_hot) | extracted | met |
-| largest S11, 1 to 4 GHz | <= -9 dB | -13.78 dB | -9.93 dB (ss_hot) | extracted | met |
-| largest S11, 1 to 4 GHz (stretch) | <= -12 dB | -13.78 dB | -9.93 dB (ss_hot) | extracted | missed at ss_hot and ss_cold (-10.63 dB) |
-| least Rollett K, 0.1 to 10 GHz | > 1 | 3.24 | 3.13 (ff_cold) | extracted | met |
+| largest S11, 1 to 4 GHz | <= -9 dB | -13.85 dB | -9.99 dB (ss_hot) | extracted | met |
+| largest S11, 1 to 4 GHz (stretch) | <= -12 dB | -13.85 dB | -9.99 dB (ss_hot) | extracted | missed at ss_hot and ss_cold (-10.70 dB) |
+| least Rollett K, 0.1 to 10 GHz | > 1 | 3.23 | 3.12 (ff_cold) | extracted | met |
 | least Edwards-Sinsky mu, 0.1 to 10 GHz | > 1 | 1.088 | 1.062 (ff_cold) | extracted | met |
-| noise figure at 2.4 GHz, 290 K source | <= 4.5 dB | 2.70 dB | 3.62 dB (ss_hot) | extracted | met |
-| noise figure at 2.4 GHz (stretch) | <= 3.5 dB | 2.70 dB | 3.62 dB (ss_hot) | extracted | missed at ss_hot only |
-| start-up: the later of the bias reference and the whole IP settling, after the supply ramp | <= 10 us | 1.11 us | 2.78 us (ss_cold) | extracted | met |
-| supply power, tt | <= 14 mW | 13.79 mW | | extracted | met |
-| largest V_GS of M1, or V_GS and V_GD of MP, under +/-0.3 A into the pad, unpowered | <= 2.5 V | 2.15 V | 2.29 V (ss_cold) | extracted | met |
+| noise figure at 2.4 GHz, 290 K source | <= 4.5 dB | 2.71 dB | 3.63 dB (ss_hot) | extracted | met |
+| noise figure at 2.4 GHz (stretch) | <= 3.5 dB | 2.71 dB | 3.63 dB (ss_hot) | extracted | missed at ss_hot only |
+| start-up: the later of the bias reference and the whole IP settling, after the supply ramp | <= 10 us | 0.45 us | 2.18 us (ss_cold) | extracted | met |
+| supply power, tt | <= 14 mW | 13.81 mW | | extracted | met |
+| largest V_GS of M1, or V_GS and V_GD of MP, under +/-0.3 A into the pad, unpowered | <= 2.5 V | 2.14 V | 2.28 V (ss_cold) | extracted | met |
 | samples of 30 with S21 >= 9 dB and S11 <= -9 dB at 2.4 GHz, 1.08 V | >= 28 | 30 | 30 at every corner | extracted | met |
-| lossless coil and the measured C_D into 50 ohm, 1 to 4 GHz | <= -30 dB | -152.1 dB | -151.7 dB (ff_cold) | extracted | met |
-| IIP3 at 2.4 GHz | >= -12 dBm | -10.31 dBm | -11.68 dBm (ss_cold) | model fitted to the extracted IP | met |
+| lossless coil and the measured C_D into 50 ohm, 1 to 4 GHz | <= -30 dB | -152.0 dB | -151.7 dB (ss_cold) | extracted | met |
+| IIP3 at 2.4 GHz | >= -12 dBm | -10.28 dBm | -11.65 dBm (ss_cold) | model fitted to the extracted IP | met |
 | \|S21 of the model - S21 of the transistors\| at 2.4 GHz | <= 0.5 dB | 0.000 dB | 0.003 dB (ss_cold) | model and extracted IP | met |
+| supply current with EN low (own row) | <= 1 uA | 0.238 uA | 0.467 uA (ss_hot) | extracted | met |
+| turn-on after EN rises, after a 6 us and a 100 ns low (own row) | <= 1 us | 0.379 us | 0.466 us (ss_cold) | extracted | met |
 
 Every row of the specification is met on the extracted IP. The two stretch rows are printed by
 sign-off and gate nothing. The yield row's samples combine the process corner with a fixed-seed
@@ -122,34 +128,40 @@ transistors at each corner (section Linearity).
 
 The tran bench takes its references from a run in which the supply is steady and the bias is
 released from a forced stop, and it reads the power and the tone only once the IP's supply current
-is within 3 % and OUT within 10 mV of them. The start-up figure is the later of the reference
-settling within 5 % and the whole IP settling. At ss_cold the reference settles 1.42 us after the
-supply reaches 90 % and the IP 2.78 us after it, and at tt 0 and 1.11 us.
+is within 3 % and OUT within 10 mV of them. The start-up figure is the latest of the reference
+settling within 5 % after the ramp, the reference settling after its release from the forced stop,
+and the whole IP settling. At ss_cold these are 0.17, 2.18 and 0.64 us, and at tt 0, 0.13 and
+0.45 us. The release with EN high has no kick from ENB, so only the start-up devices act, and it
+took 0.63 us at ss_cold before the enable was added.
 
-Sign-off also plants two circuit faults and expects a row to catch each. A coil with its coupling
+Sign-off also plants three circuit faults and expects a row to catch each. A coil with its coupling
 reversed gives -2.87 to -1.95 dB in the coil_match row, against -30 dB. A follower tail cut to 22
 of its 90 fingers, redrawn and extracted in the fault's copy, drops the model's IIP3 to between
--14.08 dBm and -16.17 dBm (ss_cold), so the iip3 row catches it at every corner. Both are from the
-fault runs of the same sign-off run.
+-14.07 dBm and -16.16 dBm (ss_cold), so the iip3 row catches it at every corner. The start-up's
+cut-off switch driven from EN instead of ENB, redrawn and extracted the same way, reads 123.6 to
+381.8 uA in the i_off row (section Enable). All three are from the fault runs of the same sign-off
+run.
 
 The same runs give these figures by corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| least S21, 1 to 4 GHz | 12.01 dB | 10.02 dB | 10.72 dB | 13.12 dB |
-| S21 at 2.4 GHz | 14.95 dB | 13.34 dB | 14.07 dB | 15.58 dB |
-| largest S11, 1 to 4 GHz | -13.78 dB | -9.93 dB | -10.63 dB | -16.70 dB |
-| S11 at 2.4 GHz | -22.42 dB | -12.55 dB | -14.33 dB | -24.64 dB |
-| noise figure at 2.4 GHz | 2.70 dB | 3.62 dB | 2.48 dB | 2.00 dB |
-| least K and mu, 0.1 to 10 GHz | 3.24 and 1.088 | 3.44 and 1.124 | 3.41 and 1.123 | 3.13 and 1.062 |
-| largest V_GS of M1 at 0.3 A | 2.15 V | 2.19 V | 2.29 V | 2.07 V |
-| transient gain at 2.4 GHz | 14.84 dB | 13.21 dB | 13.91 dB | 15.49 dB |
-| start-up, reference and whole IP | 0 and 1.11 us | 0.32 and 0.69 us | 1.42 and 2.78 us | 0 and 1.12 us |
-| supply power once settled | 13.79 mW | 9.99 mW | 8.33 mW | 17.99 mW |
+| least S21, 1 to 4 GHz | 12.01 dB | 10.02 dB | 10.71 dB | 13.11 dB |
+| S21 at 2.4 GHz | 14.94 dB | 13.33 dB | 14.06 dB | 15.57 dB |
+| largest S11, 1 to 4 GHz | -13.85 dB | -9.99 dB | -10.70 dB | -16.73 dB |
+| S11 at 2.4 GHz | -22.60 dB | -12.62 dB | -14.42 dB | -24.45 dB |
+| noise figure at 2.4 GHz | 2.71 dB | 3.63 dB | 2.49 dB | 2.01 dB |
+| least K and mu, 0.1 to 10 GHz | 3.23 and 1.088 | 3.43 and 1.124 | 3.41 and 1.123 | 3.12 and 1.061 |
+| largest V_GS of M1 at 0.3 A | 2.14 V | 2.19 V | 2.28 V | 2.08 V |
+| transient gain at 2.4 GHz | 14.83 dB | 13.21 dB | 13.92 dB | 15.48 dB |
+| start-up, reference after the ramp, after a forced stop, and whole IP | 0, 0.13 and 0.45 us | 0.29, 0.29 and 0.71 us | 0.17, 2.18 and 0.64 us | 0, 0.07 and 0.23 us |
+| supply power once settled | 13.81 mW | 9.99 mW | 8.34 mW | 18.02 mW |
 | C_D at the centre tap (testbench cd) | 1.329 pF | 1.395 pF | 1.365 pF | 1.274 pF |
+| supply current with EN low | 0.238 uA | 0.467 uA | 0.133 uA | 0.146 uA |
+| turn-on after EN rises, after the long and the 100 ns low | 0.334 and 0.379 us | 0.390 and 0.435 us | 0.416 and 0.466 us | 0.287 and 0.340 us |
 
-The power limit is stated at tt alone, and ff_cold draws 17.99 mW at 1.32 V. The transient gain lies
-0.09 to 0.16 dB under S21 at 2.4 GHz at every corner.
+The power limit is stated at tt alone, and ff_cold draws 18.02 mW at 1.32 V. The transient gain lies
+0.09 to 0.15 dB under S21 at 2.4 GHz at every corner.
 
 The amplifier's block bench (`make amp` of 2026-12-24) gives its operating point on the schematic,
 with lna_amp, the follower and the bias driven from 50 ohm without the coil. The room for OUT is
@@ -158,19 +170,20 @@ over its V_DSsat.
 
 | figure (schematic) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| I_ref | 111.5 uA | 98.2 uA | 83.2 uA | 125.4 uA |
+| I_ref | 111.5 uA | 98.2 uA | 83.2 uA | 125.3 uA |
 | stage current | 6.08 mA | 4.64 mA | 3.90 mA | 7.47 mA |
-| follower current | 4.85 mA | 4.14 mA | 3.40 mA | 5.53 mA |
+| follower current | 4.86 mA | 4.14 mA | 3.40 mA | 5.54 mA |
 | g_m1 and g_mP | 56.5 and 28.9 mS | 44.0 and 22.0 mS | 45.5 and 23.9 mS | 68.3 and 37.5 mS |
 | R_F | 552 ohm | 608 ohm | 600 ohm | 498 ohm |
 | (g_m1 + g_mP)*R_F | 47.2 | 40.2 | 41.6 | 52.7 |
 | OUT at DC | 0.605 V | 0.621 V | 0.660 V | 0.590 V |
 | room for OUT, down and up | 0.102 and 0.253 V | 0.167 and 0.120 V | 0.257 and 0.156 V | 0.076 and 0.402 V |
 | M1's margin | 42 mV | 11 mV | 36 mV | 42 mV |
-| C_in, and Z_in at 4 GHz | 443 fF, 41.7 - j28.3 ohm | 450 fF, 43.9 - j39.4 ohm | 453 fF, 43.3 - j36.7 ohm | 464 fF, 37.0 - j21.2 ohm |
-| S11 of the amplifier alone at 4 GHz | -10.26 dB | -8.15 dB | -8.60 dB | -11.12 dB |
+| C_in, and Z_in at 4 GHz | 442 fF, 41.7 - j28.1 ohm | 449 fF, 44.0 - j39.2 ohm | 452 fF, 43.4 - j36.4 ohm | 463 fF, 37.0 - j21.1 ohm |
+| S11 of the amplifier alone at 4 GHz | -10.31 dB | -8.20 dB | -8.65 dB | -11.15 dB |
 | C at OUT (1 GHz) | 489 fF | 472 fF | 467 fF | 492 fF |
-| supply impedance at 1 and 4 GHz | 4.95 and 4.69 ohm | 4.97 and 5.18 ohm | 4.90 and 5.12 ohm | 4.99 and 4.24 ohm |
+| supply impedance at 1 and 4 GHz | 4.92 and 4.64 ohm | 4.95 and 5.13 ohm | 4.88 and 5.07 ohm | 4.95 and 4.19 ohm |
+| current in the start-up devices once running | 0.014 nA | 0.0005 nA | under 1e-11 nA | 1.09 nA |
 
 Because VBP comes from a plain MP finger, the stage's current follows the supply (5.31, 6.08 and
 6.68 mA at 1.08, 1.2 and 1.32 V at tt, `make amp`).
@@ -199,10 +212,85 @@ The noise figure from 1 to 4 GHz is from the testbench noise of the sign-off run
 and its point at 2.4 GHz is the nf row's figure. The source resistor is noiseless in the testbench,
 and the noise figure refers the input noise to a 50 ohm source at 290 K, so the coil's loss, the
 diodes and every device of the IP are in it. The noise figure rises with frequency at every corner,
-at tt from 2.44 dB at 1 GHz to 3.16 dB at 4 GHz and at ss_hot from 3.24 dB to 4.19 dB. At 2.4 GHz
+at tt from 2.45 dB at 1 GHz to 3.18 dB at 4 GHz and at ss_hot from 3.25 dB to 4.20 dB. At 2.4 GHz
 and tt, MP gives 36 % of the output noise, M1 25 %, R_F 20 %, the coil's loss 11 % and the
 follower's M5 and M6 together 5 % (at ss_hot 39, 27, 16, 9 and 6 %). These shares come from the
-bench's list of device noise, summed over each transistor's extracted fingers.
+bench's list of device noise, summed over each transistor's extracted fingers, in the sign-off run
+before the enable (R_B at 31 kohm), and were not summed again for this run.
+
+## Enable
+
+EN high turns the IP on, and EN low takes it down to leakage between receive slots. Inside bias_cgm
+an inverter makes ENB. With EN low the reference's NMOS gate line is held at VSS and its PMOS gate
+line at VDD, the start-up devices are cut from VDD, VBP is pulled to VDD (MP off), VBC and VBN to
+VSS (M2 and M6 off), and VBSF to VDD with its replica's resistor cut from VSS. Each switch sits on
+the generator's side of its line's RC filter. The coil, the diodes, the clamp and the decap are
+passive and unchanged. When EN rises, a 1.9 pF capacitor from ENB to the PMOS gate line pulls that
+line about 0.5 V down, so every mirror leg of the reference conducts at once, and the lines, IN and
+the two coupling nodes follow.
+
+While EN is low, no current flows through the stage, so IN, OUT and RFIN rise to VDD through R_PU
+and R_F, and the external DC block charges to VDD through R_PU with a time constant of about 1 us.
+M5's gate sits at VDD with OUT, so C_I keeps about its charge. RFOUT stays at VSS through the load.
+The input is then no longer matched and the protection is unchanged. On a 100 ns low, IN moves only
+a little and comes back faster.
+
+The enable bench of the sign-off run drives EN through 100 ohm with 100 ps edges, with the IP behind
+the bond wire and decap, the external 100 pF DC block, and 50 ohm at source and load. It starts on,
+takes the on-state supply current and the on-state levels of OUT, MP's gate, M5's gate and VBC from
+0.5 to 0.9 us, holds EN low from 1.1 to 7.1 us, and adds a 100 ns low at 8.7 us. The rows i_off and
+t_on are the project's own.
+
+| figure (extracted IP) | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| supply current, on | | 11.53 mA | 9.27 mA | 7.73 mA | 13.68 mA |
+| supply current with EN low (i_off) | <= 1 uA | 0.238 uA | 0.467 uA | 0.133 uA | 0.146 uA |
+| turn-on after the 6 us low | | 0.334 us | 0.390 us | 0.416 us | 0.287 us |
+| turn-on after the 100 ns low | | 0.379 us | 0.435 us | 0.466 us | 0.340 us |
+| t_on, the later of the two | <= 1 us | 0.379 us | 0.435 us | 0.466 us | 0.340 us |
+| gain 1 us after EN rises, against the on-state window | within 0.5 dB | 0.005 dB | 0.001 dB | 0.001 dB | 0.002 dB |
+| largest \|V_GS\| or \|V_GD\| of M1, MP, M2, M5 and M6 | | 1.2004 V (M2) | 1.0802 V (M2) | 1.0808 V (M2) | 1.3201 V (M2) |
+
+The links of the turn-on, each timed from EN's rise after the 6 us low, are:
+
+| link | settled when | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| the reference | V(ns), I_ref times R_S, within 1 % | 0.036 us | 0.029 us | 0.030 us | 0.032 us |
+| the lines | VBC, VBN, VBP and VBSF within 10 mV | 0.277 us | 0.330 us | 0.317 us | 0.234 us |
+| IN's return | within 10 mV | 0.133 us | 0.224 us | 0.241 us | 0.228 us |
+| MP's gate | within 10 mV | 0.086 us | 0.313 us | 0.321 us | 0.271 us |
+| M5's gate | within 10 mV | 0.334 us | 0.302 us | 0.325 us | 0.287 us |
+
+The links overlap in time. VBP and VBSF settle with the coupling nodes behind them, because C_C and
+C_I recharge through their filter resistors. The plan's budget of 0.3 us for the reference, 0.1 us
+for the lines, 0.1 us for IN and 0.3 us for the coupling nodes adds to 0.8 us. The whole chain takes
+0.47 us at ss_cold.
+
+`make crossings` of 2026-12-24 ran the same bench on the extracted IP at the crossings of the
+ranges. The off current reads 0.133 uA at ss_cold, 0.401 uA at ss_hot_bcs, 0.275 uA at ff_cold_wcs
+and 5.64 uA at ff_hot_low (fast devices at 85 C and 1.08 V), where it is over the 1 uA that i_off
+holds at the four corners. Which devices leak there was not run apart. t_on reads 0.310 to
+0.509 us (ff_cold_wcs) at the crossings.
+
+The largest gate voltage is M2's gate to drain while off, with VBC at VSS and OUT at VDD, so it is
+the supply itself. At ff_cold it reads 1.3201 V, 0.1 mV over 1.32 V, while OUT peaks at 1.3195 V,
+so VBC then sits at least 0.6 mV under VSS. This is listed in `signoff/pending`. M5 sees at most
+0.78 V, against about 2 V if its gate were parked at VSS.
+
+i_off is the mean supply current over the last 0.5 us of the 6 us low. The external DC block's
+recharge through R_PU is still in it, falling by about 20 % over that window at tt, so the figure
+reads a little high. t_on runs from EN's 50 % point until the supply current is within 3 % of its
+on-state value and the four nodes are within 10 mV of theirs. The gain is read in a 5 ns window 1 us
+after EN rises and in the same window of the on-state part. The planted start-up fault, which drives
+the start-up's cut-off switch from EN, makes the start-up conduct from VDD into the held reference
+all through the low, and reads 123.6 uA (ss_hot) to 381.8 uA (ff_cold) in i_off, so the row catches it at
+every corner (fault run of the same sign-off).
+
+![Supply current through the EN sequence at the four corners, and RFOUT in the two gain windows at tt, extracted IP](enable.png)
+
+The supply current falls from the on-state value to under 0.1 mA within about 0.1 us of EN falling,
+and then with the DC block's recharge. After EN rises it returns within the t_on above, and the two
+gain windows at tt lie on top of each other.
 
 ## Linearity
 
@@ -296,9 +384,9 @@ after the pulse).
 |---|---|---|---|---|
 | lna_core | 1071 x 451 um | 0.483 mm2 | 0.149 mm2 | SIGNOFF PASS |
 | sf_buffer | 235 x 113 um | 0.027 mm2 | 0.010 mm2 | SIGNOFF OPEN (LVS, tool row) |
-| bias_cgm | 175 x 87 um | 0.015 mm2 | 0.006 mm2 | SIGNOFF OPEN (LVS, tool row) |
+| bias_cgm | 219 x 88 um | 0.019 mm2 | 0.007 mm2 | SIGNOFF OPEN (LVS, tool row) |
 | decap | 185 x 229 um | 0.042 mm2 | 0.030 mm2 | SIGNOFF PASS |
-| all four | | 0.567 mm2 | 0.194 mm2 | |
+| all four | | 0.571 mm2 | 0.195 mm2 | |
 
 Sizes and areas are from the blocks' own sign-off runs of 2026-12-24 (`make signoff`), and the MIM
 from the drawn capacitors. The coil is not drawn, so the IP's own area is larger by the coil's. The
@@ -339,7 +427,12 @@ generator's PMOS source and a dummy at each end, with the VBP replica (one MP fi
 K = 4 pair is one common-centroid row under it (a dummy, the VBP branch's NMOS, B B A B B, a dummy)
 with its cascodes and the VBC replica above. The VBSF replica stands in its own isolbox at the right,
 beside R_SF, and R_S and R_C have dummies too. The four filter capacitors of
-36 x 36 um sit along the top with the ports on their top plates.
+36 x 36 um sit along the top with the ports on their top plates, VBP's and VBSF's behind resistors a
+quarter as long as the others. The enable's PMOS switches and the inverter's PMOS sit at the right end
+of the mirror row, its NMOS switches and the inverter's NMOS on the VSS rail beside the VBN replica,
+the start-up's cut-off PMOS in a well of its own beside the start-up devices, and the kick capacitor
+(36 x 36 um, vp to ENB) at the lower right. EN, ENB and a branch of vp run in Metal4 under the filter
+band.
 
 ![decap as drawn](decap.png)
 
@@ -357,7 +450,7 @@ added at its drawn size.
 ## Simulating the IP
 
 The transistor netlist is the top `spice/tcoil_lna.spice` (subcircuit tcoil_lna with the pins RFIN,
-RFOUT, VDD and VSS), the coil model `spice/tcoil.spice` included beside it, and the cells lna_core,
+RFOUT, VDD, VSS and EN), the coil model `spice/tcoil.spice` included beside it, and the cells lna_core,
 sf_buffer, bias_cgm and decap. Each cell's schematic is `spice/CELL.spice`, and lna_core's schematic
 includes esd_diodes, rail_clamp and lna_amp. The extracted netlists, which the figures above use, are
 written by `make extract`: `build/merged/lna_core.spice`, `build/isolbox/sf_buffer.spice`,
@@ -372,7 +465,7 @@ IP:
 vsupply supply 0 {vdd}
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
-xdut rfin rfout vdd_ip 0 tcoil_lna
+xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
 xpad rfin 0 cparasitic c=40f
 cblock port1 rfin 100p
 v1 port1 0 dc 0 ac 1 portnum 1 z0 50

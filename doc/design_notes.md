@@ -463,3 +463,87 @@ corner took 65.
 ### The supply bench read no spot impedance
 `ac lin 2 1G 4G` wrote one data row, so indexing its second point failed and neither figure was
 printed. The bench uses `ac lin 4 1G 4G` and reads points 0 and 3, as the amp bench does.
+
+## Enable
+
+EN powers the IP down between receive slots. An inverter in bias_cgm makes ENB. With EN low the
+reference's gate lines are parked (vn at VSS, vp at VDD), the start-up devices' drains are cut from
+VDD by a PMOS on ENB, VBP is pulled to VDD and VBC and VBN to VSS, each on the generator's side of
+its filter, and VBSF is pulled to VDD with its replica's resistor cut from VSS. OUT then sits at VDD
+through R_PU and R_F, and M5's gate sits at VDD too, so C_I holds about what it holds when on and
+the turn-on step cannot pull the gate under VSS. The enable bench drives EN low for 6 us, high, and
+low again for 100 ns.
+
+### The start-up could not lift the cascode line
+With the switches alone the reference crawled back at ss_cold: 0.4 to 0.6 us after EN rose vn sat at
+0.44 V, vp at 0.75 V and bc at 0.44 V against 0.71, 0.50 and 0.96 V when running, and V(ns) was
+near 1 mV, so I_ref was about 1 uA. The start-up devices on vp lift bc only to vp less an NMOS
+threshold with body effect, and with bc that low the pair's cascodes leave their drains near 0 V.
+The loop came up after 0.6 us and the step then collapsed (next note). A PMOS diode from the
+start-up supply into bc lifted bc to VDD less a PMOS threshold and restarted the reference in
+0.72 us at ss_cold in a restart deck of bias_cgm with its loads (a scratch deck, not kept), still too slow, and it carried 56 nA at ff_cold once
+running. A capacitor from ENB to vp (a 36 x 36 um cap_cmim, about 1.9 pF) now pulls vp about 0.5 V
+down as ENB falls, every mirror leg conducts at once, and the same deck restarted the reference in
+0.06 to 0.11 us at the four corners and ff_hot_low. A 20 x 20 um capacitor with the first inverter (0.5 um NMOS) left
+the loop stuck low, so ENB is driven by a 2 um NMOS and a 4 um PMOS. The start-up devices still
+carry at most about 1 nA once the loop runs (amp bench, startup_na).
+
+### M5's NQS model stalled the turn-on
+On the first runs the enable bench did not finish at ss_cold in 30 minutes. Stopping it at chosen
+times placed the stall just after EN rose, while OUT fell from VDD and M5's gate followed it through
+C_I faster than the tail could pull M5's source down, so M5 was cut off. The step sat near 0.1 ps.
+With M5 alone on the quasi-static model (rfmode = 0) the same 90 ns took 25 s, so the NQS model's
+internal charges held the step. A truncation error charge floor chgtol = 1e-12 (errors up to reltol
+times that, 0.1 fC a step) took the 90 ns from over 300 s to 21 s. With chgtol = 1e-13 it took 98 s,
+and abstol = 1e-9 alone did not help. The bench sets chgtol = 1e-12 and runs on gear, because in a
+bias-only deck the trapezoidal rule stopped with "timestep too small" in the isolbox's diode at EN's
+edge. A whole run takes about 35 s a corner on the schematics.
+
+### Turn-on missed 1 us at ss_cold
+The first whole run read t_on 1.025 us after the long low and 1.022 us after the 100 ns low at
+ss_cold (schematics). MP's gate was last, because C_C (3.7 pF) recharges through R_B and VBP's filter
+resistor in series, about (34 + 22) kohm at wcs, and IN's 100 pF DC block and MP's current move
+with it. Attempts at ss_cold on the schematics, each t_on after the long and the short low:
+
+| R_B | VBP filter | VBSF filter | t_on long / short (us) | last node |
+|---|---|---|---|---|
+| 31 kohm | 38 um | 38 um | 1.025 / 1.022 | MP's gate |
+| 10 kohm | 38 um | 38 um | 0.886 / 0.761 | MP's gate |
+| 15 kohm | 38 um | 38 um | 1.025 / 0.830 | MP's gate |
+| 10 kohm | 9.5 um | 38 um | 0.600 / 0.452 | M5's gate |
+| 10 kohm | 9.5 um | 9.5 um | 0.399 / 0.455 | supply current |
+
+R_B is now 10 kohm (4.3 MHz with C_C, about 0.02 dB of NF as a shunt at IN), and the VBP and VBSF
+filter resistors are a quarter of the others. Their own corners are near 16 MHz, but each line is
+filtered again at its gate, by R_B and C_C and by R_G and C_I near 3.4 MHz, which keeps every line
+into an RF device under 10 MHz.
+
+### The reference's release in the tran bench got slower
+The tran bench's release run holds vn through a switch with EN high, so no kick acts, and the
+start-up devices alone bring the loop up. At ss_cold this took 2.18 us in the enable's sign-off run
+(`make signoff` of 2026-12-24), against 0.63 us before. The kick capacitor adds about 1.9 pF to vp,
+which the loop must move in its slow, starved phase; this cause was not run apart. The startup row's
+figure is now that release, 2.18 us at ss_cold, under its 10 us. After the supply ramp the reference
+settles in 0.17 us and the whole IP in 0.64 us at ss_cold, where the IP took 2.78 us with R_B at
+31 kohm.
+
+### The start-up fault on the drawn block
+The fault drives xms_cut's gate from EN in the layout script (one constant names the gate's net) and
+in the schematic, so that Magic's LVS of the redrawn block still matches and the fault's copy gets
+its extraction. With the layout alone changed, signoff's extraction refused the block because it no
+longer matched its schematic. In the sign-off run the fault reads 123.6 to 381.8 uA in i_off.
+
+### Sign-off took 32 minutes
+`make signoff` with the enable took 32 minutes on the 8-core machine (2026-12-24): the IP's rows
+19.5 minutes, then its three faults side by side 13 minutes, the longest being the start-up fault,
+which redraws and extracts bias_cgm and runs the enable bench at four corners. Before the enable the
+same target took 17.4 minutes.
+
+### Off current at the crossings
+`make crossings` of 2026-12-24 ran the enable bench on the extracted IP at ss_cold, ff_hot_low,
+ss_hot_bcs and ff_cold_wcs. i_off reads 0.133, 5.64, 0.401 and 0.275 uA, so at ff_hot_low (fast
+devices at 85 C and 1.08 V) the IP draws over the 1 uA that the i_off row holds at its four corners.
+The leaking devices were not run apart. With EN low the thin-oxide devices that see the whole supply
+at V_GS = 0 are M2 (120 um, VBC at VSS, OUT at VDD), M6 (360 um at l = 0.5 um, with M5's source near
+VDD less a threshold) and the off PMOS mirror legs, and every one of them is wide. t_on reads 0.310 to
+0.509 us at the crossings, and the function figure holds at all four (12.41 dB least, ss_hot_bcs).
