@@ -83,7 +83,7 @@ xen_n enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u
 * restart kick: ENB's fall pulls vp about 0.5 V down, so that every mirror leg conducts at once
 * Without it the start-up devices lift bc only to vp less an NMOS threshold with body effect, the
 * pair's cascodes starve the loop, and the restart took 0.6 to 1.5 us at ss_cold. ENB is driven
-* hard so that the kick is fast; with a 1.2 pF kick and a 0.5 um inverter the loop stayed stuck.
+* hard so that the kick is fast; with a 0.6 pF kick and a 0.5 um inverter the loop stayed stuck.
 xkick vp enb cap_cmim w=36u l=36u
 * With EN low: the reference's NMOS gate line to VSS and its PMOS gate line to VDD
 xoff_vn vn enb VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -98,13 +98,12 @@ def esd(runs, folder):
     save(figure, folder / "esd.png", runs)
 
 
-
 def enable(runs, folder):
     """Supply current through the EN sequence at every corner, and the two gain windows at tt."""
     figure, (current, window) = plt.subplots(1, 2, figsize=(11, 3.4), layout="constrained",
                                              gridspec_kw={"width_ratios": [2, 1]})
     for corner in CORNERS:
-        columns = measure.read_wrdata(runs / "enable" / corner / "enable.txt", ["isupply", "v_en"])
+        columns = measure.read_wrdata(runs / "enable" / corner / "enable.txt", ["isupply"])
         # edges drive the decap's current through zero, so the log axis shows its floor there
         current.plot(columns["time"] * 1e6, np.clip(columns["isupply"], 1e-9, None) * 1e3, label=corner, linewidth=0.9)
     current.set_yscale("log")
