@@ -153,10 +153,11 @@ minutes go to drawing and extracting the four blocks, and the rest to the five b
 `make test` and `make signoff` run the five configurations side by side, each in its own
 `build/signoff/NAME` and with its log in `build/logs/`, and print each log as its run ends. The IP
 takes all the cores and the blocks one or two each. A whole
-`.ci/run` on a clean clone of this tree with an empty HOME took 27 minutes on the 8-core machine
-with nothing else running (2026-12-24): 4.5 minutes to install, draw and extract, then the five
-sign-off runs side by side, of which decap, sf_buffer and bias_cgm ended within 3 minutes, lna_core
-after 15 and the IP after 22.
+`.ci/run` on a clean clone of this tree with an empty HOME took 36 minutes on the 8-core machine
+with nothing else running (2026-12-24, with the enable), over the 30 minutes CI aims at: the IP's
+rows took 20 minutes and its three faults 13 minutes after them, the longest being the start-up
+fault, which redraws and extracts bias_cgm and runs the enable bench at every corner. Its figures
+equal those of the results table. Before the enable the same run took 27 minutes.
 
 The packages, the drawings and the extractions are rebuilt only when their sources change. A bench
 that crashes or lacks a netlist makes a target fail, while a row that misses its limit is printed

@@ -537,7 +537,8 @@ longer matched its schematic. In the sign-off run the fault reads 123.6 to 381.8
 `make signoff` with the enable took 32 minutes on the 8-core machine (2026-12-24): the IP's rows
 19.5 minutes, then its three faults side by side 13 minutes, the longest being the start-up fault,
 which redraws and extracts bias_cgm and runs the enable bench at four corners. Before the enable the
-same target took 17.4 minutes.
+same target took 17.4 minutes. `.ci/run` on a clean clone took 36 minutes, against 27 before the
+enable, with the same figures as `make signoff`.
 
 ### Off current at the crossings
 `make crossings` of 2026-12-24 ran the enable bench on the extracted IP at ss_cold, ff_hot_low,
