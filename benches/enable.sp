@@ -176,7 +176,6 @@ let gain_step_db = abs(gain_en_db - gain_on_db)
 let vdd_n = v(vdd_ip)
 let v_in = v(xdut.in)
 let v_x = v(xdut.xcore.m1_drain)
-let v_out = v(xdut.out)
 let v_gp = v(xdut.xcore.mp_gate)
 let v_bc = v(xdut.vbc)
 let v_g5 = v(xdut.xbuffer.g)

@@ -287,7 +287,7 @@ run before the enable.
        through C_I drives M5's gate to about -0.95 V, 1.8 to 2.3 V gate to drain on thin oxide.
      - moderate
      - VBSF is pulled to VDD with its replica's resistor cut from VSS, so M5's gate sits at VDD with
-       OUT and C_I keeps its charge; the bench prints the largest \|V_GS\| and \|V_GD\| of M1, MP, M2, M5
+       OUT and C_I holds no charge while off; the bench prints the largest \|V_GS\| and \|V_GD\| of M1, MP, M2, M5
        and M6 through the sequence.
      - Enable bench: M5 at most 0.78 V (tt). The largest of all is M2's gate to drain while off, VBC at
        VSS and OUT at VDD: 1.2004 V (tt), 1.0802 V (ss_hot), 1.0808 V (ss_cold) and 1.3201 V (ff_cold),

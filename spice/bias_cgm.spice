@@ -92,7 +92,7 @@ xoff_vp vp EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xoff_bp bp EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xoff_bc bc enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xoff_bn bn enb VSS VSS sg13_lv_nmos w=1u l=0.13u
-* VBSF to VDD rather than VSS: OUT sits at VDD while off, so C_I keeps about its on-state charge,
-* and the turn-on step through C_I cannot drive M5's gate under VSS
+* VBSF to VDD rather than VSS: OUT sits at VDD while off, so C_I holds no charge then, and the
+* turn-on step through C_I cannot drive M5's gate under VSS
 xoff_sf sf EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends bias_cgm

@@ -231,7 +231,7 @@ the two coupling nodes follow.
 
 While EN is low, no current flows through the stage, so IN, OUT and RFIN rise to VDD through R_PU
 and R_F, and the external DC block charges to VDD through R_PU with a time constant of about 1 us.
-M5's gate sits at VDD with OUT, so C_I keeps about its charge. RFOUT stays at VSS through the load.
+M5's gate sits at VDD with OUT, so C_I holds no charge, where it holds 0.3 to 0.4 V when on. RFOUT stays at VSS through the load.
 The input is then no longer matched and the protection is unchanged. On a 100 ns low, IN moves only
 a little and comes back faster.
 

@@ -470,8 +470,8 @@ EN powers the IP down between receive slots. An inverter in bias_cgm makes ENB. 
 reference's gate lines are parked (vn at VSS, vp at VDD), the start-up devices' drains are cut from
 VDD by a PMOS on ENB, VBP is pulled to VDD and VBC and VBN to VSS, each on the generator's side of
 its filter, and VBSF is pulled to VDD with its replica's resistor cut from VSS. OUT then sits at VDD
-through R_PU and R_F, and M5's gate sits at VDD too, so C_I holds about what it holds when on and
-the turn-on step cannot pull the gate under VSS. The enable bench drives EN low for 6 us, high, and
+through R_PU and R_F, and M5's gate sits at VDD too, so C_I holds no charge (0.3 to 0.4 V when on)
+and the turn-on step cannot pull the gate under VSS. The enable bench drives EN low for 6 us, high, and
 low again for 100 ns.
 
 ### The start-up could not lift the cascode line
