@@ -7,8 +7,8 @@ lbond supply bond 1n
 rbond bond vdd 0.2
 xdecap vdd 0 decap
 
-xbias vbp vbc vbsf vbn vdd vdd 0 bias_cgm
-xamp in out vbp vbc vdd 0 gp x lna_amp
+xbias vbp vbc vbsf vbn vpu vdd vdd 0 bias_cgm
+xamp in out vbp vbc vpu vdd 0 gp x lna_amp
 xbuffer out rfout vbsf vbn vdd 0 sf_buffer
 rload rfout 0 50
 

@@ -8,7 +8,7 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 lbond supply bond 1n
 rbond bond vdd 0.2
 
-xbias vbp vbc vbsf vbn vdd vdd 0 bias_cgm
+xbias vbp vbc vbsf vbn vpu vdd vdd 0 bias_cgm
 
 * loads on a supply of their own with its decap, so that vsupply carries the bias current alone
 vload load_supply 0 pwl(0 0 10u {vdd})
@@ -16,7 +16,9 @@ lload load_supply load_bond 1n
 rload_bond load_bond vdd_load 0.2
 xdecap vdd_load 0 decap
 
-xamp in out vbp vbc vdd_load 0 gp x lna_amp
+* R_PU's supply passes the block's VPU switch, so its current is read here and left out of the block's own
+vpu_sense vpu vpu_stage 0
+xamp in out vbp vbc vpu_stage vdd_load 0 gp x lna_amp
 xbuffer out rfout vbsf vbn vdd_load 0 sf_buffer
 rload rfout 0 50
 rsource port 0 50
@@ -30,12 +32,13 @@ icopy 0 rcopy dc 110u
 
 .control
 set num_threads=1
-save v(vdd) vsupply#branch v(xbias.ns) v(rcopy) v(vbp) v(vbc) v(vbsf) v(vbn)
+save v(vdd) vsupply#branch vpu_sense#branch v(xbias.ns) v(rcopy) v(vbp) v(vbc) v(vbsf) v(vbn)
 tran 1n 13u 0 10n
 
 * settled window
 meas tran vdd_final avg v(vdd) from=12.5u to=13u
 meas tran i_supply avg vsupply#branch from=12.5u to=13u
+meas tran i_pull_up avg vpu_sense#branch from=12.5u to=13u
 meas tran ns_final avg v(xbias.ns) from=12.5u to=13u
 meas tran ns_drift pp v(xbias.ns) from=12.5u to=13u
 meas tran v_copy avg v(rcopy) from=12.5u to=13u
@@ -43,7 +46,8 @@ meas tran vbp_v avg v(vbp) from=12.5u to=13u
 meas tran vbc_v avg v(vbc) from=12.5u to=13u
 meas tran vbsf_v avg v(vbsf) from=12.5u to=13u
 meas tran vbn_v avg v(vbn) from=12.5u to=13u
-let current_ma = -1e3*i_supply
+let current_ma = -1e3*(i_supply + i_pull_up)
+let pull_up_ma = 1e3*i_pull_up
 let r_s = v_copy/110u
 let iref_ua = 1e6*ns_final/r_s
 
@@ -64,6 +68,7 @@ end
 
 echo "current_ma = $&current_ma"
 echo "iref_ua = $&iref_ua"
+echo "pull_up_ma = $&pull_up_ma"
 echo "vbp_v = $&vbp_v"
 echo "vbc_v = $&vbc_v"
 echo "vbsf_v = $&vbsf_v"

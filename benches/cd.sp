@@ -16,7 +16,7 @@ cpad rfin 0 40f
 rload rfout 0 50
 
 * a second lna_core, its centre tap biased like the IP's and probed alone
-xcore pad ct in out vdd 0 vdd 0 lna_core
+xcore pad ct in out vdd 0 vdd vdd 0 lna_core
 vin in 0 dc 0.5
 rpad pad in 1
 vct ct_bias 0 dc 0.5

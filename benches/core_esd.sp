@@ -4,13 +4,14 @@
 
 * VDD is left open and floats on the core's own capacitance
 xcoil pad ct in tcoil cd={tcoil_cd}
-xdut pad ct in out vbp vbc vdd 0 lna_core
+xdut pad ct in out vbp vbc vpu vdd 0 lna_core
 cpad pad 0 40f
 ipad 0 pad pulse(0 0.3 5n 2n 2n 100n 1)
 
 * bias lines of the unpowered bias block
 rvbp vbp 0 100k
 rvbc vbc 0 100k
+rvpu vpu 0 100k
 
 .control
 set num_threads=1

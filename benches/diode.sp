@@ -1,17 +1,17 @@
 * diode: pad diodes and rail clamp at 0.3 A with the chip unpowered, and their leakage when powered
 
-* ports: PAD CT IN OUT VBP VBC VDD VSS
+* ports: PAD CT IN OUT VBP VBC VPU VDD VSS
 
 * D_up, into CT with VDD and VSS held at 0 V
-xup 0 ct_up 0 out_up 0 0 0 0 lna_core
+xup 0 ct_up 0 out_up 0 0 0 0 0 lna_core
 iup 0 ct_up pulse(0 0.3 5n 2n 2n 100n 1)
 
 * D_dn, out of CT
-xdn 0 ct_dn 0 out_dn 0 0 0 0 lna_core
+xdn 0 ct_dn 0 out_dn 0 0 0 0 0 lna_core
 idn 0 ct_dn pulse(0 -0.3 5n 2n 2n 100n 1)
 
 * rail clamp, into VDD with MP held off through VBP and CT on the rail
-xrail 0 rail 0 out_rail rail 0 rail 0 lna_core
+xrail 0 rail 0 out_rail rail 0 rail rail 0 lna_core
 irail 0 rail pulse(0 0.3 5n 2n 2n 100n 1)
 
 * leakage of the powered core with each diode reverse biased by the whole supply
@@ -20,10 +20,10 @@ irail 0 rail pulse(0 0.3 5n 2n 2n 100n 1)
 * leakage is read from the source that holds the second core's CT at VDD.
 vleak supply 0 {vdd}
 vamp amp 0 {vdd}
-xleak 0 0 amp amp supply 0 supply 0 lna_core
+xleak 0 0 amp amp supply 0 amp supply 0 lna_core
 vleak_dn supply_dn 0 {vdd}
 vct_dn ct_dn_leak 0 {vdd}
-xleak_dn 0 ct_dn_leak amp amp supply_dn 0 supply_dn 0 lna_core
+xleak_dn 0 ct_dn_leak amp amp supply_dn 0 amp supply_dn 0 lna_core
 
 .control
 set num_threads=1

@@ -11,8 +11,8 @@ xdecap vdd 0 decap
 
 * The follower takes its supply through a 0 V source, which reads its current.
 vfollower vdd vdd_follower 0
-xbias vbp vbc vbsf vbn vdd vdd 0 bias_cgm
-xamp in out vbp vbc vdd 0 gp x lna_amp
+xbias vbp vbc vbsf vbn vpu vdd vdd 0 bias_cgm
+xamp in out vbp vbc vpu vdd 0 gp x lna_amp
 xbuffer out rfout vbsf vbn vdd_follower 0 sf_buffer
 rload rfout 0 50
 

@@ -1,7 +1,7 @@
-* bias_cgm: constant-g_m beta multiplier with start-up, the four bias line generators and the enable
+* bias_cgm: constant-g_m beta multiplier with start-up, the four bias line generators, R_PU's supply and the enable
 * EN high: on. EN low: the reference, its start-up and every line draw nothing, each line parked by a
 * switch on the generator's side of its RC filter, so that the RF side sees only its filter.
-.subckt bias_cgm VBP VBC VBSF VBN EN VDD VSS
+.subckt bias_cgm VBP VBC VBSF VBN VPU EN VDD VSS
 * The layout's shorted dummies (pair row, PMOS row, beside R_S, R_C and R_SF) are not listed.
 
 * beta multiplier, K = 4, built from M1's own cell
@@ -92,7 +92,17 @@ xoff_vp vp EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xoff_bp bp EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xoff_bc bc enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xoff_bn bn enb VSS VSS sg13_lv_nmos w=1u l=0.13u
-* VBSF to VDD rather than VSS: OUT sits at VDD while off, so C_I holds no charge then, and the
-* turn-on step through C_I cannot drive M5's gate under VSS
+* VBSF to VDD rather than VSS: M5's gate then starts the turn-on from VDD, and the step that OUT
+* makes at turn-on through C_I cannot drive it under VSS
 xoff_sf sf EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* VPU, R_PU's supply: VDD with EN high, a divider near 0.45 VDD with EN low
+* Parked there, IN and OUT leave room both ways for a 0 dBm tone at the unterminated pad, which
+* swings IN by about 0.53 V. The divider's 0.15 um by 30 and 100 um devices draw about 0.3 uA at
+* ff_cold and hold VPU from about 1 Mohm.
+xpu_on VPU enb VDD VDD sg13_lv_pmos w=20u l=0.13u
+xdiv_p VPU EN VDD VDD sg13_lv_pmos w=0.15u l=30u
+xdiv_n VPU enb VSS VSS sg13_lv_nmos w=0.15u l=100u
+* 33 MHz with R_PU, so that the tone at IN leaves VPU and the switches alone
+xcf_pu VPU VSS cap_cmim w=20u l=20u
 .ends bias_cgm

@@ -1,5 +1,5 @@
 * lna_amp: current-reuse cascoded common-source stage with resistive shunt feedback
-.subckt lna_amp IN OUT VBP VBC VDD VSS GP X
+.subckt lna_amp IN OUT VBP VBC VPU VDD VSS GP X
 
 * M1, twenty RF cells of 12 um (240 um, about 5.9 mA at tt, g_m/I_D near 9.5)
 * Each RF instance carries 40 ohm of gate resistance (rgo), so twenty cells keep it near 2 ohm.
@@ -57,5 +57,5 @@ xrf OUT IN VSS rppd w=2u l=4u
 * R_PU, about 8 kohm from VDD into IN, which sets OUT 30 to 50 mV under V_GS1
 * It opens the upper side of OUT's window at 1.08 V, where the two-tone run at ss_cold clips,
 * and takes the same from the lower side at ff_cold, which has 2 dB of IIP3 to spare (bench model).
-xrpu VDD IN VSS rppd w=0.5u l=15.4u
+xrpu VPU IN VSS rppd w=0.5u l=15.4u
 .ends lna_amp

@@ -4,9 +4,9 @@
 
 .subckt tcoil_lna RFIN RFOUT VDD VSS EN
 xcoil RFIN CT IN tcoil cd={tcoil_cd}
-xcore RFIN CT IN OUT VBP VBC VDD VSS lna_core
+xcore RFIN CT IN OUT VBP VBC VPU VDD VSS lna_core
 xbuffer OUT RFOUT VBSF VBN VDD VSS sf_buffer
-xbias VBP VBC VBSF VBN EN VDD VSS bias_cgm
+xbias VBP VBC VBSF VBN VPU EN VDD VSS bias_cgm
 xdecap VDD VSS decap
 
 * wires between the blocks, estimated until the IP is assembled on the chip
