@@ -102,7 +102,17 @@ xoff_sf sf EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * ff_cold and hold VPU from about 1 Mohm.
 xpu_on VPU enb VDD VDD sg13_lv_pmos w=20u l=0.13u
 xdiv_p VPU EN VDD VDD sg13_lv_pmos w=0.15u l=30u
-xdiv_n VPU enb VSS VSS sg13_lv_nmos w=0.15u l=100u
+* xdiv_n's 100 um as ten units of 10 um in series, as drawn
+xdiv_n1 VPU enb div1 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n2 div1 enb div2 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n3 div2 enb div3 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n4 div3 enb div4 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n5 div4 enb div5 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n6 div5 enb div6 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n7 div6 enb div7 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n8 div7 enb div8 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n9 div8 enb div9 VSS sg13_lv_nmos w=0.15u l=10u
+xdiv_n10 div9 enb VSS VSS sg13_lv_nmos w=0.15u l=10u
 * 33 MHz with R_PU, so that the tone at IN leaves VPU and the switches alone
 xcf_pu VPU VSS cap_cmim w=20u l=20u
 .ends bias_cgm
