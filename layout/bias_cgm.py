@@ -2,7 +2,7 @@
 """Draws bias_cgm from the SG13G2 PCells and writes build/gds/bias_cgm.gds."""
 from pathlib import Path
 
-from draw import box, dummies, grow, label, layout, middle, mim, pcell, resistor, Row, stack, tap, write
+from draw import box, dummies, grow, label, layout, middle, mim, pcell, resistor, Row, shapes_of, stack, tap, write
 
 OUTPUT = Path("build/gds/bias_cgm.gds")
 
@@ -29,6 +29,13 @@ STARTUP_CUT = 2             # PMOS between the start-up drains (su) and VDD
 REPLICA_CUT = 4             # NMOS between R_SF (rsf) and VSS
 C_KICK = 36
 STARTUP_CUT_GATE = "enb"
+
+# VPU, R_PU's supply: w um in ng fingers, l um
+PULL_UP_ON = (20, 4)
+DIVIDER_W = 0.15
+DIVIDER_P = 30
+DIVIDER_N = (10, 10)        # xdiv_n as ten units in series, l um each
+C_PU = 20
 
 # wiring
 GAP = 0.6
@@ -137,6 +144,20 @@ def gate_to(cell, wires, net, placed, x):
     y = wires.y[net]
     riser(cell, x, min(gate[1] - 0.06, y), max(gate[3] + 0.06, y + TRACK))
     wires.riser(cell, net, x)
+
+
+def thin(cell, model, x, y, l):
+    """One DIVIDER_W device from the kit's PCell with its origin at (x, y), and a contact under the
+    middle of its gate up to Metal2. Returns its two Metal1 strips, left first, and the gate's via."""
+    device = pcell(cell, model, x, y, w=DIVIDER_W, l=l, ng=1)
+    left, right = [(x + s[0], y + s[1], x + s[2], y + s[3]) for s in shapes_of(device, "m1")]
+    gate = shapes_of(device, "poly")[0]
+    centre = x + (gate[0] + gate[2]) / 2
+    box(cell, "poly", centre - 0.2, y - 0.75, centre + 0.2, y + gate[1] + 0.05)
+    box(cell, "cont", centre - 0.08, y - 0.635, centre + 0.08, y - 0.475)
+    box(cell, "m1", centre - 0.145, y - 0.73, centre + 0.145, y - 0.38)
+    box(cell, "v1", centre - 0.095, y - 0.65, centre + 0.095, y - 0.46)
+    return left, right, box(cell, "m2", centre - 0.25, y - 0.8, centre + 0.25, y - 0.36)
 
 
 def build():
@@ -396,7 +417,6 @@ def build():
     enable.xs["vp"].append(x)
     link = pad(top, "m4", "tm1", x, y, 1.8)
     box(top, "tm1", link[0], link[1], plate[0] + 2.0, link[3])
-    enable.draw(top)
 
     # filters and their capacitors, VBP VBC VBSF VBN from the left, each filter left of its capacitor
     band_y = vdd_y + RAIL + 1.2
@@ -437,6 +457,81 @@ def build():
     link = pad(top, "m3", "tm1", x_bp, bp_cap_y + C_BP / 2, 1.8)
     box(top, "tm1", plate[2] - 2.0, link[1], link[2], link[3])
 
+    # VPU generator over the kick capacitor: PMOS on a VDD tap, xdiv_n's column under the top rail, C_PU
+    x_pu_right = x_kick + C_KICK
+    x_pu_cap = x_pu_right - C_PU
+    y_pu_cap = cap_y + C_FILTER - C_PU
+    _, pu_plate = mim(top, x_pu_cap, y_pu_cap, C_PU, C_PU)
+    box(top, "m5", x_pu_cap + 4.0, y_pu_cap + C_PU, x_pu_right - 4.0, top_rail[1] + 0.5)
+
+    # VDD from the rail's end on Metal4 to the PMOS well's tap
+    x_en_pu, x_enb_pu = x_kick - 4.2, x_kick - 2.8
+    x_well = x_kick - 2.0
+    y_tap = y_kick + C_KICK + 3.0
+    stack(top, "m2", "m4", (well_right - 3.0, vdd_y, well_right, vdd_y + RAIL))
+    x_feed = x_well + 1.6
+    box(top, "m4", well_right - 3.0, vdd_y, x_feed + 0.8, vdd_y + RAIL)
+    box(top, "m4", x_feed - 0.8, vdd_y, x_feed + 0.8, y_tap + 1.0)
+    stack(top, "m1", "m4", (x_feed - 0.8, y_tap, x_feed + 0.8, y_tap + 1.0))
+
+    # xpu_on, sources down to the tap, gate on enb
+    pull_up = unit("pmos", *PULL_UP_ON, LV_L).place(top, x_well + 1.2, y_tap + 3.5)
+    box(top, "m1", pull_up.down_bar[0], y_tap + 0.5, pull_up.down_bar[2], pull_up.down_bar[3])
+    gate_to(top, enable, "enb", pull_up, x_enb_pu)
+
+    # xdiv_p beside it, gate on EN
+    y_div = pull_up.gate_bar[3] + 2.0
+    supply, drain, gate = thin(top, "pmos", pull_up.extent[2] + 1.5, y_div, DIVIDER_P)
+    box(top, "m1", supply[0], y_tap + 0.5, supply[2], supply[3])
+    gate = box(top, "m2", x_en_pu - RISER / 2, gate[1], gate[2], gate[3])
+    gate_riser(top, x_en_pu, gate)
+    riser(top, x_en_pu, enable.y["EN"], gate[3] + 0.06)
+    enable.riser(top, "EN", x_en_pu)
+    tap(top, "n", x_well + 0.6, y_tap, drain[2], y_tap + 1.0)
+    box(top, "nwell", x_well, y_tap - 0.6, drain[2] + 1.0, pull_up.extent[3] + 1.0)
+
+    # both drains to C_PU's plate on a Metal2 track
+    y_vpu = pull_up.extent[3] + 0.9
+    x_vpu = x_pu_cap + 4.0
+    for x, edge in ((middle(pull_up.up_bar)[0], pull_up.up_bar[1]), (middle(drain)[0], drain[1])):
+        box(top, "m1", x - 0.25, edge, x + 0.25, y_vpu + TRACK)
+        stack(top, "m1", "m2", (x - 0.25, y_vpu, x + 0.25, y_vpu + TRACK))
+    box(top, "m2", middle(pull_up.up_bar)[0] - 0.25, y_vpu, middle(drain)[0] + 0.25, y_vpu + TRACK)
+    link = pad(top, "m1", "tm1", x_vpu, y_vpu + TRACK / 2, 1.8)
+    box(top, "tm1", link[0], link[1], link[2], pu_plate[1] + 2.0)
+
+    # xdiv_n from the top down, VSS at the top right and VPU at the bottom right, the ends joined
+    # left and right in turn
+    units, length = DIVIDER_N
+    pitch = 1.6
+    y_unit = top_rail[1] - 2.8
+    x_unit = x_pu_cap - 6.0 - (length + 0.74)
+    strips = []
+    for k in range(units):
+        strips.append(thin(top, "nmos", x_unit, y_unit - k * pitch, length))
+    for k in range(units - 1):
+        side = k % 2
+        upper, lower = strips[k][side], strips[k + 1][side]
+        box(top, "m1", lower[0] - 0.05, lower[1], lower[2] + 0.05, upper[3])
+    gates = [gate for *_, gate in strips]
+    x_gate = middle(gates[0])[0]
+    y_enb = y_vpu + 4.0
+    box(top, "m2", x_gate - 0.25, y_enb, x_gate + 0.25, gates[0][3])
+    stack(top, "m2", "m3", (x_gate - 0.3, y_enb, x_gate + 0.3, y_enb + TRACK))
+    box(top, "m3", x_enb_pu - RISER / 2, y_enb, x_gate + 0.3, y_enb + TRACK)
+    riser(top, x_enb_pu, pull_up.gate_bar[1], y_enb + TRACK)
+    ground = strips[0][1]
+    y_substrate = y_unit + 1.0
+    tap(top, "p", x_unit, y_substrate, ground[2] + 1.0, y_substrate + 1.0)
+    box(top, "m1", ground[0], ground[1], ground[2], y_substrate + 0.1)
+    stack(top, "m1", "m5", (ground[2] - 1.0, y_substrate, ground[2] + 1.0, top_rail[1] + 0.5))
+    end = strips[-1][1]
+    box(top, "m1", end[0], end[1], end[2] + 0.5, end[3])
+    x_end = end[2] + 0.6
+    via = pad(top, "m1", "m2", x_end, middle(end)[1])
+    box(top, "m2", via[0], y_vpu, via[2], via[3])
+    enable.draw(top)
+
     # rails, and the VSS spine on the left edge up to the capacitors' rail
     stack(top, "m1", "m2", (x_spine + 1.0, vdd_y, well_right, vdd_y + RAIL))
     stack(top, "m1", "m2", (0, 0, right, RAIL))
@@ -449,7 +544,9 @@ def build():
         label(top, port, "tm1", plate)
     label(top, "VDD", "m2", (x_vdd - 5.0, vdd_y, x_vdd + 5.0, vdd_y + RAIL))
     label(top, "VSS", "m2", (right / 2 - 5.0, 0, right / 2 + 5.0, RAIL))
+    label(top, "VPU", "tm1", pu_plate)
     label(top, "EN", "m4", (x_bn - 3.0, enable.y["EN"], x_bn + 3.0, enable.y["EN"] + TRACK))
+    label(top, "enb", "m4", (x_bn - 3.0, enable.y["enb"], x_bn + 3.0, enable.y["enb"] + TRACK), pin=False)
     return top, isolbox
 
 
