@@ -492,12 +492,11 @@ def build():
 
     # both drains to C_PU's plate on a Metal2 track
     y_vpu = pull_up.extent[3] + 0.9
-    x_vpu = x_pu_cap + 4.0
     for x, edge in ((middle(pull_up.up_bar)[0], pull_up.up_bar[1]), (middle(drain)[0], drain[1])):
         box(top, "m1", x - 0.25, edge, x + 0.25, y_vpu + TRACK)
         stack(top, "m1", "m2", (x - 0.25, y_vpu, x + 0.25, y_vpu + TRACK))
     box(top, "m2", middle(pull_up.up_bar)[0] - 0.25, y_vpu, middle(drain)[0] + 0.25, y_vpu + TRACK)
-    link = pad(top, "m1", "tm1", x_vpu, y_vpu + TRACK / 2, 1.8)
+    link = pad(top, "m1", "tm1", x_pu_cap + 4.0, y_vpu + TRACK / 2, 1.8)
     box(top, "tm1", link[0], link[1], link[2], pu_plate[1] + 2.0)
 
     # xdiv_n from the top down, VSS at the top right and VPU at the bottom right, the ends joined
@@ -506,9 +505,7 @@ def build():
     pitch = 1.6
     y_unit = top_rail[1] - 2.8
     x_unit = x_pu_cap - 6.0 - (length + 0.74)
-    strips = []
-    for k in range(units):
-        strips.append(thin(top, "nmos", x_unit, y_unit - k * pitch, length))
+    strips = [thin(top, "nmos", x_unit, y_unit - k * pitch, length) for k in range(units)]
     for k in range(units - 1):
         side = k % 2
         upper, lower = strips[k][side], strips[k + 1][side]
@@ -527,8 +524,7 @@ def build():
     stack(top, "m1", "m5", (ground[2] - 1.0, y_substrate, ground[2] + 1.0, top_rail[1] + 0.5))
     end = strips[-1][1]
     box(top, "m1", end[0], end[1], end[2] + 0.5, end[3])
-    x_end = end[2] + 0.6
-    via = pad(top, "m1", "m2", x_end, middle(end)[1])
+    via = pad(top, "m1", "m2", end[2] + 0.6, middle(end)[1])
     box(top, "m2", via[0], y_vpu, via[2], via[3])
     enable.draw(top)
 
