@@ -12,6 +12,8 @@ RECORDS := doc/records
 
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := diode cd tran enable
+# a single 1 nH ground wire, with the small-signal benches
+GROUND_CROSSINGS := ff_cold_gnd1n,ss_hot_gnd1n
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -125,6 +127,7 @@ crossings: extract
 		--samples 0 -j $(CORES) || failed=1; \
 	  simulate crossings/tcoil_lna.toml amp --schematic --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 		-j $(CORES) || failed=1; \
+	  simulate crossings/tcoil_lna.toml sp noise --corner $(GROUND_CROSSINGS) --samples 0 -j 4 || failed=1; \
 	  exit $$failed; \
 	} | tee $(RECORDS)/crossings.txt
 

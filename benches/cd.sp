@@ -9,7 +9,10 @@
 vsupply supply 0 {vdd}
 lbond supply bond 1n
 rbond bond vdd 0.2
-xdut rfin rfout vdd 0 vdd tcoil_lna
+.param vss_wire = 0.3n
+lgnd vss_ip gnd_bond {vss_wire}
+rgnd gnd_bond 0 0.1
+xdut rfin rfout vdd vss_ip vdd tcoil_lna
 cblock rfin source 100p
 rsource source 0 50
 cpad rfin 0 40f

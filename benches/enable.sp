@@ -7,11 +7,16 @@ vsupply supply 0 {vdd}
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
 
-xdut rfin rfout vdd_ip 0 en tcoil_lna
+* VSS through its bond wires to the board ground, where the source, the load and the supply return
+.param vss_wire = 0.3n
+lgnd vss_ip gnd_bond {vss_wire}
+rgnd gnd_bond 0 0.1
+
+xdut rfin rfout vdd_ip vss_ip en tcoil_lna
 
 * EN from the radio's control logic on the same supply, through 100 ohm with 100 ps edges
 * on from the operating point; low at 1.1 us for 6 us; high at 7.1 us; a 100 ns low at 8.7 us
-ven en_drive 0 pwl(0 {vdd} 1.1u {vdd} 1.1001u 0 7.1u 0 7.1001u {vdd} 8.7u {vdd} 8.7001u 0 8.8u 0 8.8001u {vdd})
+ven en_drive vss_ip pwl(0 {vdd} 1.1u {vdd} 1.1001u 0 7.1u 0 7.1001u {vdd} 8.7u {vdd} 8.7001u 0 8.8u 0 8.8001u {vdd})
 ren en_drive en 100
 
 * -30 dBm available at 2.4 GHz (20 mV EMF) in two bursts of 156 cycles, each ending with its 5 ns
@@ -20,7 +25,13 @@ ren en_drive en 100
 vtone_a tone_a 0 sin(0 20m 2.4g 0.94u)
 vstop_a tone_b tone_a sin(0 -20m 2.4g 1.005u)
 vtone_b tone_c tone_b sin(0 20m 2.4g 8.04u)
-vstop_b tone tone_c sin(0 -20m 2.4g 8.105u)
+vstop_b tone_d tone_c sin(0 -20m 2.4g 8.105u)
+* 0 dBm available (632 mV EMF), as a transmitter in the same time slot leaks it: 72 cycles that end
+* as EN rises, and 24 cycles in the on state after the last low
+vlow_a tone_e tone_d sin(0 632.5m 2.4g 7.07u)
+vlow_b tone_f tone_e sin(0 -632.5m 2.4g 7.1u)
+von_a tone_g tone_f sin(0 632.5m 2.4g 10.4u)
+von_b tone tone_g sin(0 -632.5m 2.4g 10.41u)
 rsource tone port 50
 * the external DC block
 cblock port rfin 100p
@@ -33,6 +44,10 @@ vpace pace 0 pulse(0 1 1u 5p 5p 0 10p 500)
 rpace pace 0 1meg
 vpace_b pace_b 0 pulse(0 1 8.1u 5p 5p 0 10p 500)
 rpace_b pace_b 0 1meg
+vpace_low pace_low 0 pulse(0 1 7.07u 5p 5p 0 10p 3000)
+rpace_low pace_low 0 1meg
+vpace_on pace_on 0 pulse(0 1 10.4u 5p 5p 0 10p 1000)
+rpace_on pace_on 0 1meg
 
 .control
 set num_threads=1
@@ -45,11 +60,11 @@ option rshunt=1e12
 * 1 ps for minutes a nanosecond. A charge floor of 1 pC in the truncation error test (errors up to
 * reltol times that, 0.1 fC a step) lets them through.
 option chgtol=1e-12
-save v(en) vsupply#branch v(vdd_ip) v(rfout)
+save v(en) vsupply#branch v(vdd_ip) v(vss_ip) v(rfout) v(xdut.vpu) v(xdut.xbias.enb)
 save v(xdut.out) v(xdut.in) v(xdut.vbc) v(xdut.vbn) v(xdut.vbp) v(xdut.xcore.mp_gate) v(xdut.xcore.m1_drain)
 save v(xdut.xbuffer.g) v(xdut.xbuffer.s) v(xdut.xbias.ns) v(xdut.vbsf)
 * 1 ns steps at most: the settling criteria need no tone, and the bursts are paced on their own.
-tran 1n 10.4u 0 1n
+tran 1n 10.41u 0 1n
 
 let isupply = -vsupply#branch
 let en_half = 0.5*v(en)[0]
@@ -60,7 +75,8 @@ set wr_vecnames
 let v_en = v(en)
 let v_rfout = v(rfout)
 let v_out = v(xdut.out)
-wrdata enable.txt v_en isupply v_out v_rfout
+let v_in = v(xdut.in) - v(vss_ip)
+wrdata enable.txt v_en isupply v_out v_rfout v_in
 
 * on-state references from the settled part before the first burst
 meas tran i_on avg isupply from=0.5u to=0.9u
@@ -72,9 +88,9 @@ meas tran i_on_pp pp isupply from=0.5u to=0.9u
 meas tran out_on_pp pp v(xdut.out) from=0.5u to=0.9u
 let i_on_ma = 1e3*i_on
 
-* off current over the last 0.5 us of the 6 us low, and how much it still moves there
-meas tran i_off avg isupply from=6.6u to=7.1u
-meas tran i_off_pp pp isupply from=6.6u to=7.1u
+* off current over the last 0.5 us of the 6 us low before the 0 dBm burst, and how much it still moves there
+meas tran i_off avg isupply from=6.57u to=7.07u
+meas tran i_off_pp pp isupply from=6.57u to=7.07u
 let i_off_ua = 1e6*i_off
 let i_off_pp_ua = 1e6*i_off_pp
 
@@ -133,8 +149,8 @@ let t_in_us = 1e6*(vecmax((off_in gt 0)*in_long*time) - t_rise_long)
 let t_gp_us = 1e6*(vecmax((off_gp gt 0)*in_long*time) - t_rise_long)
 let t_g5_us = 1e6*(vecmax((off_g5 gt 0)*in_long*time) - t_rise_long)
 
-* 100 ns low: from EN's second rise to the record's end, its last 0.2 us checked the same way
-let in_short = time gt t_rise_short
+* 100 ns low: from EN's second rise to the 0 dBm burst at 10.4 us, its last 0.2 us checked the same way
+let in_short = (time gt t_rise_short)*(time lt 10.4u)
 let last_short = vecmax(unsettled*in_short*time)
 let t_on_short_us = 1e6*(last_short - t_rise_short)
 if t_on_short_us lt 0
@@ -172,47 +188,90 @@ let gain_on_db = 20*log10(2*sqrt(on_cos^2 + on_sin^2)/5n/10m)
 let gain_en_db = 20*log10(2*sqrt(en_cos^2 + en_sin^2)/5n/10m)
 let gain_step_db = abs(gain_en_db - gain_on_db)
 
-* largest |V_GS| and |V_GD| of the thin-oxide RF devices through the whole record
-let vdd_n = v(vdd_ip)
-let v_in = v(xdut.in)
-let v_x = v(xdut.xcore.m1_drain)
-let v_gp = v(xdut.xcore.mp_gate)
-let v_bc = v(xdut.vbc)
-let v_g5 = v(xdut.xbuffer.g)
-let v_s5 = v(xdut.xbuffer.s)
-let v_bn = v(xdut.vbn)
-let m1_v = vecmax(abs(v_in))
-let m1_gd = vecmax(abs(v_in - v_x))
-let mp_v = vecmax(abs(v_gp - vdd_n))
-let mp_gd = vecmax(abs(v_gp - v_out))
-let m2_v = vecmax(abs(v_bc - v_x))
-let m2_gd = vecmax(abs(v_bc - v_out))
-let m5_v = vecmax(abs(v_g5 - v_s5))
-let m5_gd = vecmax(abs(v_g5 - vdd_n))
-let m6_v = vecmax(abs(v_bn))
-let m6_gd = vecmax(abs(v_bn - v_s5))
-if m1_gd gt m1_v
-  let m1_v = m1_gd
-end
-if mp_gd gt mp_v
-  let mp_v = mp_gd
-end
-if m2_gd gt m2_v
-  let m2_v = m2_gd
-end
-if m5_gd gt m5_v
-  let m5_v = m5_gd
-end
-if m6_gd gt m6_v
-  let m6_v = m6_gd
-end
-let each = vector(5)
-let each[0] = m1_v
-let each[1] = mp_v
-let each[2] = m2_v
-let each[3] = m5_v
-let each[4] = m6_v
-let oxide_v = vecmax(each)
+* largest |V_GS| and |V_GD| of the thin-oxide devices, with EN low and with EN high, every voltage
+* against the IP's own VSS
+let vss_n = v(vss_ip)
+let vdd_n = v(vdd_ip) - vss_n
+let v_en = v(en) - vss_n
+let v_enb = v(xdut.xbias.enb) - vss_n
+let v_pu = v(xdut.vpu) - vss_n
+let v_in = v(xdut.in) - vss_n
+let v_x = v(xdut.xcore.m1_drain) - vss_n
+let v_gp = v(xdut.xcore.mp_gate) - vss_n
+let v_out = v(xdut.out) - vss_n
+let v_bc = v(xdut.vbc) - vss_n
+let v_g5 = v(xdut.xbuffer.g) - vss_n
+let v_s5 = v(xdut.xbuffer.s) - vss_n
+let v_bn = v(xdut.vbn) - vss_n
+let off_state = v_en lt en_half
+let on_state = 1 - off_state
+* m1
+let gs = abs(v_in)
+let gd = abs(v_in - v_x)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let m1_off = vecmax(worst*off_state)
+let m1_on = vecmax(worst*on_state)
+* mp
+let gs = abs(v_gp - vdd_n)
+let gd = abs(v_gp - v_out)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let mp_off = vecmax(worst*off_state)
+let mp_on = vecmax(worst*on_state)
+* m2
+let gs = abs(v_bc - v_x)
+let gd = abs(v_bc - v_out)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let m2_off = vecmax(worst*off_state)
+let m2_on = vecmax(worst*on_state)
+* m5
+let gs = abs(v_g5 - v_s5)
+let gd = abs(v_g5 - vdd_n)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let m5_off = vecmax(worst*off_state)
+let m5_on = vecmax(worst*on_state)
+* m6
+let gs = abs(v_bn)
+let gd = abs(v_bn - v_s5)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let m6_off = vecmax(worst*off_state)
+let m6_on = vecmax(worst*on_state)
+* pu_on
+let gs = abs(v_enb - vdd_n)
+let gd = abs(v_enb - v_pu)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let pu_on_off = vecmax(worst*off_state)
+let pu_on_on = vecmax(worst*on_state)
+* div_p
+let gs = abs(v_en - vdd_n)
+let gd = abs(v_en - v_pu)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let div_p_off = vecmax(worst*off_state)
+let div_p_on = vecmax(worst*on_state)
+* div_n
+let gs = abs(v_enb)
+let gd = abs(v_enb - v_pu)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let div_n_off = vecmax(worst*off_state)
+let div_n_on = vecmax(worst*on_state)
+* the figure of the overdrive row: the largest of them all, in either state
+let each = vector(16)
+let each[0] = m1_off
+let each[1] = m1_on
+let each[2] = mp_off
+let each[3] = mp_on
+let each[4] = m2_off
+let each[5] = m2_on
+let each[6] = m5_off
+let each[7] = m5_on
+let each[8] = m6_off
+let each[9] = m6_on
+let each[10] = pu_on_off
+let each[11] = pu_on_on
+let each[12] = div_p_off
+let each[13] = div_p_on
+let each[14] = div_n_off
+let each[15] = div_n_on
+let overdrive_v = vecmax(each)
 
 echo "i_on_ma = $&i_on_ma"
 echo "i_off_ua = $&i_off_ua"
@@ -228,11 +287,22 @@ echo "t_g5_us = $&t_g5_us"
 echo "gain_on_db = $&gain_on_db"
 echo "gain_en_db = $&gain_en_db"
 echo "gain_step_db = $&gain_step_db"
-echo "m1_vmax_v = $&m1_v"
-echo "mp_vmax_v = $&mp_v"
-echo "m2_vmax_v = $&m2_v"
-echo "m5_vmax_v = $&m5_v"
-echo "m6_vmax_v = $&m6_v"
-echo "oxide_vmax_v = $&oxide_v"
+echo "m1_off_v = $&m1_off"
+echo "m1_on_v = $&m1_on"
+echo "mp_off_v = $&mp_off"
+echo "mp_on_v = $&mp_on"
+echo "m2_off_v = $&m2_off"
+echo "m2_on_v = $&m2_on"
+echo "m5_off_v = $&m5_off"
+echo "m5_on_v = $&m5_on"
+echo "m6_off_v = $&m6_off"
+echo "m6_on_v = $&m6_on"
+echo "pu_on_off_v = $&pu_on_off"
+echo "pu_on_on_v = $&pu_on_on"
+echo "div_p_off_v = $&div_p_off"
+echo "div_p_on_v = $&div_p_on"
+echo "div_n_off_v = $&div_n_off"
+echo "div_n_on_v = $&div_n_on"
+echo "overdrive_v = $&overdrive_v"
 .endc
 .end

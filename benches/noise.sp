@@ -7,7 +7,12 @@ vsupply supply 0 {vdd}
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
 
-xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
+* VSS through its bond wires to the board ground, where the source, the load and the supply return
+.param vss_wire = 0.3n
+lgnd vss_ip gnd_bond {vss_wire}
+rgnd gnd_bond 0 0.1
+
+xdut rfin rfout vdd_ip vss_ip vdd_ip tcoil_lna
 
 * pad estimate and external DC block
 xpad rfin 0 cparasitic c=40f

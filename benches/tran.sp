@@ -7,7 +7,12 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
 
-xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
+* VSS through its bond wires to the board ground, where the source, the load and the supply return
+.param vss_wire = 0.3n
+lgnd vss_ip gnd_bond {vss_wire}
+rgnd gnd_bond 0 0.1
+
+xdut rfin rfout vdd_ip vss_ip vdd_ip tcoil_lna
 
 * -30 dBm available at 2.4 GHz (20 mV EMF, 10 mV into a matched load), from 20 us on
 * The supply reaches 90 % at 9 us, so an IP that meets the startup row's 10 us has settled before
@@ -28,7 +33,7 @@ rpace pace 0 1meg
 * so only the start-up device can bring the loop up once it opens. Note that at tt leakage alone
 * restarts the loop in about 1 us, while at ss_cold it stays off without the start-up device.
 vhold hold 0 pwl(0 0 1 0)
-shold xdut.xbias.vn 0 hold 0 swhold
+shold xdut.xbias.vn vss_ip hold 0 swhold
 * 1 kohm on, so that the held operating point is not stiff. The start-up devices then lift vn
 * to about 70 mV at ss_cold, far under the reference's threshold.
 .model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e12

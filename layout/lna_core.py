@@ -32,8 +32,8 @@ LV_L = 0.13
 R_F = (2, 4.0)
 R_B = (0.5, 19.4)
 C_C = (50, 50)
-# rppd from IN to VSS or from VDD to IN as (net, w, l), None when the stage has none
-R_PULL = ("VDD", 0.5, 15.4)
+# rppd from IN to VSS, VDD or the VPU line as (net, w, l), None when the stage has none
+R_PULL = ("VPU", 0.5, 15.4)
 
 # C_B (spice/lna_core.spice), PAD on the top plate
 CB_SIDE = 9.42
@@ -174,6 +174,7 @@ def amp(top, x, rail_top):
 
     # pull resistor
     feeds = []
+    vpu = None
     if R_PULL:
         net, w, l = R_PULL
         bottom, end = resistor(top, pull_x, hub[3] + 2.0, w, l)
@@ -184,8 +185,10 @@ def amp(top, x, rail_top):
             ground(top, (end[0] - 0.2, end[1], end[2] + 0.2, end[3] + 1.5), rail_top)
         elif net == "VDD":
             feeds.append((end[0] - 0.2, end[3] + 0.3, end[2] + 0.2, end[3] + 1.5))
+        elif net == "VPU":
+            vpu = stack(top, "m1", "m2", (end[0] - 0.2, end[3] + 0.3, end[2] + 0.2, end[3] + 1.5))
         else:
-            raise ValueError(f"R_PULL goes to VSS or VDD, not {net}")
+            raise ValueError(f"R_PULL goes to VSS, VDD or VPU, not {net}")
 
     # C_B, bottom plate down to the hub
     cb_y = hub[3] + 4.0
@@ -211,7 +214,7 @@ def amp(top, x, rail_top):
 
     right = max(m1.extent[2], mp.extent[2] + 1.0)
     return {"in": hub, "out": out, "vbp": vbp, "vbc": m2.gate_bar, "gp": gp_wire, "pad": plate, "supply": supply,
-            "vdd": feeds, "right": right}
+            "vdd": feeds, "vpu": vpu, "right": right}
 
 
 def diodes(top, x, rail_top):
@@ -528,6 +531,8 @@ def build():
     label(top, "OUT", "m2", a["out"])
     label(top, "VBP", "m2", a["vbp"])
     label(top, "VBC", "m2", a["vbc"])
+    if a["vpu"]:
+        label(top, "VPU", "m2", a["vpu"])
     label(top, "xamp.gp", "m2", a["gp"], pin=False)
 
     paths(a, d, c, vdd_bottom, vdd_trunk, vss_trunk, strips, port)

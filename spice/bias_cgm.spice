@@ -96,7 +96,7 @@ xoff_bn bn enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * makes at turn-on through C_I cannot drive it under VSS
 xoff_sf sf EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* VPU, R_PU's supply: VDD with EN high, a divider near 0.45 VDD with EN low
+* VPU, R_PU's supply: VDD with EN high, a divider near 0.4 VDD with EN low
 * Parked there, IN and OUT leave room both ways for a 0 dBm tone at the unterminated pad, which
 * swings IN by about 0.53 V. The divider's 0.15 um by 30 and 100 um devices draw about 0.3 uA at
 * ff_cold and hold VPU from about 1 Mohm.

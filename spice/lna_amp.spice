@@ -3,7 +3,8 @@
 
 * M1, twenty RF cells of 12 um (240 um, about 5.9 mA at tt, g_m/I_D near 9.5)
 * Each RF instance carries 40 ohm of gate resistance (rgo), so twenty cells keep it near 2 ohm.
-* The cell is the unit device of bias_cgm finger for finger, so g_m1 follows R_S.
+* M1 self-biases through R_F at the current that MP's mirror sets, so g_m1 follows that current
+* (about 22 % either way over the corners, bench amp), not R_S.
 xm1_0 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 xm1_1 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 xm1_2 x IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1

@@ -39,7 +39,10 @@ TRANSISTORS = """\
 vsupply supply 0 {{vdd}}
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
-xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
+.param vss_wire = 0.3n
+lgnd vss_ip gnd_bond {{vss_wire}}
+rgnd gnd_bond 0 0.1
+xdut rfin rfout vdd_ip vss_ip vdd_ip tcoil_lna
 """
 
 MODEL = """\

@@ -99,9 +99,10 @@ def esd(runs, folder):
 
 
 def enable(runs, folder):
-    """Supply current through the EN sequence at every corner, and the two gain windows at tt."""
-    figure, (current, window) = plt.subplots(1, 2, figsize=(11, 3.4), layout="constrained",
-                                             gridspec_kw={"width_ratios": [2, 1]})
+    """Supply current through the EN sequence at every corner, the two gain windows at tt, and IN under
+    the 0 dBm bursts at ff_cold."""
+    figure, (current, window, burst) = plt.subplots(1, 3, figsize=(14, 3.4), layout="constrained",
+                                                    gridspec_kw={"width_ratios": [2, 1, 1]})
     for corner in CORNERS:
         columns = measure.read_wrdata(runs / "enable" / corner / "enable.txt", ["isupply"])
         # edges drive the decap's current through zero, so the log axis shows its floor there
@@ -125,6 +126,20 @@ def enable(runs, folder):
     window.set_title("-30 dBm at 2.4 GHz, tt")
     window.grid(True, linewidth=0.3)
     window.legend(fontsize=8)
+
+    columns = measure.read_wrdata(runs / "enable" / "ff_cold" / "enable.txt", ["v_in"])
+    time = columns["time"]
+    for start, label in ((7.09e-6, "EN low"), (10.40e-6, "EN high")):
+        inside = (time >= start) & (time <= start + 5e-9)
+        if not inside.any():
+            raise measure.MeasurementError(f"enable.txt holds no points in the window from {start * 1e6} us")
+        burst.plot((time[inside] - start) * 1e9, columns["v_in"][inside], label=label, linewidth=0.9)
+    burst.axhline(1.32, color="grey", linewidth=0.6, linestyle="--")
+    burst.set_xlabel("time in the burst (ns)")
+    burst.set_ylabel("V(IN) against VSS (V)")
+    burst.set_title("0 dBm at 2.4 GHz, ff_cold")
+    burst.grid(True, linewidth=0.3)
+    burst.legend(fontsize=8)
     save(figure, folder / "enable.png", runs)
 
 

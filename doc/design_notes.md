@@ -39,14 +39,17 @@ M2 now runs near 50 uA a finger (four cells) and the load is an l = 0.13 um devi
 finger. OUT carries about 300 fF at 1 GHz, of which the follower's gate through C_I is about 160 fF.
 
 ## Start-up device leaked at ff_cold
-An sg13_lv start-up device still carried about 80 nA once the loop ran at ff_cold, where the lv
-threshold is near 0.25 V. The start-up device is now an sg13_hv_nmos, which leaks about 1e-13 A
-there and still injects 22 uA into the held loop at ss_cold.
+In the first cut (2026-12-22) an sg13_lv start-up device still carried about 80 nA once the loop
+ran at ff_cold, where the lv threshold is near 0.25 V. It was replaced by an sg13_hv_nmos, which
+leaked about 1e-13 A there and still injected 22 uA into the held loop at ss_cold. The cascoded
+reference later needed lv devices again (section "The hv start-up device could not start the
+cascoded reference").
 
 ## Follower tail short of current
 The first M6 (100 fingers at 25 uA/um) gave 4.3 mA instead of 5 mA, because it ran at V_DS 0.23 V
-against a V_DSsat of 0.21 V. The tail now runs at half that density (a four-finger VBN diode and 224
-fingers in M6), and the VBSF replica drop rose to 0.3 V, which puts VBSF near 0.93 V at tt.
+against a V_DSsat of 0.21 V. The first cut of 2026-12-22 then ran the tail at half that density (a
+four-finger VBN diode and 224 fingers in M6), with a VBSF replica drop of 0.3 V. The present tail
+is 90 fingers of 4 um at l = 0.5 um, mirrored from a one-finger VBN diode of the same length.
 
 ## Transient gain read low
 With the step left to the error control, the 2.4 GHz component read 0.1 dB low against a fixed
@@ -119,7 +122,10 @@ trapezoidal rule, which reads the same peaks within 2 mV where both methods run,
 cores to 0 V after their operating point.
 
 ## Beta multiplier moved with the supply
-The reference pair is now M1's own l = 0.13 um cell, so that g_m1 follows R_S. Bare, that pair
+In the first cut (2026-12-22) the reference pair became M1's own l = 0.13 um cell, so that g_m1
+would follow R_S. Since the current-reuse stage, M1 self-biases through R_F at the current that MP's
+mirror sets, so g_m1 follows that current and moves by about 22 % over the corners (44.0 mS at
+ss_hot and 68.4 mS at ff_cold against 56.5 mS at tt, `make amp` of 2026-12-24). Bare, that pair
 moved g_m*R_S by -10 % to +10 % between 1.08 and 1.32 V, because the K device's drain follows VDD
 through the mirror. A longer or wider PMOS mirror did not help. Both NMOS devices are now cascoded
 from the cascode line, so the pair sits at M1's own V_DS.
@@ -257,17 +263,20 @@ gmin stepping finds the operating point, and the run is good. The bench now fail
 errors, an aborted or interrupted run, a timestep too small, unknown commands, parameters or
 files, and a non-zero exit, and no longer on warnings that it recovers from.
 
-## Follower-tail fault stays above the iip3 row
+## Follower-tail fault stayed above the iip3 row
 With M6 at a quarter of its fingers (1.1 mA), the model's IIP3 falls from -6.76 to -9.81 dBm at tt,
 -7.31 to -9.85 dBm at ss_hot, -7.81 to -12.00 dBm at ss_cold and -6.86 to -10.16 dBm at ff_cold
 (`signoff run signoff/tcoil_lna.toml --only faults`, extracted core). At ss_cold it lands at
 -11.998 dBm, 0.002 dB above the row, so the row does not catch it. The fault costs 3.0 to 4.2 dB of
 IIP3, while the plan had expected the follower to set it. The row alone would catch the fault only
 with less margin in the follower, which is a weaker design, so the iip3 entry stays a listed miss.
-The same fault lowers S21 at 2.4 GHz by 3.3 to 3.5 dB (model bench), and a second entry planted it
-against the s21 row, which is met at ff_cold. Sign-off judges a fault by whole rows, and the s21 row
-already fails at ss_hot without the fault, so that entry could catch nothing and was dropped. The
-other rows were not run under the fault.
+The same fault lowered S21 at 2.4 GHz by 3.3 to 3.5 dB (model bench), and a second entry planted it
+against the s21 row, which was met at ff_cold. Sign-off judges a fault by whole rows, and the s21 row
+then failed at ss_hot without the fault, so that entry could catch nothing and was dropped. The
+other rows were not run under the fault. These figures are from the first drawn design of
+2026-12-23. The fault was later re-made against the drawn follower of the current-reuse stage (22 of
+90 tail fingers), and the iip3 row caught it at every corner in `make signoff` of 2026-12-24
+(-14.07 to -16.16 dBm).
 
 ## Current-reuse stage
 
