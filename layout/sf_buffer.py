@@ -2,7 +2,7 @@
 """Draws sf_buffer from the SG13G2 PCells and writes build/gds/sf_buffer.gds."""
 from pathlib import Path
 
-from draw import box, dummies, label, layout, mim, pcell, resistor, Row, stack, write
+from draw import box, dummies, grow, label, layout, mim, pcell, resistor, ring, Row, stack, write
 
 OUTPUT = Path("build/gds/sf_buffer.gds")
 
@@ -18,6 +18,11 @@ C_I = (50, 50)
 # The kit's MIM.g caps one cmim at 5625 um2, so C_O (86 x 86 um) is two halves of 43 x 86 um.
 C_O_HALF = (43, 86)
 C_O_COUNT = 2
+
+# pad diodes at OUT, devices of w um in ng fingers of 50 um (spice/sf_buffer.spice)
+HV_W, HV_NG = 100, 2
+NMOS_HV_L, PMOS_HV_L = 0.45, 0.4
+UP_COUNT, DN_COUNT = 2, 1
 
 # isolbox: ring width of the PCell and the room between its inner edge and the row
 WELL = 1.05
@@ -36,6 +41,34 @@ def straps(top, bar, y, count):
     for k in range(count):
         x = bar[0] + k * pitch
         box(top, "m3", x, min(bar[1], y), x + STRAP, max(bar[3], y))
+
+
+def diodes(top, x, vss_top, vdd_bottom):
+    """D_up hangs mirrored from the VDD rail with its sources and ring under it, D_dn stands on the VSS
+    rail beside it, and their drain bars face each other at mid-height on the OUT bus."""
+    bar = 2.0
+    edge = 3.1
+    up_row = Row("d_up", "pmosHV", [(HV_W, HV_NG)] * UP_COUNT, PMOS_HV_L, gate="tied", taps="n", bar=bar)
+    dn_row = Row("d_dn", "nmosHV", [(HV_W, HV_NG)] * DN_COUNT, NMOS_HV_L, gate="tied", taps="p", bar=bar)
+
+    up = up_row.place(top, x + 0.7 + edge, vdd_bottom - 0.5, mirror=True)
+    well = (up.extent[0] - edge, up.extent[1] - 1.8, up.extent[2] + edge, up.extent[3] + 1.8)
+    ring(top, "n", *well)
+    box(top, "nwell", *grow(well, 0.7))
+    stack(top, "m1", "m3", up.down_bar)
+    stack(top, "m1", "m3", (well[0] + 0.02, well[3] - 0.78, well[2] - 0.02, well[3] - 0.02))
+
+    dn = dn_row.place(top, well[2] + 0.7 + 2.0 + edge, vss_top + 0.5)
+    outer = (dn.extent[0] - edge, dn.extent[1] - 1.8, dn.extent[2] + edge, dn.extent[3] + 1.8)
+    ring(top, "p", *outer)
+    stack(top, "m1", "m3", dn.down_bar)
+    stack(top, "m1", "m3", (outer[0] + 0.02, outer[1] + 0.02, outer[2] - 0.02, outer[1] + 0.78))
+
+    # OUT bus over both drain bars
+    stack(top, "m1", "m3", up.up_bar)
+    stack(top, "m1", "m3", dn.up_bar)
+    bus = stack(top, "m3", "tm1", (up.up_bar[0], up.up_bar[1], dn.up_bar[2], dn.up_bar[3]))
+    return bus, outer[2]
 
 
 def build():
@@ -80,8 +113,9 @@ def build():
     co_w, co_l = C_O_HALF
     co_x = bus[2] + 3.0
     pitch = co_w + 1.6
-    width = co_x + C_O_COUNT * pitch + 2.0
     vdd_y = y0 + co_l + 1.2 + 3.0
+    out_bus, diodes_right = diodes(top, co_x + C_O_COUNT * pitch, RAIL, vdd_y)
+    width = diodes_right + 2.0
     stack(top, "m3", "tm2", (0, 0, width, RAIL))
     vdd = stack(top, "m3", "tm2", (0, vdd_y, width, vdd_y + RAIL))
     straps(top, m5.up_bar, vdd_y + 1.0, 5)
@@ -118,7 +152,7 @@ def build():
         box(top, "m5", co_x + k * pitch - 1.0, co_y - 0.6, co_x + k * pitch - 0.5, co_y + co_l + 0.6)
     stack(top, "m3", "m5", (bus[2] - 2.0, bus[1], bus[2], bus[3]))
     box(top, "m5", bus[2] - 2.0, bus[1], co_x, bus[3])
-    out = box(top, "tm1", plates[0][0], co_y + co_l / 2 - 5.0, plates[-1][2], co_y + co_l / 2 + 5.0)
+    out = box(top, "tm1", plates[0][0], co_y + co_l / 2 - 5.0, out_bus[0] + 1.0, co_y + co_l / 2 + 5.0)
 
     # ports
     label(top, "VSS", "tm2", (0, 0, 10.0, RAIL))

@@ -29,4 +29,14 @@ xm6 s VBN VSS VSS sg13_lv_nmos w=360u l=0.5u ng=90
 * C_O, 10 pF at bcs in two halves, bottom plates on the source
 xco_0 OUT s cap_cmim w=43u l=86u
 xco_1 OUT s cap_cmim w=43u l=86u
+
+* pad diodes on the pad side of C_O
+* Without them a 0.3 A pulse into the unpowered pad charges C_O towards kilovolts (2.7 kV after
+* 100 ns). Each diode is the smallest that keeps M5 and M6 under 2.5 V in the esd_out bench,
+* because every femtofarad here loads the 50 ohm output.
+* D_up, p+ drain at OUT in the n-well at VDD, 200 um
+* With 100 um, the rising edge pushed s through C_O until M6's gate to drain reached 2.55 V at ss_hot.
+xup OUT VDD VDD VDD sg13_hv_pmos w=100u l=0.4u ng=2 m=2
+* D_dn, n+ drain at OUT in the p-well at VSS, 100 um, the smallest in two 50 um fingers
+xdn OUT VSS VSS VSS sg13_hv_nmos w=100u l=0.45u ng=2 m=1
 .ends sf_buffer
