@@ -14,6 +14,7 @@ M6_W, M6_NG, M6_L = 360, 90, 0.5
 
 # rppd and cmim as w, l
 R_G = (0.5, 22)
+R_D = (2, 0.8)
 C_I = (50, 50)
 # The kit's MIM.g caps one cmim at 5625 um2, so C_O (86 x 86 um) is two halves of 43 x 86 um.
 C_O_HALF = (43, 86)
@@ -122,10 +123,21 @@ def build():
     ground = (m6.extent[0] + 0.02, m6.extent[1] + 0.02, m6.extent[2] - 0.02, m6.down_bar[3])
     straps(top, ground, RAIL - 1.0, 6)
 
-    # g wire from C_I's bottom plate and R_G to M5's gates
+    # gi wire from C_I's bottom plate and R_G to R_D, g wire from R_D to M5's gates
     gate = m5.gate_bar
     tab_x = ci_x + 30.0
-    g_wire = box(top, "m2", tab_x, gate[1] - 0.28, box_x - WELL - 0.5, gate[3] + 0.28)
+    rd_w, rd_l = R_D
+    rd_x = rg_x + 6.0
+    rd_y = gate[1] - 0.28 - 2.0 - rd_l - 0.43
+    rd_bottom, rd_head = resistor(top, rd_x, rd_y, rd_w, rd_l)
+    g_wire = box(top, "m2", tab_x, gate[1] - 0.28, rd_x + rd_w - 0.2, gate[3] + 0.28)
+    box(top, "m1", rd_head[0] - 0.2, rd_head[1], rd_head[2] + 0.2, g_wire[3])
+    stack(top, "m1", "m2", (rd_head[0] - 0.2, g_wire[1], rd_head[2] + 0.2, g_wire[3]))
+    jog = rd_x + rd_w + 1.2
+    box(top, "m1", rd_bottom[0] - 0.2, rd_bottom[1], jog + 1.0, rd_bottom[3])
+    box(top, "m1", jog, rd_bottom[1], jog + 1.0, gate[3] + 0.28)
+    gate_wire = box(top, "m2", jog, gate[1] - 0.28, box_x - WELL - 0.5, gate[3] + 0.28)
+    stack(top, "m1", "m2", (jog, gate_wire[1], jog + 1.0, gate_wire[3]))
     box(top, "m2", box_x - WELL - 1.0, gate[1], gate[0] + 0.5, gate[3])
     box(top, "m1", g_head[0] - 0.2, g_head[1], g_head[2] + 0.2, g_wire[3])
     stack(top, "m1", "m2", (g_head[0] - 0.2, g_wire[1], g_head[2] + 0.2, g_wire[3]))
@@ -161,7 +173,8 @@ def build():
     label(top, "OUT", "tm1", out)
     label(top, "VBSF", "m2", vbsf)
     label(top, "VBN", "m2", vbn)
-    label(top, "g", "m2", g_wire, pin=False)
+    label(top, "gi", "m2", g_wire, pin=False)
+    label(top, "g", "m2", gate_wire, pin=False)
     label(top, "s", "m3", bus, pin=False)
     return top
 

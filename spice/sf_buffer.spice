@@ -1,9 +1,14 @@
 * sf_buffer: AC-coupled source follower into the 50 ohm load
 .subckt sf_buffer IN OUT VBSF VBN VDD VSS
 * C_I, 3.7 pF
-xci IN g cap_cmim w=50u l=50u
+xci IN gi cap_cmim w=50u l=50u
 * R_G, 10 kohm at bcs
-xrg g VBSF VSS rppd w=0.5u l=22u
+xrg gi VBSF VSS rppd w=0.5u l=22u
+* R_D, about 140 ohm in series with M5's gates
+* The VSS bond wire carries the output current, and that bounce reaches IN through D_dn. With the
+* follower's gate undamped K fell to 0.28 at ff_cold near 6.6 GHz; R_D brings it back over 1 for
+* about 0.4 dB of S21 at 4 GHz (bench sp).
+xrd gi g VSS rppd w=2u l=0.8u
 
 * M5, nine RF cells of 20 um in an isolated p-well, body at the source
 * Tying the body to the source removes the body effect, which was worth 0.5 to 0.85 dB.
