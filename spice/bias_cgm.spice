@@ -96,23 +96,20 @@ xoff_bn bn enb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * makes at turn-on through C_I cannot drive it under VSS
 xoff_sf sf EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* VPU, R_PU's supply: VDD with EN high, a divider near 0.4 VDD with EN low
+* VPU, R_PU's supply: VDD with EN high, a stack's midpoint near 0.4 VDD with EN low
 * Parked there, IN and OUT leave room both ways for a 0 dBm tone at the unterminated pad, which
-* swings IN by about 0.53 V. The divider's 0.15 um by 30 and 100 um devices draw about 0.3 uA at
-* ff_cold and hold VPU from about 1 Mohm.
-xpu_on VPU enb VDD VDD sg13_lv_pmos w=20u l=0.13u
-xdiv_p VPU EN VDD VDD sg13_lv_pmos w=0.15u l=30u
-* xdiv_n's 100 um as ten units of 10 um in series, as drawn
-xdiv_n1 VPU enb div1 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n2 div1 enb div2 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n3 div2 enb div3 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n4 div3 enb div4 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n5 div4 enb div5 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n6 div5 enb div6 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n7 div6 enb div7 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n8 div7 enb div8 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n9 div8 enb div9 VSS sg13_lv_nmos w=0.15u l=10u
-xdiv_n10 div9 enb VSS VSS sg13_lv_nmos w=0.15u l=10u
+* swings IN by about 0.53 V. The switches see the whole rail, and the on-chip supply rises above
+* 1.32 V under a 0 dBm tone, so they are thick-oxide devices. The thin-oxide stack sees about half
+* the supply on each device.
+* on-switch, 26 mV of drop at ss_hot for R_PU's 90 uA
+xpu_on VPU enb VDD VDD sg13_hv_pmos w=80u l=0.4u ng=8
+* diode stack, 0.15 to 0.34 uA (tt, ff_cold), about 1 Mohm at its midpoint
+xpark_p mid mid VDD VDD sg13_lv_pmos w=0.15u l=8u
+xpark_n mid mid VSS VSS sg13_lv_nmos w=0.15u l=16u
+* pass gate from the stack to VPU with EN low
+* At ss_cold both devices sit near their thresholds, so they are wide.
+xpass_n VPU enb mid VSS sg13_hv_nmos w=10u l=0.45u
+xpass_p VPU EN mid VDD sg13_hv_pmos w=10u l=0.4u
 * 33 MHz with R_PU, so that the tone at IN leaves VPU and the switches alone
 xcf_pu VPU VSS cap_cmim w=20u l=20u
 .ends bias_cgm
