@@ -31,10 +31,11 @@ C_KICK = 36
 STARTUP_CUT_GATE = "enb"
 
 # VPU, R_PU's supply: w um in ng fingers, l um
-PULL_UP_ON = (20, 4)
-DIVIDER_W = 0.15
-DIVIDER_P = 30
-DIVIDER_N = (10, 10)        # xdiv_n as ten units in series, l um each
+PULL_UP_ON = (80, 8)
+PASS = (10, 2)              # xpass_n and xpass_p
+HV_N_L, HV_P_L = 0.45, 0.4
+PARK_W = 0.15
+PARK_P, PARK_N = 8, 16      # l of the diode stack's devices
 C_PU = 20
 
 # wiring
@@ -147,9 +148,9 @@ def gate_to(cell, wires, net, placed, x):
 
 
 def thin(cell, model, x, y, l):
-    """One DIVIDER_W device from the kit's PCell with its origin at (x, y), and a contact under the
+    """One PARK_W device from the kit's PCell with its origin at (x, y), and a contact under the
     middle of its gate up to Metal2. Returns its two Metal1 strips, left first, and the gate's via."""
-    device = pcell(cell, model, x, y, w=DIVIDER_W, l=l, ng=1)
+    device = pcell(cell, model, x, y, w=PARK_W, l=l, ng=1)
     left, right = [(x + s[0], y + s[1], x + s[2], y + s[3]) for s in shapes_of(device, "m1")]
     gate = shapes_of(device, "poly")[0]
     centre = x + (gate[0] + gate[2]) / 2
@@ -158,6 +159,16 @@ def thin(cell, model, x, y, l):
     box(cell, "m1", centre - 0.145, y - 0.73, centre + 0.145, y - 0.38)
     box(cell, "v1", centre - 0.095, y - 0.65, centre + 0.095, y - 0.46)
     return left, right, box(cell, "m2", centre - 0.25, y - 0.8, centre + 0.25, y - 0.36)
+
+
+def diode(cell, model, x, y, l):
+    """thin() with its gate tied to its left strip. Returns the left strip's Metal2 pad under the
+    device's left end, and the right strip."""
+    left, right, gate = thin(cell, model, x, y, l)
+    box(cell, "m1", left[0] - 0.07, y - 0.86, left[2] + 0.07, left[3])
+    link = stack(cell, "m1", "m2", (x - 0.1, y - 0.86, x + 0.4, y - 0.36))
+    box(cell, "m2", link[0], gate[1], gate[2], gate[3])
+    return link, right
 
 
 def build():
@@ -457,7 +468,7 @@ def build():
     link = pad(top, "m3", "tm1", x_bp, bp_cap_y + C_BP / 2, 1.8)
     box(top, "tm1", plate[2] - 2.0, link[1], link[2], link[3])
 
-    # VPU generator over the kick capacitor: PMOS on a VDD tap, xdiv_n's column under the top rail, C_PU
+    # VPU generator around the kick capacitor: the PMOS in one n-well over it, the NMOS beside C_PU
     x_pu_right = x_kick + C_KICK
     x_pu_cap = x_pu_right - C_PU
     y_pu_cap = cap_y + C_FILTER - C_PU
@@ -475,57 +486,63 @@ def build():
     stack(top, "m1", "m4", (x_feed - 0.8, y_tap, x_feed + 0.8, y_tap + 1.0))
 
     # xpu_on, sources down to the tap, gate on enb
-    pull_up = unit("pmos", *PULL_UP_ON, LV_L).place(top, x_well + 1.2, y_tap + 3.5)
+    pull_up = unit("pmosHV", *PULL_UP_ON, HV_P_L).place(top, x_well + 1.2, y_tap + 3.5)
     box(top, "m1", pull_up.down_bar[0], y_tap + 0.5, pull_up.down_bar[2], pull_up.down_bar[3])
     gate_to(top, enable, "enb", pull_up, x_enb_pu)
 
-    # xdiv_p beside it, gate on EN
-    y_div = pull_up.gate_bar[3] + 2.0
-    supply, drain, gate = thin(top, "pmos", pull_up.extent[2] + 1.5, y_div, DIVIDER_P)
-    box(top, "m1", supply[0], y_tap + 0.5, supply[2], supply[3])
-    gate = box(top, "m2", x_en_pu - RISER / 2, gate[1], gate[2], gate[3])
-    gate_riser(top, x_en_pu, gate)
-    riser(top, x_en_pu, enable.y["EN"], gate[3] + 0.06)
-    enable.riser(top, "EN", x_en_pu)
-    tap(top, "n", x_well + 0.6, y_tap, drain[2], y_tap + 1.0)
-    box(top, "nwell", x_well, y_tap - 0.6, drain[2] + 1.0, pull_up.extent[3] + 1.0)
+    # xpass_p beside it, tops level, gate on EN
+    # Its shorter fingers put its gate bar above xpu_on's, so EN's Metal2 can cross xpu_on to its riser.
+    pass_p = unit("pmosHV", *PASS, HV_P_L)
+    pass_p = pass_p.place(top, pull_up.extent[2] + 0.9, pull_up.y + pull_up.row.height - pass_p.height)
+    gate_to(top, enable, "EN", pass_p, x_en_pu)
+
+    # the stack's PMOS beside xpass_p, clear of the thick oxide, mid on xpass_p's sources, VDD to the tap
+    sources = pass_p.down_bar
+    x_park = pass_p.extent[2] + 1.35
+    mid_p, supply = diode(top, "pmos", x_park, sources[1] + 0.86, PARK_P)
+    box(top, "m1", sources[2] - 0.1, mid_p[1], mid_p[0] + 0.1, mid_p[3])
+    box(top, "m1", supply[0] - 0.07, y_tap + 0.5, supply[2] + 0.07, supply[3])
+    tap(top, "n", x_well + 0.6, y_tap, supply[2] + 0.07, y_tap + 1.0)
+    box(top, "nwell", x_well, y_tap - 0.6, supply[2] + 1.0, pull_up.extent[3] + 1.0)
 
     # both drains to C_PU's plate on a Metal2 track
     y_vpu = pull_up.extent[3] + 0.9
-    for x, edge in ((middle(pull_up.up_bar)[0], pull_up.up_bar[1]), (middle(drain)[0], drain[1])):
-        box(top, "m1", x - 0.25, edge, x + 0.25, y_vpu + TRACK)
+    for bar in (pull_up.up_bar, pass_p.up_bar):
+        x = middle(bar)[0]
+        box(top, "m1", x - 0.25, bar[1], x + 0.25, y_vpu + TRACK)
         stack(top, "m1", "m2", (x - 0.25, y_vpu, x + 0.25, y_vpu + TRACK))
-    box(top, "m2", middle(pull_up.up_bar)[0] - 0.25, y_vpu, middle(drain)[0] + 0.25, y_vpu + TRACK)
     link = pad(top, "m1", "tm1", x_pu_cap + 4.0, y_vpu + TRACK / 2, 1.8)
+    box(top, "m2", middle(pull_up.up_bar)[0] - 0.25, y_vpu, link[2], y_vpu + TRACK)
     box(top, "tm1", link[0], link[1], link[2], pu_plate[1] + 2.0)
 
-    # xdiv_n from the top down, VSS at the top right and VPU at the bottom right, the ends joined
-    # left and right in turn
-    units, length = DIVIDER_N
-    pitch = 1.6
-    y_unit = top_rail[1] - 2.8
-    x_unit = x_pu_cap - 6.0 - (length + 0.74)
-    strips = [thin(top, "nmos", x_unit, y_unit - k * pitch, length) for k in range(units)]
-    for k in range(units - 1):
-        side = k % 2
-        upper, lower = strips[k][side], strips[k + 1][side]
-        box(top, "m1", lower[0] - 0.05, lower[1], lower[2] + 0.05, upper[3])
-    gates = [gate for *_, gate in strips]
-    x_gate = middle(gates[0])[0]
-    y_enb = y_vpu + 4.0
-    box(top, "m2", x_gate - 0.25, y_enb, x_gate + 0.25, gates[0][3])
-    stack(top, "m2", "m3", (x_gate - 0.3, y_enb, x_gate + 0.3, y_enb + TRACK))
-    box(top, "m3", x_enb_pu - RISER / 2, y_enb, x_gate + 0.3, y_enb + TRACK)
-    riser(top, x_enb_pu, pull_up.gate_bar[1], y_enb + TRACK)
-    ground = strips[0][1]
-    y_substrate = y_unit + 1.0
-    tap(top, "p", x_unit, y_substrate, ground[2] + 1.0, y_substrate + 1.0)
-    box(top, "m1", ground[0], ground[1], ground[2], y_substrate + 0.1)
+    # the stack's NMOS under the top rail, VSS at its right end
+    y_substrate = top_rail[1] - 1.8
+    x_park = x_pu_cap - 3.0 - (PARK_N + 0.74)
+    mid_n, ground = diode(top, "nmos", x_park, y_substrate - 2.4, PARK_N)
+    tap(top, "p", x_park, y_substrate, ground[2] + 1.0, y_substrate + 1.0)
+    box(top, "m1", ground[0] - 0.07, ground[1], ground[2] + 0.07, y_substrate + 0.1)
     stack(top, "m1", "m5", (ground[2] - 1.0, y_substrate, ground[2] + 1.0, top_rail[1] + 0.5))
-    end = strips[-1][1]
-    box(top, "m1", end[0], end[1], end[2] + 0.5, end[3])
-    via = pad(top, "m1", "m2", end[2] + 0.6, middle(end)[1])
-    box(top, "m2", via[0], y_vpu, via[2], via[3])
+
+    # xpass_n below it, sources over xpass_p's, drain on a Top Metal 1 link to C_PU's plate
+    x_mid = middle(sources)[0]
+    pass_n = unit("nmosHV", *PASS, HV_N_L)
+    pass_n = pass_n.place(top, x_mid - middle(pass_n.down_bar)[0], mid_n[1] - 9.0)
+    drain = pass_n.up_bar
+    link = pad(top, "m1", "tm1", x_pu_cap - 3.0, middle(drain)[1], 1.8)
+    box(top, "m1", drain[2] - 0.1, drain[1], link[0] + 0.1, drain[3])
+    box(top, "tm1", link[0], link[1], pu_plate[0] + 2.0, link[3])
+
+    # enb on from xpu_on's gate to xpass_n's
+    gate = box(top, "m2", x_enb_pu - RISER / 2, pass_n.gate_bar[1], pass_n.gate_bar[2], pass_n.gate_bar[3])
+    gate_riser(top, x_enb_pu, gate)
+    riser(top, x_enb_pu, pull_up.gate_bar[1], gate[3] + 0.06)
+
+    # mid on one riser through both pass devices' sources up to the stack's NMOS
+    for bar in (sources, pass_n.down_bar):
+        pad(top, "m1", "m3", x_mid, middle(bar)[1])
+    box(top, "m2", mid_n[0], mid_n[1], x_mid + 0.3, mid_n[3])
+    pad(top, "m2", "m3", x_mid, middle(mid_n)[1])
+    riser(top, x_mid, middle(sources)[1], middle(mid_n)[1] + 0.3)
     enable.draw(top)
 
     # rails, and the VSS spine on the left edge up to the capacitors' rail
