@@ -60,7 +60,7 @@ option rshunt=1e12
 * 1 ps for minutes a nanosecond. A charge floor of 1 pC in the truncation error test (errors up to
 * reltol times that, 0.1 fC a step) lets them through.
 option chgtol=1e-12
-save v(en) vsupply#branch v(vdd_ip) v(vss_ip) v(rfout) v(xdut.vpu) v(xdut.xbias.enb)
+save v(en) vsupply#branch v(vdd_ip) v(vss_ip) v(rfout) v(xdut.vpu) v(xdut.xbias.enb) v(xdut.xbias.mid)
 save v(xdut.out) v(xdut.in) v(xdut.vbc) v(xdut.vbn) v(xdut.vbp) v(xdut.xcore.mp_gate) v(xdut.xcore.m1_drain)
 save v(xdut.xbuffer.g) v(xdut.xbuffer.s) v(xdut.xbias.ns) v(xdut.vbsf)
 * 1 ns steps at most: the settling criteria need no tone, and the bursts are paced on their own.
@@ -188,12 +188,13 @@ let gain_on_db = 20*log10(2*sqrt(on_cos^2 + on_sin^2)/5n/10m)
 let gain_en_db = 20*log10(2*sqrt(en_cos^2 + en_sin^2)/5n/10m)
 let gain_step_db = abs(gain_en_db - gain_on_db)
 
-* largest |V_GS| and |V_GD| of the thin-oxide devices, with EN low and with EN high, every voltage
-* against the IP's own VSS
+* largest |V_GS| and |V_GD| of the devices in the signal path and of the parking, with EN low and
+* with EN high, every voltage against the IP's own VSS
 let vss_n = v(vss_ip)
 let vdd_n = v(vdd_ip) - vss_n
 let v_en = v(en) - vss_n
 let v_enb = v(xdut.xbias.enb) - vss_n
+let v_mid = v(xdut.xbias.mid) - vss_n
 let v_pu = v(xdut.vpu) - vss_n
 let v_in = v(xdut.in) - vss_n
 let v_x = v(xdut.xcore.m1_drain) - vss_n
@@ -235,26 +236,39 @@ let gd = abs(v_bn - v_s5)
 let worst = gs*(gs ge gd) + gd*(gs lt gd)
 let m6_off = vecmax(worst*off_state)
 let m6_on = vecmax(worst*on_state)
+* park_p
+let gs = abs(v_mid - vdd_n)
+let gd = abs(v_mid - v_mid)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let park_p_off = vecmax(worst*off_state)
+let park_p_on = vecmax(worst*on_state)
+* park_n
+let gs = abs(v_mid)
+let gd = abs(v_mid - v_mid)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let park_n_off = vecmax(worst*off_state)
+let park_n_on = vecmax(worst*on_state)
 * pu_on
 let gs = abs(v_enb - vdd_n)
 let gd = abs(v_enb - v_pu)
 let worst = gs*(gs ge gd) + gd*(gs lt gd)
 let pu_on_off = vecmax(worst*off_state)
 let pu_on_on = vecmax(worst*on_state)
-* div_p
-let gs = abs(v_en - vdd_n)
-let gd = abs(v_en - v_pu)
-let worst = gs*(gs ge gd) + gd*(gs lt gd)
-let div_p_off = vecmax(worst*off_state)
-let div_p_on = vecmax(worst*on_state)
-* div_n
-let gs = abs(v_enb)
+* pass_n
+let gs = abs(v_enb - v_mid)
 let gd = abs(v_enb - v_pu)
 let worst = gs*(gs ge gd) + gd*(gs lt gd)
-let div_n_off = vecmax(worst*off_state)
-let div_n_on = vecmax(worst*on_state)
-* the figure of the overdrive row: the largest of them all, in either state
-let each = vector(16)
+let pass_n_off = vecmax(worst*off_state)
+let pass_n_on = vecmax(worst*on_state)
+* pass_p
+let gs = abs(v_en - v_mid)
+let gd = abs(v_en - v_pu)
+let worst = gs*(gs ge gd) + gd*(gs lt gd)
+let pass_p_off = vecmax(worst*off_state)
+let pass_p_on = vecmax(worst*on_state)
+* the overdrive row's figure, the largest of the thin-oxide devices in either state
+* The parking's switches are thick-oxide devices and are printed beside it, as is the on-chip supply.
+let each = vector(14)
 let each[0] = m1_off
 let each[1] = m1_on
 let each[2] = mp_off
@@ -265,13 +279,21 @@ let each[6] = m5_off
 let each[7] = m5_on
 let each[8] = m6_off
 let each[9] = m6_on
-let each[10] = pu_on_off
-let each[11] = pu_on_on
-let each[12] = div_p_off
-let each[13] = div_p_on
-let each[14] = div_n_off
-let each[15] = div_n_on
+let each[10] = park_p_off
+let each[11] = park_p_on
+let each[12] = park_n_off
+let each[13] = park_n_on
 let overdrive_v = vecmax(each)
+let each = vector(6)
+let each[0] = pu_on_off
+let each[1] = pu_on_on
+let each[2] = pass_n_off
+let each[3] = pass_n_on
+let each[4] = pass_p_off
+let each[5] = pass_p_on
+let thick_v = vecmax(each)
+let supply_off_v = vecmax(vdd_n*off_state)
+let supply_on_v = vecmax(vdd_n*on_state)
 
 echo "i_on_ma = $&i_on_ma"
 echo "i_off_ua = $&i_off_ua"
@@ -297,12 +319,19 @@ echo "m5_off_v = $&m5_off"
 echo "m5_on_v = $&m5_on"
 echo "m6_off_v = $&m6_off"
 echo "m6_on_v = $&m6_on"
+echo "park_p_off_v = $&park_p_off"
+echo "park_p_on_v = $&park_p_on"
+echo "park_n_off_v = $&park_n_off"
+echo "park_n_on_v = $&park_n_on"
 echo "pu_on_off_v = $&pu_on_off"
 echo "pu_on_on_v = $&pu_on_on"
-echo "div_p_off_v = $&div_p_off"
-echo "div_p_on_v = $&div_p_on"
-echo "div_n_off_v = $&div_n_off"
-echo "div_n_on_v = $&div_n_on"
+echo "pass_n_off_v = $&pass_n_off"
+echo "pass_n_on_v = $&pass_n_on"
+echo "pass_p_off_v = $&pass_p_off"
+echo "pass_p_on_v = $&pass_p_on"
 echo "overdrive_v = $&overdrive_v"
+echo "thick_v = $&thick_v"
+echo "supply_off_v = $&supply_off_v"
+echo "supply_on_v = $&supply_on_v"
 .endc
 .end

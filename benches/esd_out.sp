@@ -13,9 +13,10 @@ rgnd gnd_b 0 0.1
 cpad_out rfout vss_ip 40f
 cpad_in rfin vss_ip 40f
 
-* RFIN as a board shows it: 50 ohm through the DC block
-cblock rfin port 100p
-rsource port 0 50
+* RFIN terminated in 50 ohm
+* With the board's 100 pF DC block in series with the coil, ngspice stopped at ss_hot with a
+* timestep too small at rfin, 23 ns into the negative pulse.
+rsource rfin 0 50
 
 ipad 0 rfout pulse(0 0.3 5n 2n 2n 100n 1)
 

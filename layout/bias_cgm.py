@@ -540,7 +540,8 @@ def build():
     # mid on one riser through both pass devices' sources up to the stack's NMOS
     for bar in (sources, pass_n.down_bar):
         pad(top, "m1", "m3", x_mid, middle(bar)[1])
-    box(top, "m2", mid_n[0], mid_n[1], x_mid + 0.3, mid_n[3])
+    mid = box(top, "m2", mid_n[0], mid_n[1], x_mid + 0.3, mid_n[3])
+    label(top, "mid", "m2", mid, pin=False)
     pad(top, "m2", "m3", x_mid, middle(mid_n)[1])
     riser(top, x_mid, middle(sources)[1], middle(mid_n)[1] + 0.3)
     enable.draw(top)

@@ -557,3 +557,71 @@ The leaking devices were not run apart. With EN low the thin-oxide devices that 
 at V_GS = 0 are M2 (120 um, VBC at VSS, OUT at VDD), M6 (360 um at l = 0.5 um, with M5's source near
 VDD less a threshold) and the off PMOS mirror legs, and every one of them is wide. t_on reads 0.310 to
 0.509 us at the crossings, and the function figure holds at all four (12.41 dB least, ss_hot_bcs).
+
+## Off state, RFOUT and the ground return
+
+The fifth review round found three states that no bench saw: the input parked at VDD while a
+transmitter in the same time slot puts 0 dBm on the pad, RFOUT without protection, and VSS as the
+ideal node 0. The notes below are the failures met while mending them. Figures are from the
+extracted IP unless they name the schematic.
+
+### IN at VDD under a 0 dBm tone
+With EN low, R_PU pulled IN and, through R_F, OUT to VDD, and the input was unterminated. A 0 dBm
+2.4 GHz tone from 50 ohm then swung IN between 0.83 and 1.83 V at ff_cold (schematic, 60 ns of
+tone), so M1's V_GS reached 1.83 V. R_PU's top end now goes to a line VPU from bias_cgm, which is VDD
+with EN high and a stack's midpoint near 0.4 VDD with EN low. With an ideal 0.66 V source in its
+place IN swung between 0.16 and 1.21 V at ff_cold, so the tone's own swing is about 0.53 V and the
+park must sit under about 0.79 V there for M1 and above about 0.3 V for MP's gate to drain.
+
+### The divider's gates saw the whole rail
+The first VPU generator was a triode divider (a 0.15 x 30 um PMOS on EN and ten 0.15 x 10 um NMOS
+units on ENB in series) and a 20 um PMOS on-switch, all thin oxide. The enable bench read 1.3334 V
+on them at ff_cold: their gates sit at one rail and a terminal at the other, and the on-chip supply
+itself peaks at 1.338 V under the on-state 0 dBm tone, while the restart kick lifts ENB 13 mV over
+VDD at EN's edges. Thick-oxide devices in a triode divider gave no usable midpoint (VPU jumped from
+0.33 to 1.18 V between NMOS lengths of 10 and 20 um at ff_cold). The park is now a diode-connected
+thin-oxide stack (0.15 x 8 um PMOS over 0.15 x 16 um NMOS), whose devices each see about half the
+supply, joined to VPU by a thick-oxide pass gate, and the on-switch is a thick-oxide PMOS of 80 um.
+The stack draws 0.15 uA at tt and 0.34 uA at ff_cold, also with EN high.
+
+### A parked line stopped the transient
+While the divider was first sized (0.5 x 5 um devices), VPU parked at 0.1 V and the enable deck
+stopped 0.1 ps into the transient with a timestep too small at ff_cold. Sized for a midpoint near
+0.4 VDD the same deck ran; the cause was not run apart.
+
+### The bias row counted the pull-up current
+R_PU's 90 uA now passes the VPU switch inside bias_cgm, so the block's own row (bias supply current
+0.35 to 0.7 mA) would have read it. The bias bench reads the VPU line's current through a 0 V source
+and leaves it out of the block's figure.
+
+### K fell under 1 with VSS on its bond wires
+With VSS returned through 0.3 nH and 0.1 ohm, K fell to 0.28 at ff_cold and 0.78 at tt near 6.6 GHz
+(mu 0.64 and 0.88), where S22 was about -1.4 dB and S12 -16 dB. Trials on the schematic at ff_cold,
+one change each, all with the ground wire:
+
+| change | K | mu |
+|---|---|---|
+| none | 0.36 | 0.69 |
+| D_dn returned to the board ground | 2.16 | 1.06 |
+| the rail clamp returned to the board ground | 2.43 | 1.06 |
+| the decap returned to the board ground | 1.32 | 1.06 |
+| M1's sources on the board ground | -0.17 | 0.39 |
+| sf_buffer on the board ground | 0.10 | 0.46 |
+| the decap removed | 0.36 | 0.69 |
+| 2 or 5 ohm in series with D_dn | 0.39, 0.43 | 0.71, 0.74 |
+| RC dampers from s, M5's gate or OUT to VSS | 0.37 to 0.71 | 0.74 to 0.86 |
+| 50, 90, 150 ohm in series with M5's gates | 0.71, 1.05, 1.58 | 0.86, 1.02, 1.06 |
+
+The output current comes back to the chip through the VSS wire, because the clamp's and the decap's
+capacitance join VDD to VSS, and D_dn carries that bounce to CT. Returning D_dn or the clamp to the
+board would take a second ground pin. A resistor in series with M5's gates damps the follower,
+whose input turns negative-resistive with a capacitive source, and cost the least gain. On the
+extracted IP 120 and 160 ohm gave K 1.15 and 1.41 at ff_cold and S21 10.11 and 9.76 dB at ss_hot.
+R_D is 2 x 0.8 um of rppd (about 140 ohm at tt). It costs about 0.35 dB of NF at ss_hot, where it
+is the second largest noise source after R_F.
+
+### RFOUT's diodes
+Without them the esd_out bench read 6.17 V on M6 and 2731 V across C_O at tt. D_up of 200 um and
+D_dn of 100 um (two 50 um fingers each, about 150 fF at the port with wiring) hold M5 and M6 under
+2.23 V. With 100 um of D_up the positive pulse read 2.55 V at ss_hot. The worst voltage is M6's gate
+to drain at the positive pulse's rising edge, because C_O lifts s before D_up takes the current.
