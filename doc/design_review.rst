@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed three times. The first round came before any circuit was designed: the
+The architecture was reviewed five times. The first round came before any circuit was designed: the
 reviewers had only the specification and the architecture, worked concrete cases through them by hand
 and with small calculations, and ran no circuit simulation. Two more cases (P1 and P2) came later from
 a reading of the architecture. The second round came after the first cut had run every row at every
@@ -9,7 +9,8 @@ corner. Its findings (F1 and F2 from building the first cut, S1 to S5 from one r
 revised plan with the first cut's records) changed the plan, and the second cut is built to it. The
 third round came after the second cut's drawn core missed s21, s11, nf, function and yield at
 ss_hot: one reviewer read the specification and the plan revised for the current-reuse stage, and
-the current design is built to it. The last column names the run that shows each case, with its figure where the run has been made, and says
+the current design is built to it. The fourth round read the plan for the enable and every block
+drawn, and the fifth read the drawn IP with its enable before tape-out. The last column names the run that shows each case, with its figure where the run has been made, and says
 whether the figure comes from the schematic or the extracted core.
 
 First round
@@ -315,3 +316,65 @@ run before the enable.
        12.4, the three other blocks 2.1 or less). The IP's esd bench takes 2 to 4 minutes a corner with
        the same figures, 2.075 V at ff_cold against 2.083 V. ``.ci/run`` on a clean clone with an
        empty HOME: 27 minutes in all, the IP's run ending 22 minutes after the extractions.
+
+Fifth round
+-----------
+
+One reviewer read the drawn IP with its enable (netlists, benches, records and documents) as at a
+review before tape-out, by reading and arithmetic alone, and stopped at four serious faults. V1, V2
+and V4 are taken up here, and V3 (the stage's current from one minimum finger) is left to the next
+change. The figures are from ``make signoff`` of 2026-12-24 with VSS on its bond wires and every block
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - ff_cold, 1.32 V, EN low: R_PU holds IN, and through the coil the pad, at VDD, and the input is
+       unterminated, so 0 dBm of transmitter leakage lifts M1's V_GS towards 1.9 V. The enable bench
+       had no tone while off.
+     - serious
+     - R_PU's top end moves to a line VPU, which a thick-oxide switch holds at VDD with EN high and a
+       thick-oxide pass gate joins to a thin-oxide diode stack near 0.4 VDD with EN low, so IN and OUT
+       park there. The enable bench adds 0 dBm at 2.4 GHz for 30 ns at the end of the 6 us low and
+       for 10 ns in the on state, and prints each device's largest \|V_GS\| and \|V_GD\| in each state.
+     - Row overdrive of the enable bench (thin-oxide devices, both states): 1.252 V (tt), 1.277 V
+       (ss_hot), 1.287 V (ss_cold, M1 while off) and 1.306 V (ff_cold, the stack's NMOS as EN falls),
+       met at every corner, where the plain parking had put 1.83 V on M1 (schematic, ff_cold). M2, 1.3201 V
+       before, reads at most 0.99 V. The thick-oxide switches read up to 1.325 V, as the on-chip supply
+       peaks at 1.337 V under the on-state tone. i_off 0.084 to 0.406 uA (bench off), t_on 0.361 to
+       0.515 us. The 30 ns tone does not show a transmit slot of milliseconds, which was not simulated.
+   * - V2
+     - VSS was the ideal node 0 in every bench while VDD had its bond wire, so the path from the
+       output current through the shared ground to the input, and its effect on K and mu, was never
+       simulated.
+     - serious
+     - Every IP bench returns VSS through 0.3 nH and 0.1 ohm to the board ground. K fell to 0.28 at
+       ff_cold near 6.6 GHz, because the output current returns through the VSS wire and D_dn
+       couples that bounce into CT. R_D (about 140 ohm of rppd) in series with M5's gates damps the
+       follower. A single 1 nH ground wire is a crossing of ``make crossings``.
+     - Every row of ``signoff run signoff/tcoil_lna.toml`` re-run with the ground return: K 1.218 and mu
+       1.061 at ff_cold, S21 9.56 dB and S11 -9.67 dB at ss_hot (10.02 and -9.99 dB before), NF 3.99 dB
+       at ss_hot (3.63 dB before, about 0.35 dB of it R_D), esd 2.29 V, iip3 -9.89 dBm, all met. The
+       follower-tail fault now reads -11.91 dBm at ff_cold and is caught at three corners only
+       (listed). The 1 nH crossing: ``make crossings`` of 2026-12-24, @GND@.
+   * - V4
+     - RFOUT is a pad behind C_O (10 pF) with no path for a pulse, so 0.3 A for 100 ns would charge
+       C_O towards 3 kV.
+     - serious
+     - sg13_hv gated diodes on the pad side of C_O, 200 um to VDD and 100 um from VSS (about 150 fF
+       with wiring), drawn in sf_buffer. Rows esd_out (M5's and M6's \|V_GS\| and \|V_GD\| <= 2.5 V)
+       and esd_out_co (the voltage across C_O <= 15 V, the minimum MIM breakdown in the SG13G2 Process
+       Specification, section 2.12 MIM Capacitor) from a bench of +/-0.3 A, 100 ns into RFOUT of the
+       unpowered IP.
+     - esd_out: 2.03 V (tt), 2.23 V (ss_cold), 1.98 V (ff_cold), on M6; esd_out_co: 7.22, 7.36 and
+       6.69 V; without the diodes 6.17 V and 2731 V at tt. At ss_hot ngspice stops the negative pulse
+       with "timestep too small" at RFIN, so both rows stand in ``signoff/pending`` (positive pulse
+       2.09 V and 4.41 V). The follower's gain row: -5.28 dB at ss_hot with the diodes and R_D
+       (-5.10 dB before).

@@ -36,15 +36,21 @@ and MP (6 RF cells of sg13_lv_pmos, 120 um, common source from VDD) pulls it up.
 mp_gate of lna_core, follows IN through C_C (a 50 x 50 um cap_cmim of 3.7 pF with its bottom plate
 on the gate) and takes its DC level from VBP through R_B (10 kohm). The stage therefore works with
 g_m1 + g_mP at the current of M1 alone. R_F (about 560 ohm) from OUT to IN sets the input resistance
-and the gain. R_PU (about 8 kohm) from VDD into IN drives a small current through R_F, so OUT sits a
-little under IN, which is M1's V_GS. This gives OUT more room to swing up at 1.08 V.
+and the gain. R_PU (about 8 kohm) into IN drives a small current through R_F, so OUT sits a little
+under IN, which is M1's V_GS. This gives OUT more room to swing up at 1.08 V. R_PU's top end is the
+line VPU from bias_cgm, which is VDD while EN is high and a midpoint near 0.4 VDD while EN is low
+(section Enable).
 
 The follower sf_buffer takes OUT through C_I (3.7 pF). Its M5 (9 RF cells) sits in the kit's
 isolbox with its body and the box's n-well tied to its source, so it has no body effect, and its
-tail M6 has 90 fingers (about 4.9 mA at tt). C_O couples the source to RFOUT. bias_cgm makes VBP
+tail M6 has 90 fingers (about 4.9 mA at tt). R_D (about 140 ohm) in series with M5's gates damps
+the follower, which the ground return otherwise drives into K under 1 above the band. C_O couples
+the source to RFOUT, and two sg13_hv gated diodes on the pad side of C_O carry a pad pulse into the
+rails. bias_cgm makes VBP
 from one MP finger as a diode at I_ref, VBC from a replica of one M2 finger, VBSF from one M5 finger
 in its own isolbox at I_ref/2, and VBN from one M6 finger at I_ref/2. Each line has its own RC
-filter.
+filter. It also makes VPU from a thick-oxide switch to VDD and, while EN is low, from a thin-oxide
+diode stack through a thick-oxide pass gate.
 
 Every block but the coil is drawn and simulated from its extraction: lna_core (the two diodes,
 C_B, the rail clamp and the amplifier), sf_buffer, bias_cgm and the decap (four branches of 11 pF,
@@ -57,10 +63,10 @@ for the C_D of the drawn diodes (1.329 pF at tt).
 
 | pin | direction | description |
 |---|---|---|
-| RFIN | input | pad, at the DC level of M1's gate (0.64 V at tt, 0.69 V at ss_cold), so the source must be AC-coupled |
-| RFOUT | output | AC-coupled on chip through C_O (10 pF at bcs), for a 50 ohm load |
+| RFIN | input | pad, at the DC level of M1's gate (0.64 V at tt, 0.69 V at ss_cold) while on and near 0.4 VDD while off, so the source must be AC-coupled |
+| RFOUT | output | pad, AC-coupled on chip through C_O (10 pF at bcs), for a 50 ohm load, with gated diodes to VDD and VSS on the pad side |
 | VDD | supply | 1.08 to 1.32 V |
-| VSS | ground | reference of every figure below |
+| VSS | ground | reference of every figure below, returned to the board through its own bond wires |
 | EN | input | enable, high for on, a CMOS level on the IP's own supply from the radio's control logic (not a pad); with EN low the IP draws its off current |
 
 The DC levels are those of the centre tap in the testbench cd of the sign-off run (extracted IP),
@@ -76,6 +82,7 @@ which the coil ties to RFIN and IN at DC.
 | DC block at RFIN | external, 100 pF in the testbenches |
 | pad capacitance at RFIN | outside the IP, 40 fF estimated in the testbenches (the kit's bondpad model is empty) |
 | supply feed | 1 nH and 0.2 ohm of bond wire in the testbenches |
+| ground return | 0.3 nH and 0.1 ohm of bond wires (several in parallel) from VSS to the board ground, where the source, the load and the supply return, in every testbench of the IP |
 
 The figures are given at four corners, each a MOS corner paired with the passives that make it
 worse.
@@ -92,33 +99,36 @@ worse.
 Every transistor figure in this sheet comes from `signoff run signoff/tcoil_lna.toml` of
 2026-12-24, made by `make signoff`, unless it names another run. That run simulated all four blocks
 from their extracted layouts (Magic's capacitance-only extraction, with the hv devices' parallel
-fingers merged into the kit's m and each isolbox added at its drawn size) and ended SIGNOFF PASS.
-The run before the enable (the same date, R_B at 31 kohm) read the same rows within 0.07 dB, 0.01 dB
-of NF and 0.03 dBm of IIP3, and its start-up figure was 2.78 us at ss_cold.
+fingers merged into the kit's m and each isolbox added at its drawn size), with VSS on its bond
+wires in every testbench. It met every row but the two RFOUT rows at ss_hot, where ngspice stopped
+the esd_out testbench (section Protection), and those two are listed in `signoff/pending`.
 
 The limits are the specification's, except those of mu, of the coil's match and of the enable,
 which are rows of the project's own. The worst value is the worst of the four corners.
 
 | figure | limit | tt | worst | source | status |
 |---|---|---|---|---|---|
-| transient gain of a -30 dBm 2.4 GHz tone after a supply ramp, tt | >= 9 dB | 14.83 dB | | extracted | met |
-| the same at every corner | >= 9 dB | 14.83 dB | 13.21 dB (ss_hot) | extracted | met |
-| least S21, 1 to 4 GHz | >= 9 dB | 12.01 dB | 10.02 dB (ss_hot) | extracted | met |
-| largest S11, 1 to 4 GHz | <= -9 dB | -13.85 dB | -9.99 dB (ss_hot) | extracted | met |
-| largest S11, 1 to 4 GHz (stretch) | <= -12 dB | -13.85 dB | -9.99 dB (ss_hot) | extracted | missed at ss_hot and ss_cold (-10.70 dB) |
-| least Rollett K, 0.1 to 10 GHz | > 1 | 3.23 | 3.12 (ff_cold) | extracted | met |
-| least Edwards-Sinsky mu, 0.1 to 10 GHz | > 1 | 1.088 | 1.062 (ff_cold) | extracted | met |
-| noise figure at 2.4 GHz, 290 K source | <= 4.5 dB | 2.71 dB | 3.63 dB (ss_hot) | extracted | met |
-| noise figure at 2.4 GHz (stretch) | <= 3.5 dB | 2.71 dB | 3.63 dB (ss_hot) | extracted | missed at ss_hot only |
+| transient gain of a -30 dBm 2.4 GHz tone after a supply ramp, tt | >= 9 dB | 13.18 dB | | extracted | met |
+| the same at every corner | >= 9 dB | 13.18 dB | 11.83 dB (ss_hot) | extracted | met |
+| least S21, 1 to 4 GHz | >= 9 dB | 11.75 dB | 9.56 dB (ss_hot) | extracted | met |
+| largest S11, 1 to 4 GHz | <= -9 dB | -16.31 dB | -9.67 dB (ss_hot) | extracted | met |
+| largest S11, 1 to 4 GHz (stretch) | <= -12 dB | -16.31 dB | -9.67 dB (ss_hot) | extracted | missed at ss_hot and ss_cold (-10.62 dB) |
+| least Rollett K, 0.1 to 10 GHz | > 1 | 1.538 | 1.218 (ff_cold) | extracted | met |
+| least Edwards-Sinsky mu, 0.1 to 10 GHz | > 1 | 1.088 | 1.061 (ff_cold) | extracted | met |
+| noise figure at 2.4 GHz, 290 K source | <= 4.5 dB | 2.99 dB | 3.99 dB (ss_hot) | extracted | met |
+| noise figure at 2.4 GHz (stretch) | <= 3.5 dB | 2.99 dB | 3.99 dB (ss_hot) | extracted | missed at ss_hot only |
 | start-up: the later of the bias reference and the whole IP settling, after the supply ramp | <= 10 us | 0.45 us | 2.18 us (ss_cold) | extracted | met |
-| supply power, tt | <= 14 mW | 13.81 mW | | extracted | met |
-| largest V_GS of M1, or V_GS and V_GD of MP, under +/-0.3 A into the pad, unpowered | <= 2.5 V | 2.14 V | 2.28 V (ss_cold) | extracted | met |
+| supply power, tt | <= 14 mW | 13.79 mW | | extracted | met |
+| largest V_GS of M1, or V_GS and V_GD of MP, under +/-0.3 A into the pad, unpowered | <= 2.5 V | 2.14 V | 2.29 V (ss_cold) | extracted | met |
 | samples of 30 with S21 >= 9 dB and S11 <= -9 dB at 2.4 GHz, 1.08 V | >= 28 | 30 | 30 at every corner | extracted | met |
-| lossless coil and the measured C_D into 50 ohm, 1 to 4 GHz | <= -30 dB | -152.0 dB | -151.7 dB (ss_cold) | extracted | met |
-| IIP3 at 2.4 GHz | >= -12 dBm | -10.28 dBm | -11.65 dBm (ss_cold) | model fitted to the extracted IP | met |
-| \|S21 of the model - S21 of the transistors\| at 2.4 GHz | <= 0.5 dB | 0.000 dB | 0.003 dB (ss_cold) | model and extracted IP | met |
-| supply current with EN low (own row) | <= 1 uA | 0.238 uA | 0.467 uA (ss_hot) | extracted | met |
-| turn-on after EN rises, after a 6 us and a 100 ns low (own row) | <= 1 us | 0.379 us | 0.466 us (ss_cold) | extracted | met |
+| lossless coil and the measured C_D into 50 ohm, 1 to 4 GHz | <= -30 dB | -152.5 dB | -151.8 dB (ss_cold) | extracted | met |
+| IIP3 at 2.4 GHz | >= -12 dBm | -8.11 dBm | -9.89 dBm (ss_cold) | model fitted to the extracted IP | met |
+| \|S21 of the model - S21 of the transistors\| at 2.4 GHz | <= 0.5 dB | 0.000 dB | 0.004 dB (ss_hot) | model and extracted IP | met |
+| supply current with EN low (own row) | <= 1 uA | 0.230 uA | 0.406 uA (ss_hot) | extracted | met |
+| turn-on after EN rises, after a 6 us and a 100 ns low (own row) | <= 1 us | 0.413 us | 0.515 us (ss_cold) | extracted | met |
+| largest thin-oxide \|V_GS\| or \|V_GD\| through the EN sequence, 0 dBm at RFIN in both states (own row) | <= 1.32 V | 1.252 V | 1.306 V (ff_cold) | extracted | met |
+| largest \|V_GS\| or \|V_GD\| of M5 and M6 under +/-0.3 A into RFOUT, unpowered (own row) | <= 2.5 V | 2.03 V | 2.23 V (ss_cold) | extracted | not measured at ss_hot, pending |
+| largest voltage across C_O in the same pulses (own row) | <= 15 V | 7.22 V | 7.36 V (ss_cold) | extracted | not measured at ss_hot, pending |
 
 Every row of the specification is met on the extracted IP. The two stretch rows are printed by
 sign-off and gate nothing. The yield row's samples combine the process corner with a fixed-seed
@@ -135,35 +145,45 @@ and the whole IP settling. At ss_cold these are 0.17, 2.18 and 0.64 us, and at t
 took 0.63 us at ss_cold before the enable was added.
 
 Sign-off also plants three circuit faults and expects a row to catch each. A coil with its coupling
-reversed gives -2.87 to -1.95 dB in the coil_match row, against -30 dB. A follower tail cut to 22
-of its 90 fingers, redrawn and extracted in the fault's copy, drops the model's IIP3 to between
--14.07 dBm and -16.16 dBm (ss_cold), so the iip3 row catches it at every corner. The start-up's
-cut-off switch driven from EN instead of ENB, redrawn and extracted the same way, reads 123.6 to
-381.8 uA in the i_off row (section Enable). All three are from the fault runs of the same sign-off
-run.
+reversed gives -2.98 to -2.10 dB in the coil_match row, against -30 dB. A follower tail cut to 22
+of its 90 fingers, redrawn and extracted in the fault's copy, drops the model's IIP3 to -12.43,
+-12.92, -14.48 and -11.91 dBm (tt, ss_hot, ss_cold, ff_cold), so the iip3 row catches it at three
+corners but not at ff_cold, where the lower gain of this revision leaves the follower's distortion
+under the row (listed in `signoff/pending`). The start-up's cut-off switch driven from EN instead of
+ENB, redrawn and extracted the same way, reads 123.5 to 381.9 uA in the i_off row (section Enable).
+All three are from the fault runs of the same sign-off run.
 
 The same runs give these figures by corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| least S21, 1 to 4 GHz | 12.01 dB | 10.02 dB | 10.71 dB | 13.11 dB |
-| S21 at 2.4 GHz | 14.94 dB | 13.33 dB | 14.06 dB | 15.57 dB |
-| largest S11, 1 to 4 GHz | -13.85 dB | -9.99 dB | -10.70 dB | -16.73 dB |
-| S11 at 2.4 GHz | -22.60 dB | -12.62 dB | -14.42 dB | -24.45 dB |
-| noise figure at 2.4 GHz | 2.71 dB | 3.63 dB | 2.49 dB | 2.01 dB |
-| least K and mu, 0.1 to 10 GHz | 3.23 and 1.088 | 3.43 and 1.124 | 3.41 and 1.123 | 3.12 and 1.061 |
-| largest V_GS of M1 at 0.3 A | 2.14 V | 2.19 V | 2.28 V | 2.08 V |
-| transient gain at 2.4 GHz | 14.83 dB | 13.21 dB | 13.92 dB | 15.48 dB |
-| start-up, reference after the ramp, after a forced stop, and whole IP | 0, 0.13 and 0.45 us | 0.29, 0.29 and 0.71 us | 0.17, 2.18 and 0.64 us | 0, 0.07 and 0.23 us |
-| supply power once settled | 13.81 mW | 9.99 mW | 8.34 mW | 18.02 mW |
-| C_D at the centre tap (testbench cd) | 1.329 pF | 1.395 pF | 1.365 pF | 1.274 pF |
-| supply current with EN low | 0.238 uA | 0.467 uA | 0.133 uA | 0.146 uA |
-| turn-on after EN rises, after the long and the 100 ns low | 0.334 and 0.379 us | 0.390 and 0.435 us | 0.416 and 0.466 us | 0.287 and 0.340 us |
+| least S21, 1 to 4 GHz | 11.75 dB | 9.56 dB | 10.26 dB | 12.75 dB |
+| S21 at 2.4 GHz | 13.25 dB | 11.92 dB | 12.50 dB | 13.72 dB |
+| largest S11, 1 to 4 GHz | -16.31 dB | -9.67 dB | -10.62 dB | -14.41 dB |
+| S11 at 2.4 GHz | -18.66 dB | -13.87 dB | -15.10 dB | -16.04 dB |
+| noise figure at 2.4 GHz | 2.99 dB | 3.99 dB | 2.77 dB | 2.24 dB |
+| least K and mu, 0.1 to 10 GHz | 1.538 and 1.088 | 1.566 and 1.124 | 1.577 and 1.123 | 1.218 and 1.061 |
+| largest V_GS of M1 at 0.3 A | 2.14 V | 2.19 V | 2.29 V | 2.08 V |
+| transient gain at 2.4 GHz | 13.18 dB | 11.83 dB | 12.40 dB | 13.67 dB |
+| start-up, reference after the ramp, after a forced stop, and whole IP | 0, 0.14 and 0.45 us | 0.30, 0.29 and 0.71 us | 0.18, 2.18 and 0.65 us | 0, 0.07 and 0.24 us |
+| supply power once settled | 13.79 mW | 9.98 mW | 8.33 mW | 18.00 mW |
+| C_D at the centre tap (testbench cd) | 1.309 pF | 1.371 pF | 1.341 pF | 1.261 pF |
+| supply current with EN low | 0.230 uA | 0.406 uA | 0.084 uA | 0.292 uA |
+| turn-on after EN rises, after the long and the 100 ns low | 0.413 and 0.385 us | 0.495 and 0.439 us | 0.515 and 0.471 us | 0.361 and 0.347 us |
 
-The power limit is stated at tt alone, and ff_cold draws 18.02 mW at 1.32 V. The transient gain lies
-0.09 to 0.15 dB under S21 at 2.4 GHz at every corner.
+The power limit is stated at tt alone, and ff_cold draws 18.00 mW at 1.32 V. The transient gain lies
+0.05 to 0.10 dB under S21 at 2.4 GHz at every corner.
 
-The amplifier's block bench (`make amp` of 2026-12-24) gives its operating point on the schematic,
+The ground return costs gain in the middle of the band and adds it at the top. Against the run
+before VSS had its bond wires (ideal VSS, no R_D, no RFOUT diodes, the same date), S21 at 2.4 GHz is
+1.4 to 1.7 dB lower, the least S21 at ss_hot fell from 10.02 to 9.56 dB, S11 at ss_hot went from
+-9.99 to -9.67 dB, NF at ss_hot rose from 3.63 to 3.99 dB (about 0.35 dB of it R_D's own noise) and
+IIP3 rose by 1.8 to 2.2 dB. K had fallen to 0.28 at ff_cold near 6.6 GHz before R_D was added
+(design notes, section K fell under 1 with VSS on its bond wires). A single 1 nH ground wire is
+recorded by `make crossings` (section Enable gives its date).
+
+The amplifier's block bench (`make amp` of 2026-12-24, run before the VPU line, R_D and the ground
+return, which it does not model) gives its operating point on the schematic,
 with lna_amp, the follower and the bias driven from 50 ohm without the coil. The room for OUT is
 how far it can move before M2 (down) or MP (up) reaches its V_DSsat, and M1's margin is its V_DS
 over its V_DSsat.
@@ -200,11 +220,10 @@ Two of the project's own targets are not met, and both are listed in `signoff/pe
 ![S21, S11 and S22 at the four corners, extracted IP](sparameters.png)
 
 S21, S11 and S22 from 0.1 to 10 GHz, from the testbench sp of the sign-off run (extracted IP). The
-band is shaded, and the limits are drawn across it. S21 peaks at 15.0 to 16.2 dB between 1.2 and
-1.5 GHz and falls toward 4 GHz, where every corner has its least in-band value. S11 has its in-band
-minimum between 1.0 and 2.7 GHz (-32 dB near 1.2 GHz at tt) and rises toward 4 GHz, where every
-corner has its largest in-band value. Above the band it climbs to about -4.4 dB. S22 has
-no limit and lies between -5.3 and -10.0 dB in the band, highest at ff_cold.
+band is shaded, and the limits are drawn across it. S21 peaks at 14.7 to 15.8 dB near 0.7 to
+0.8 GHz and falls across the band, so every corner has its least in-band value at 4 GHz. S11 stays
+under -9 dB in the band and climbs to about -6.6 to -7.6 dB above it. S22 has no limit and lies
+between -5.8 and -16.4 dB in the band, highest at ff_cold.
 
 ![Noise figure over the band at the four corners, extracted IP](noise.png)
 
@@ -212,11 +231,10 @@ The noise figure from 1 to 4 GHz is from the testbench noise of the sign-off run
 and its point at 2.4 GHz is the nf row's figure. The source resistor is noiseless in the testbench,
 and the noise figure refers the input noise to a 50 ohm source at 290 K, so the coil's loss, the
 diodes and every device of the IP are in it. The noise figure rises with frequency at every corner,
-at tt from 2.45 dB at 1 GHz to 3.18 dB at 4 GHz and at ss_hot from 3.25 dB to 4.20 dB. At 2.4 GHz
-and tt, MP gives 36 % of the output noise, M1 25 %, R_F 20 %, the coil's loss 11 % and the
-follower's M5 and M6 together 5 % (at ss_hot 39, 27, 16, 9 and 6 %). These shares come from the
-bench's list of device noise, summed over each transistor's extracted fingers, in the sign-off run
-before the enable (R_B at 31 kohm), and were not summed again for this run.
+at tt from 2.63 dB at 1 GHz to 3.87 dB at 4 GHz and at ss_hot from 3.46 dB to 5.15 dB (the nf row
+holds 4.5 dB at 2.4 GHz only). At 2.4 GHz and ss_hot the largest single contributors in the bench's
+list of device noise are R_F and R_D, followed by the coil's two series resistors and MP's cells.
+The shares by device were not summed for this run.
 
 ## Enable
 
@@ -229,68 +247,97 @@ passive and unchanged. When EN rises, a 1.9 pF capacitor from ENB to the PMOS ga
 line about 0.5 V down, so every mirror leg of the reference conducts at once, and the lines, IN and
 the two coupling nodes follow.
 
-While EN is low, no current flows through the stage, so IN, OUT and RFIN rise to VDD through R_PU
-and R_F, and the external DC block charges to VDD through R_PU with a time constant of about 1 us.
-M5's gate sits at VDD with OUT, so C_I holds no charge, where it holds 0.3 to 0.4 V when on. RFOUT stays at VSS through the load.
-The input is then no longer matched and the protection is unchanged. On a 100 ns low, IN moves only
-a little and comes back faster.
+While EN is low, no current flows through the stage, and R_PU holds IN, OUT (through R_F) and RFIN
+(through the coil) at VPU. A thick-oxide pass gate then joins VPU to the midpoint of a diode-connected
+thin-oxide stack (a 0.15 x 8 um PMOS over a 0.15 x 16 um NMOS), which sits near 0.4 VDD and draws
+0.15 uA at tt and 0.34 uA at ff_cold. The input is then unterminated, so a tone at the pad swings IN
+by about the source's open-circuit voltage, and the park leaves room for that swing on both sides:
+IN must stay under 1.32 V for M1, and OUT must stay high enough that MP's gate, which sits at VDD
+and follows IN through C_C, keeps within 1.32 V of it. With EN high a thick-oxide PMOS of 80 um
+holds VPU at VDD, with 26 mV of drop at ss_hot. M5's gate sits at VDD while off. RFOUT stays at VSS
+through the load. On a 100 ns low, IN moves only a little and comes back faster.
 
 The enable bench of the sign-off run drives EN through 100 ohm with 100 ps edges, with the IP behind
-the bond wire and decap, the external 100 pF DC block, and 50 ohm at source and load. It starts on,
+the bond wires and decap, the external 100 pF DC block, and 50 ohm at source and load. It starts on,
 takes the on-state supply current and the on-state levels of OUT, MP's gate, M5's gate and VBC from
-0.5 to 0.9 us, holds EN low from 1.1 to 7.1 us, and adds a 100 ns low at 8.7 us. The rows i_off and
-t_on are the project's own.
+0.5 to 0.9 us, holds EN low from 1.1 to 7.1 us, and adds a 100 ns low at 8.7 us. A 0 dBm 2.4 GHz
+tone from the 50 ohm source (632 mV open-circuit) lasts 30 ns up to EN's rise at 7.1 us, as a
+transmitter in the same slot would leak it, and 10 ns in the on state at the record's end. The rows
+i_off, t_on and overdrive are the project's own, and i_off comes from a shorter bench (off) that
+holds EN low for 6 us at 10 ns steps.
 
 | figure (extracted IP) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| supply current, on | | 11.53 mA | 9.27 mA | 7.73 mA | 13.68 mA |
-| supply current with EN low (i_off) | <= 1 uA | 0.238 uA | 0.467 uA | 0.133 uA | 0.146 uA |
-| turn-on after the 6 us low | | 0.334 us | 0.390 us | 0.416 us | 0.287 us |
-| turn-on after the 100 ns low | | 0.379 us | 0.435 us | 0.466 us | 0.340 us |
-| t_on, the later of the two | <= 1 us | 0.379 us | 0.435 us | 0.466 us | 0.340 us |
-| gain 1 us after EN rises, against the on-state window | within 0.5 dB | 0.005 dB | 0.001 dB | 0.001 dB | 0.002 dB |
-| largest \|V_GS\| or \|V_GD\| of M1, MP, M2, M5 and M6 | | 1.2004 V (M2) | 1.0802 V (M2) | 1.0808 V (M2) | 1.3201 V (M2) |
+| supply current, on | | 11.52 mA | 9.25 mA | 7.72 mA | 13.66 mA |
+| supply current with EN low (i_off, bench off) | <= 1 uA | 0.230 uA | 0.406 uA | 0.084 uA | 0.292 uA |
+| turn-on after the 6 us low | | 0.413 us | 0.495 us | 0.515 us | 0.361 us |
+| turn-on after the 100 ns low | | 0.385 us | 0.439 us | 0.471 us | 0.347 us |
+| t_on, the later of the two | <= 1 us | 0.413 us | 0.495 us | 0.515 us | 0.361 us |
+| gain 1 us after EN rises, against the on-state window | within 0.5 dB | 0.0005 dB | 0.0006 dB | 0.0003 dB | 0.0003 dB |
+| largest thin-oxide \|V_GS\| or \|V_GD\|, EN low (overdrive) | <= 1.32 V | 1.252 V (M1) | 1.269 V (M1) | 1.287 V (M1) | 1.306 V (stack NMOS) |
+| the same, EN high (overdrive) | <= 1.32 V | 1.231 V (MP) | 1.277 V (MP) | 1.285 V (MP) | 1.168 V (MP) |
+| largest thick-oxide \|V_GS\| or \|V_GD\| of the parking | | 1.204 V | 1.085 V | 1.085 V | 1.325 V |
+| on-chip supply, largest, EN high | | 1.215 V | 1.092 V | 1.091 V | 1.337 V |
 
-The links of the turn-on, each timed from EN's rise after the 6 us low, are:
+The largest voltage while off is M1's gate under the tone, except at ff_cold, where the stack's
+NMOS reads 1.306 V as EN falls and the pass gate dumps VPU's charge onto the stack's midpoint. While
+on it is MP's gate to drain under the 0 dBm tone, which drives the stage hard into compression. M2,
+which read 1.3201 V at ff_cold with IN and OUT parked at VDD, now reads at most 0.99 V. The parking's
+switches see the whole rail and the on-chip supply rises above 1.32 V under the on-state tone, so
+they are thick-oxide devices. Note that the enable's inverter and line switches, which are thin-oxide
+devices from rail to rail, see that same supply, 1.337 V at ff_cold, and the bench does not read
+them.
+
+The links of the turn-on, each timed from EN's rise after the 6 us low and its 0 dBm burst, are:
 
 | link | settled when | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| the reference | V(ns), I_ref times R_S, within 1 % | 0.036 us | 0.029 us | 0.030 us | 0.032 us |
-| the lines | VBC, VBN, VBP and VBSF within 10 mV | 0.277 us | 0.330 us | 0.317 us | 0.234 us |
-| IN's return | within 10 mV | 0.133 us | 0.224 us | 0.241 us | 0.228 us |
-| MP's gate | within 10 mV | 0.086 us | 0.313 us | 0.321 us | 0.271 us |
-| M5's gate | within 10 mV | 0.334 us | 0.302 us | 0.325 us | 0.287 us |
+| the reference | V(ns), I_ref times R_S, within 1 % | 0.097 us | 0.112 us | 0.114 us | 0.082 us |
+| the lines | VBC, VBN, VBP and VBSF within 10 mV | 0.319 us | 0.386 us | 0.383 us | 0.308 us |
+| IN's return | within 10 mV | 0.347 us | 0.419 us | 0.419 us | 0.284 us |
+| MP's gate | within 10 mV | 0.409 us | 0.495 us | 0.491 us | 0.329 us |
+| M5's gate | within 10 mV | 0.396 us | 0.411 us | 0.421 us | 0.361 us |
 
 The links overlap in time. VBP and VBSF settle with the coupling nodes behind them, because C_C and
 C_I recharge through their filter resistors. The plan's budget of 0.3 us for the reference, 0.1 us
 for the lines, 0.1 us for IN and 0.3 us for the coupling nodes adds to 0.8 us. The whole chain takes
-0.47 us at ss_cold.
+0.52 us at ss_cold.
 
-`make crossings` of 2026-12-24 ran the same bench on the extracted IP at the crossings of the
-ranges. The off current reads 0.133 uA at ss_cold, 0.401 uA at ss_hot_bcs, 0.275 uA at ff_cold_wcs
-and 5.64 uA at ff_hot_low (fast devices at 85 C and 1.08 V), where it is over the 1 uA that i_off
-holds at the four corners. Which devices leak there was not run apart. t_on reads 0.310 to
-0.509 us (ff_cold_wcs) at the crossings.
+@CROSS@
 
-The largest gate voltage is M2's gate to drain while off, with VBC at VSS and OUT at VDD, so it is
-the supply itself. At ff_cold it reads 1.3201 V, 0.1 mV over 1.32 V, while OUT peaks at 1.3195 V,
-so VBC then sits at least 0.6 mV under VSS. This is listed in `signoff/pending`. M5 sees at most
-0.78 V, against about 2 V if its gate were parked at VSS.
+i_off is the mean supply current over the last 0.5 us of a 6 us low in the off bench. t_on runs from
+EN's 50 % point until the supply current is within 3 % of its on-state value and the four nodes are
+within 10 mV of theirs. The gain is read in a 5 ns window 1 us after EN rises and in the same window
+of the on-state part. The planted start-up fault, which drives the start-up's cut-off switch from EN,
+makes the start-up conduct from VDD into the held reference all through the low, and reads
+123.5 uA (ss_hot) to 381.9 uA (ff_cold) in i_off, so the row catches it at every corner (fault run
+of the same sign-off).
 
-i_off is the mean supply current over the last 0.5 us of the 6 us low. The external DC block's
-recharge through R_PU is still in it, falling by about 20 % over that window at tt, so the figure
-reads a little high. t_on runs from EN's 50 % point until the supply current is within 3 % of its
-on-state value and the four nodes are within 10 mV of theirs. The gain is read in a 5 ns window 1 us
-after EN rises and in the same window of the on-state part. The planted start-up fault, which drives
-the start-up's cut-off switch from EN, makes the start-up conduct from VDD into the held reference
-all through the low, and reads 123.6 uA (ss_hot) to 381.8 uA (ff_cold) in i_off, so the row catches it at
-every corner (fault run of the same sign-off).
+The tone lasts 30 ns in the bench. A transmit slot of milliseconds lets the rectified current at IN
+charge the external DC block through R_PU and the stack, whose midpoint is held from about 1 Mohm,
+and this longer case was not simulated.
 
-![Supply current through the EN sequence at the four corners, and RFOUT in the two gain windows at tt, extracted IP](enable.png)
+![Supply current through the EN sequence at the four corners, RFOUT in the two gain windows at tt, and IN under the 0 dBm bursts at ff_cold, extracted IP](enable.png)
 
-The supply current falls from the on-state value to under 0.1 mA within about 0.1 us of EN falling,
-and then with the DC block's recharge. After EN rises it returns within the t_on above, and the two
-gain windows at tt lie on top of each other.
+The supply current falls from the on-state value to under 0.1 mA within about 0.1 us of EN falling
+and settles near its off value. After EN rises it returns within the t_on above, and the two gain
+windows at tt lie on top of each other. Under the 0 dBm tone IN swings between about 0.2 and
+1.24 V while off and less while on, where the stage's own input terminates the line.
+
+## Absolute maximum ratings
+
+| quantity | rating | shown by |
+|---|---|---|
+| supply VDD to VSS | 1.32 V at the pins | the corners' range; the on-chip supply rises to 1.337 V under a 0 dBm on-state tone at ff_cold |
+| available power at RFIN, EN low | 0 dBm at 2.4 GHz for the 30 ns simulated: thin-oxide devices at most 1.306 V | enable bench, every corner |
+| available power at RFIN, EN high | 0 dBm at 2.4 GHz: thin-oxide devices at most 1.285 V | enable bench, every corner |
+| pulse into RFIN, unpowered | +/-0.3 A, 100 ns, 2 ns rise: M1 and MP at most 2.29 V | esd bench, every corner |
+| pulse into RFOUT, unpowered | +/-0.3 A, 100 ns, 2 ns rise: M5 and M6 at most 2.23 V, C_O at most 7.36 V | esd_out bench at tt, ss_cold and ff_cold; at ss_hot the negative pulse did not finish |
+| temperature | -40 to 85 C | the corners |
+
+The thin-oxide limit is 1.32 V, and the 2.5 V of the pulse rows is the specification's. C_O's
+figure is held against the minimum MIM breakdown of 15 V in the SG13G2 Process Specification,
+section 2.12 MIM Capacitor. Nothing above these was simulated.
 
 ## Linearity
 
@@ -350,14 +397,14 @@ ESD model was simulated.
 
 | figure at 0.3 A | tt | worst | source |
 |---|---|---|---|
-| V_GS of M1, positive pulse | 2.15 V | 2.29 V (ss_cold) | extracted IP, testbench esd of the IP run |
-| V_GS of M1, negative pulse | -1.63 V | -1.68 V (ss_hot) | extracted IP, testbench esd of the IP run |
-| V_GS of MP, positive and negative pulse | -1.16 V and 1.42 V | -1.20 V (ss_cold) and 1.50 V (ss_hot) | extracted IP, testbench esd of the IP run |
-| V_GD of MP, positive and negative pulse | 0.47 V and -1.38 V | 0.54 V (ss_cold) and -1.45 V (ss_hot) | extracted IP, testbench esd of the IP run |
-| V_GS of M1, positive pulse, core alone | 2.13 V | 2.27 V (ss_cold) | Magic's extraction as it is, `signoff run signoff/lna_core.toml` of 2026-12-24 |
+| V_GS of M1, positive pulse | 2.14 V | 2.29 V (ss_cold) | extracted IP, testbench esd of the IP run |
+| V_GS of M1, negative pulse | -1.63 V | -1.69 V (ss_hot) | extracted IP, testbench esd of the IP run |
+| V_GS of MP, positive and negative pulse | -1.12 V and 1.39 V | -1.18 V (ss_cold) and 1.48 V (ss_hot) | extracted IP, testbench esd of the IP run |
+| V_GD of MP, positive and negative pulse | -0.68 V and -1.35 V | -0.74 V (ff_cold) and -1.44 V (ss_hot) | extracted IP, testbench esd of the IP run |
+| V_GS of M1, positive pulse, core alone | 2.14 V | 2.27 V (ss_cold) | Magic's extraction as it is, `signoff run signoff/lna_core.toml` of 2026-12-24 |
 | metal drop of the positive path, from the drawn widths and lengths | 0.102 V | | `make layout` |
 | metal drop of the negative path | 0.002 V | | `make layout` |
-| V_GS of M1, positive pulse, with that metal drop added | 2.25 V | 2.39 V (ss_cold) | extracted IP and `make layout` |
+| V_GS of M1, positive pulse, with that metal drop added | 2.24 V | 2.39 V (ss_cold) | extracted IP and `make layout` |
 | D_up and D_dn forward drop | 1.20 V and 1.65 V | 1.24 V (ss_cold) and 1.74 V (ss_hot) | schematic, `make diode` of 2026-12-22 |
 | VDD across the clamp, peak and settled | 0.96 V and 0.88 V | 1.06 V and 0.97 V (ss_cold) | schematic, `make diode` of 2026-12-22 |
 
@@ -367,6 +414,9 @@ still leaves 0.11 V to the limit. The diode record dates from before the current
 the diodes and the clamp have kept their sizes since. Note that the Metal1 strip of each diode
 finger carries more than the 10 mA/um that the drawn wiring is held to (design notes, section Diode
 finger strips above the density budget).
+
+VSS returns to the board through its bond wires in the testbench, and every voltage is read against
+the IP's own VSS.
 
 ![V_GS of M1 under the +0.3 A and -0.3 A pulses, extracted IP](esd.png)
 
@@ -378,15 +428,36 @@ after the falling edge, where V_GS has decayed to 0.74 to 1.04 V and -0.42 to -0
 points hold no peak and cost most of the run (design notes, section The esd bench spent its time
 after the pulse).
 
+RFOUT is a pad too, and C_O sits in series with it, so a pulse into RFOUT would charge C_O towards
+kilovolts before any junction conducted. Two sg13_hv gated diodes on the pad side of C_O carry it:
+D_up of 200 um (p+ drain at RFOUT in an n-well at VDD) into the rail and the clamp, and D_dn of
+100 um (n+ drain at RFOUT in the p-substrate) from VSS, each in 50 um fingers, about 150 fF at the
+port with their wiring. They cost 0.08 dB of the follower's gain. The testbench esd_out drives
++0.3 A and then -0.3 A (100 ns, 2 ns rise) into RFOUT of the unpowered IP, with RFIN in 50 ohm.
+
+| figure at 0.3 A into RFOUT (extracted IP) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| largest \|V_GS\| or \|V_GD\| of M5 and M6 (limit 2.5 V) | 2.03 V | 2.09 V (positive pulse only) | 2.23 V | 1.98 V |
+| largest voltage across C_O (limit 15 V) | 7.22 V | 4.41 V (positive pulse only) | 7.36 V | 6.69 V |
+
+The worst device is M6, gate to drain, at the positive pulse's rising edge, because C_O lifts M5's
+source before D_up takes the current. C_O's largest voltage comes in the negative pulse. The 15 V
+limit is the minimum MIM breakdown in the SG13G2 Process Specification, section 2.12 MIM Capacitor,
+which gives no lower rated voltage. At ss_hot ngspice stops the negative pulse about 28 ns in with
+"timestep too small" at RFIN, whatever solver settings and RFIN terminations were tried (design
+notes), so both rows read no value there and stand in `signoff/pending`. The 0.3 A path through
+sf_buffer's 10 um rails is not held to the 10 mA/um that lna_core's pulse wiring keeps, and the wire
+from the RFOUT pad to the block is not drawn.
+
 ## Area and layout
 
 | block | size | area | MIM | verdict of its own configuration |
 |---|---|---|---|---|
 | lna_core | 1071 x 451 um | 0.483 mm2 | 0.149 mm2 | SIGNOFF PASS |
-| sf_buffer | 235 x 113 um | 0.027 mm2 | 0.010 mm2 | SIGNOFF OPEN (LVS, tool row) |
+| sf_buffer | 262 x 113 um | 0.030 mm2 | 0.010 mm2 | SIGNOFF OPEN (LVS, tool row) |
 | bias_cgm | 219 x 88 um | 0.019 mm2 | 0.007 mm2 | SIGNOFF OPEN (LVS, tool row) |
 | decap | 185 x 229 um | 0.042 mm2 | 0.030 mm2 | SIGNOFF PASS |
-| all four | | 0.571 mm2 | 0.195 mm2 | |
+| all four | | 0.574 mm2 | 0.195 mm2 | |
 
 Sizes and areas are from the blocks' own sign-off runs of 2026-12-24 (`make signoff`), and the MIM
 from the drawn capacitors. The coil is not drawn, so the IP's own area is larger by the coil's. The
@@ -397,9 +468,9 @@ corner on its extraction:
 
 | block | row | limit | tt | worst |
 |---|---|---|---|---|
-| lna_core | esd of the core alone, through the coil model | <= 2.5 V | 2.13 V | 2.27 V (ss_cold) |
-| sf_buffer | gain into 50 ohm at 2.4 GHz, driven by lna_amp | >= -5.5 dB | -4.63 dB | -5.11 dB (ss_hot) |
-| bias_cgm | supply current of the reference and its line generators | 0.35 to 0.7 mA | 0.584 mA | 0.426 mA (ss_cold), 0.664 mA (ff_cold) |
+| lna_core | esd of the core alone, through the coil model | <= 2.5 V | 2.14 V | 2.27 V (ss_cold) |
+| sf_buffer | gain into 50 ohm at 2.4 GHz, driven by lna_amp | >= -5.5 dB | -4.77 dB | -5.28 dB (ss_hot) |
+| bias_cgm | supply current of the reference and its line generators, less the pull-up current that passes its VPU switch | 0.35 to 0.7 mA | 0.584 mA | 0.426 mA (ss_cold), 0.664 mA (ff_cold) |
 | decap | largest supply impedance behind the bond wire, 0.1 to 10 GHz | <= 10 ohm | 6.57 ohm | 7.01 ohm (ff_cold) |
 
 ![lna_core as drawn](lna_core.png)
@@ -418,7 +489,9 @@ between the cells. Their source bar crosses the box's ring into the S bus, so th
 the bodies all sit on the source. M6's 90 fingers hang below the bus on the VSS rail, C_I (left)
 has its bottom plate on M5's gate and R_G between shorted dummies, and C_O (right) is two halves of
 43 x 86 um with their bottom plates on the source, which is driven from about 30 ohm where RFOUT
-sees 50 ohm.
+sees 50 ohm. R_D (2 x 0.8 um of rppd) stands between R_G's tap and the gate wire, and RFOUT's two
+pad diodes sit right of C_O between the rails, D_up under the VDD rail in its n-ring and D_dn on the
+VSS rail in its p-ring.
 
 ![bias_cgm as drawn](bias_cgm.png)
 
@@ -431,7 +504,10 @@ beside R_SF, and R_S and R_C have dummies too. The four filter capacitors of
 quarter as long as the others. The enable's PMOS switches and the inverter's PMOS sit at the right end
 of the mirror row, its NMOS switches and the inverter's NMOS on the VSS rail beside the VBN replica,
 the start-up's cut-off PMOS in a well of its own beside the start-up devices, and the kick capacitor
-(36 x 36 um, vp to ENB) at the lower right. EN, ENB and a branch of vp run in Metal4 under the filter
+(36 x 36 um, vp to ENB) at the lower right. Above the kick capacitor the VPU generator holds the
+thick-oxide on-switch and pass PMOS in one n-well, the stack's PMOS beside them, the pass NMOS and
+the stack's NMOS under the top rail, and C_PU (20 x 20 um) in the top right corner with the VPU
+pin on its top plate. EN, ENB and a branch of vp run in Metal4 under the filter
 band.
 
 ![decap as drawn](decap.png)
