@@ -625,3 +625,26 @@ Without them the esd_out bench read 6.17 V on M6 and 2731 V across C_O at tt. D_
 D_dn of 100 um (two 50 um fingers each, about 150 fF at the port with wiring) hold M5 and M6 under
 2.23 V. With 100 um of D_up the positive pulse read 2.55 V at ss_hot. The worst voltage is M6's gate
 to drain at the positive pulse's rising edge, because C_O lifts s before D_up takes the current.
+
+### The negative pulse into RFOUT stops at ss_hot
+At ss_hot ngspice stops the esd_out deck about 28 ns into the negative pulse with "timestep too
+small" at RFIN, although every node then moves by less than 1 mV/ns. None of these changed it:
+trap, gear of order 1, a 20 or 50 ps largest step, itl4 = 100, chgtol = 1e-12, rshunt of 1 Gohm or
+1 Tohm, KLU, vntol = 1e-5, abstol = 1e-10, gmin = 1e-10, the bond wire shorted, 1 pF from VSS to
+the board, D_dn or M5 as schematic devices, the wiring capacitors left out, and RFIN through the
+100 pF DC block, in 50 ohm, floating or on VSS. The schematic sf_buffer stops too. The cause was
+not found, so both RFOUT rows read no value at ss_hot and stand in `signoff/pending`. The deck
+keeps RFIN in 50 ohm without the DC block, the last termination tried.
+
+### The follower-tail fault slipped under the iip3 row at ff_cold
+With VSS on its bond wires and R_D, S21 at 2.4 GHz fell by 1.4 to 1.7 dB and the model's IIP3 rose
+by 1.8 to 2.2 dB. The planted fault (22 of 90 tail fingers) then reads -12.43, -12.92, -14.48 and
+-11.91 dBm at tt, ss_hot, ss_cold and ff_cold (`make signoff` of 2026-12-24), so the row catches it
+at three corners only. Sign-off still counts the fault as caught. The design is not made weaker to
+catch it at ff_cold, and the item stands in `signoff/pending`.
+
+### Sign-off took 41 minutes
+`make signoff` of 2026-12-24 took 41 minutes: the IP's rows 30.5 minutes and its faults 10.4
+minutes. The enable bench with its two 0 dBm bursts at 10 ps pacing is the longest deck. The
+start-up fault reruns only the short off bench, about 5 minutes at four corners, against the whole
+enable bench before.
