@@ -98,6 +98,17 @@ def esd(runs, folder):
     save(figure, folder / "esd.png", runs)
 
 
+def windows(axis, path, name, scale, starts):
+    """One 5 ns window of a wrdata column for each (start, label), against the time in the window."""
+    columns = measure.read_wrdata(path, [name])
+    time = columns["time"]
+    for start, label in starts:
+        inside = (time >= start) & (time <= start + 5e-9)
+        if not inside.any():
+            raise measure.MeasurementError(f"{path.name} holds no points in the window from {start * 1e6} us")
+        axis.plot((time[inside] - start) * 1e9, columns[name][inside] * scale, label=label, linewidth=0.9)
+
+
 def enable(runs, folder):
     """Supply current through the EN sequence at every corner, the two gain windows at tt, and IN under
     the 0 dBm bursts at ff_cold."""
@@ -114,26 +125,15 @@ def enable(runs, folder):
     current.grid(True, which="both", linewidth=0.3)
     current.legend(fontsize=8)
 
-    columns = measure.read_wrdata(runs / "enable" / "tt" / "enable.txt", ["v_rfout"])
-    time = columns["time"]
-    for start, label in ((1.0e-6, "on-state window"), (8.1e-6, "1 us after EN rises")):
-        inside = (time >= start) & (time <= start + 5e-9)
-        if not inside.any():
-            raise measure.MeasurementError(f"enable.txt holds no points in the window from {start * 1e6} us")
-        window.plot((time[inside] - start) * 1e9, columns["v_rfout"][inside] * 1e3, label=label, linewidth=0.9)
+    windows(window, runs / "enable" / "tt" / "enable.txt", "v_rfout", 1e3,
+            ((1.0e-6, "on-state window"), (8.1e-6, "1 us after EN rises")))
     window.set_xlabel("time in the window (ns)")
     window.set_ylabel("RFOUT (mV)")
     window.set_title("-30 dBm at 2.4 GHz, tt")
     window.grid(True, linewidth=0.3)
     window.legend(fontsize=8)
 
-    columns = measure.read_wrdata(runs / "enable" / "ff_cold" / "enable.txt", ["v_in"])
-    time = columns["time"]
-    for start, label in ((7.09e-6, "EN low"), (10.40e-6, "EN high")):
-        inside = (time >= start) & (time <= start + 5e-9)
-        if not inside.any():
-            raise measure.MeasurementError(f"enable.txt holds no points in the window from {start * 1e6} us")
-        burst.plot((time[inside] - start) * 1e9, columns["v_in"][inside], label=label, linewidth=0.9)
+    windows(burst, runs / "enable" / "ff_cold" / "enable.txt", "v_in", 1, ((7.09e-6, "EN low"), (10.40e-6, "EN high")))
     burst.axhline(1.32, color="grey", linewidth=0.6, linestyle="--")
     burst.set_xlabel("time in the burst (ns)")
     burst.set_ylabel("V(IN) against VSS (V)")
