@@ -363,7 +363,8 @@ extracted.
        1.061 at ff_cold, S21 9.56 dB and S11 -9.67 dB at ss_hot (10.02 and -9.99 dB before), NF 3.99 dB
        at ss_hot (3.63 dB before, about 0.35 dB of it R_D), esd 2.29 V, iip3 -9.89 dBm, all met. The
        follower-tail fault now reads -11.91 dBm at ff_cold and is caught at three corners only
-       (listed). The 1 nH crossing: ``make crossings`` of 2026-12-24, @GND@.
+       (listed). The 1 nH crossing: ``make crossings`` of 2026-12-24, K -0.05 (ff_cold) and 0.37 (ss_hot), mu 0.30 and 0.56, S11 -7.76 dB at ss_hot, so a single wire
+       fails and is listed.
    * - V4
      - RFOUT is a pad behind C_O (10 pF) with no path for a pulse, so 0.3 A for 100 ns would charge
        C_O towards 3 kV.

@@ -128,12 +128,14 @@ C_B are sized for; the coil_match row checks a lossless coil sized for the C_D o
 drawn blocks cover 0.574 mm2: lna_core 1071 x 451 um, sf_buffer 262 x 113 um, bias_cgm 219 x 88 um
 and decap 185 x 229 um.
 
-Beside the two tool rows and the two RFOUT rows, four project items stay open in
-`signoff/pending`. The follower-tail fault is not caught at ff_cold. At the crossing ff_hot_low
-(`make crossings`), which the i_off row does not cover, the IP drew 5.64 uA with EN low before this
-change. (g_m1 + g_mP)*R_F moves -14.8 % at ss_hot and +11.8 % at ff_cold, because VBP is a plain MP
-finger and the stage's current follows the supply. OUT's window is short of +/-0.15 V at tt, ss_hot
-and ff_cold, because at 1.08 V the stack leaves only 0.30 V for both sides.
+Beside the two tool rows and the two RFOUT rows, five project items stay open in
+`signoff/pending`. The follower-tail fault is not caught at ff_cold. With a single 1 nH ground wire
+instead of 0.3 nH (`make crossings`), K falls to -0.05 at ff_cold and S11 to -7.76 dB at ss_hot, so
+VSS must be bonded with several wires. (g_m1 + g_mP)*R_F moves -14.8 % at ss_hot and +11.8 % at
+ff_cold, because VBP is a plain MP finger and the stage's current follows the supply. OUT's window is
+short of +/-0.15 V at tt, ss_hot and ff_cold, because at 1.08 V the stack leaves only 0.30 V for both
+sides. At the crossing ff_hot_low, which the i_off row does not cover, the IP draws 5.66 uA with EN
+low (`make crossings` of 2026-12-24).
 
 The Verilog-A model (`model/lna.va`) is fitted at each corner by the model bench
 (`tcoil_lna/model_bench.py`, a command bench of the sign-off) to the transistors of the same corner.

@@ -303,7 +303,15 @@ C_I recharge through their filter resistors. The plan's budget of 0.3 us for the
 for the lines, 0.1 us for IN and 0.3 us for the coupling nodes adds to 0.8 us. The whole chain takes
 0.52 us at ss_cold.
 
-@CROSS@
+`make crossings` of 2026-12-24 ran the same bench on the extracted IP at the crossings of the
+ranges. The off current reads 0.084 uA at ss_cold, 0.401 uA at ss_hot_bcs, 0.314 uA at ff_cold_wcs
+and 5.66 uA at ff_hot_low (fast devices at 85 C and 1.08 V), where it is over the 1 uA that i_off
+holds at the four corners. Which devices leak there was not run apart. t_on reads 0.328 to
+0.554 us (ff_cold_wcs) and the largest thin-oxide voltage 1.231 to 1.310 V (ff_cold_wcs) at the
+crossings. The same target runs the sp and noise testbenches with a single 1 nH wire from VSS to the
+board in place of 0.3 nH: K falls to -0.05 at ff_cold and 0.37 at ss_hot (mu 0.30 and 0.56), and
+S11 reaches -7.76 dB at ss_hot, so the IP needs VSS bonded with several wires (listed in
+`signoff/pending`).
 
 i_off is the mean supply current over the last 0.5 us of a 6 us low in the off bench. t_on runs from
 EN's 50 % point until the supply current is within 3 % of its on-state value and the four nodes are
