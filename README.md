@@ -177,7 +177,11 @@ takes all the cores and the blocks one or two each. `make signoff` of 2026-12-24
 the 8-core machine, over the 30 minutes CI aims at: the IP's rows 30.5 minutes, the longest being the
 enable bench with its 0 dBm bursts, and its three faults 10.4 minutes after them. The start-up
 fault now reruns only the short off bench (about 5 minutes at four corners) instead of the enable
-bench. @CI@
+bench. `.ci/run` on a clean clone of commit 1339c70 beside ../shared with an empty HOME
+exited 0 after 43.2 minutes (2589 s, 2026-12-24) on the 8-core machine, with `make crossings`
+running beside it for its first 22 minutes: 88 tests passed, the IP ended SIGNOFF OPEN (its rows
+30.1 minutes, its three faults 8.8 minutes, all caught), lna_core and decap SIGNOFF PASS, sf_buffer
+and bias_cgm SIGNOFF OPEN on their LVS tool rows. Its figures equal those of the results table.
 
 The packages, the drawings and the extractions are rebuilt only when their sources change. A bench
 that crashes or lacks a netlist makes a target fail, while a row that misses its limit is printed
