@@ -5,17 +5,18 @@
 * VDD is left open and EN sits at the IP's VSS
 * The IP's VSS returns to the board ground (node 0) through its bond wires, as the pulse and the
 * input's termination do, so every device voltage is read against vss_ip.
+.param vss_wire = 0.3n
+lgnd vss_ip gnd_bond {vss_wire}
+rgnd gnd_bond 0 0.1
 xdut rfin rfout vdd vss_ip vss_ip tcoil_lna
-lgnd vss_ip gnd_b 0.3n
-rgnd gnd_b 0 0.1
 
 * pads, 40 fF estimates each, to the IP's own ground
 cpad_out rfout vss_ip 40f
 cpad_in rfin vss_ip 40f
 
 * RFIN terminated in 50 ohm
-* With the board's 100 pF DC block in series with the coil, ngspice stopped at ss_hot with a
-* timestep too small at rfin, 23 ns into the negative pulse.
+* At ss_hot ngspice stops about 28 ns into the negative pulse with a timestep too small at rfin,
+* with the board's 100 pF DC block in series as well as without it.
 rsource rfin 0 50
 
 ipad 0 rfout pulse(0 0.3 5n 2n 2n 100n 1)
