@@ -34,7 +34,7 @@ model outside the drawn cells.
 | rail_clamp | `spice/rail_clamp.spice` | 1 us RC trigger, three hv inverters with held nodes, 120 pF gate coupling, 40 mm sg13_hv_nmos clamp |
 | lna_amp | `spice/lna_amp.spice` | M1 (20 RF cells, 240 um), cascode M2 (6 cells), MP (6 RF cells of sg13_lv_pmos, 120 um) driven through C_C (3.7 pF) and biased through R_B, R_F, R_PU from the VPU line |
 | sf_buffer | `spice/sf_buffer.spice`, `layout/sf_buffer.py` | C_I, R_G, R_D in series with the gates, follower M5 (9 RF cells) in one isolbox with its body and n-well at its source, tail M6, C_O in two halves, gated pad diodes at RFOUT |
-| bias_cgm | `spice/bias_cgm.spice`, `layout/bias_cgm.py` | cascoded beta multiplier built from M1's cell, start-up, four filtered bias lines (VBP from one MP finger, VBSF from one M5 finger in its own isolbox), VPU (VDD when on, a diode stack's midpoint near 0.4 VDD when off), the enable's inverter, line switches, start-up cut-off and restart kick |
+| bias_cgm | `spice/bias_cgm.spice`, `layout/bias_cgm.py` | cascoded beta multiplier built from M1's cell, start-up, four filtered bias lines (VBP from one MP finger, VBSF from one M5 finger in its own isolbox), VPU (VDD when on, joined to a diode stack's midpoint near 0.4 VDD when off), the enable's inverter, line switches, start-up cut-off and restart kick |
 | decap | `spice/decap.spice`, `layout/decap.py` | four branches of 11 pF of cap_cmim, each damped by 23 ohm of rppd |
 
 ## Results
@@ -66,16 +66,19 @@ circuit faults were caught.
 | coil_match (own row): lossless coil and C_D into 50 ohm | <= -30 dB | -152.5 dB | -151.8 dB (ss_cold) | met |
 | iip3: IIP3 at 2.4 GHz (model) | >= -12 dBm | -8.11 dBm | -9.89 dBm (ss_cold) | met |
 | model_s21: model against transistors, S21 at 2.4 GHz | <= 0.5 dB | 0 dB | 0.004 dB (ss_hot) | met |
-| i_off (own row): supply current with EN low | <= 1 uA | 0.230 uA | 0.406 uA (ss_hot) | met |
-| t_on (own row): turn-on after EN rises, after a 6 us and a 100 ns low | <= 1 us | 0.413 us | 0.515 us (ss_cold) | met |
+| i_off (own row): supply current 6 us after EN falls, before VPU has settled to the park | <= 1 uA | 0.230 uA | 0.406 uA (ss_hot) | met |
+| t_on (own row): turn-on after EN rises, after a 6 us and a 100 ns low, before VPU has settled to the park | <= 1 us | 0.413 us | 0.515 us (ss_cold) | met |
 | overdrive (own row): largest thin-oxide \|V_GS\| or \|V_GD\| through the EN sequence with 0 dBm at 2.4 GHz | <= 1.32 V | 1.252 V | 1.306 V (ff_cold) | met |
 | esd_out (own row): largest \|V_GS\| or \|V_GD\| of M5 and M6 under +/-0.3 A into RFOUT | <= 2.5 V | 2.03 V | 2.23 V (ss_cold) | not measured at ss_hot, pending |
 | esd_out_co (own row): largest voltage across C_O in the same pulses | <= 15 V | 7.22 V | 7.36 V (ss_cold) | not measured at ss_hot, pending |
 
 The stretch rows are printed and gate nothing: S11 reaches -12 dB at tt and ff_cold only, and NF is
-under 3.5 dB everywhere but ss_hot. At ss_hot ngspice stops the esd_out bench about 28 ns into the
-negative pulse with "timestep too small" at RFIN, whatever the solver settings or the termination
-of RFIN tried (design notes), so both RFOUT rows read no value there; the positive pulse at ss_hot
+under 3.5 dB everywhere but ss_hot. i_off and t_on are read 6 us after EN falls, before VPU has
+settled to the park, which takes some hundreds of microseconds (the external DC block discharges
+through R_PU into the stack's midpoint, held from about 1 Mohm), and the off current still rises
+while it settles. At ss_hot ngspice stops the esd_out bench about 28 ns into the negative pulse
+with "timestep too small" at RFIN, whatever the solver settings or the termination of RFIN tried
+(design notes), so both RFOUT rows read no value there; the positive pulse at ss_hot
 reads 2.09 V on M6 and 4.41 V across C_O. The 15 V of esd_out_co is the minimum MIM breakdown in
 the SG13G2 Process Specification, section 2.12 MIM Capacitor. The enable bench puts 0 dBm at
 2.4 GHz on RFIN for 30 ns at the end of the 6 us low and for 10 ns in the on state; the largest
@@ -94,7 +97,7 @@ output current comes back through the VSS wire and D_dn couples that bounce into
 series with M5's gates damps the follower and brings K back to 1.22. Against the run before these
 changes (ideal VSS, no R_D, no RFOUT diodes), S21 at ss_hot went from 10.02 to 9.56 dB, S11 from
 -9.99 to -9.67 dB, NF from 3.63 to 3.99 dB (R_D alone about 0.35 dB), and S21 at 2.4 GHz fell by
-about 1.5 dB while IIP3 rose by about 2 dB.
+1.4 to 1.9 dB while IIP3 rose by 1.7 to 2.6 dB (datasheet, section Performance).
 
 Each drawn block has its own configuration, which includes the locked `signoff/blocks.limits.toml`
 (or `lna_core.limits.toml`) and holds one row of the project's own on that block alone. These runs
@@ -131,11 +134,13 @@ and decap 185 x 229 um.
 Beside the two tool rows and the two RFOUT rows, five project items stay open in
 `signoff/pending`. The follower-tail fault is not caught at ff_cold. With a single 1 nH ground wire
 instead of 0.3 nH (`make crossings`), K falls to -0.05 at ff_cold and S11 to -7.76 dB at ss_hot, so
-VSS must be bonded with several wires. (g_m1 + g_mP)*R_F moves -14.8 % at ss_hot and +11.8 % at
-ff_cold, because VBP is a plain MP finger and the stage's current follows the supply. OUT's window is
-short of +/-0.15 V at tt, ss_hot and ff_cold, because at 1.08 V the stack leaves only 0.30 V for both
-sides. At the crossing ff_hot_low, which the i_off row does not cover, the IP draws 5.66 uA with EN
-low (`make crossings` of 2026-12-24).
+VSS must return to the board ground through at most 0.3 nH and 0.1 ohm, the largest return with
+which K over 1 was shown: K over 1 was not shown with more, and a single 1 nH wire makes the IP
+unstable. (g_m1 + g_mP)*R_F moves -14.8 % at ss_hot and +11.8 % at ff_cold, because VBP is a plain
+MP finger and the stage's current follows the supply. OUT's window is short of +/-0.15 V at tt,
+ss_hot and ff_cold, because at 1.08 V the stack leaves only 0.30 V for both sides. At the crossing
+ff_hot_low, which the i_off row does not cover, the IP draws 5.66 uA 6 us after EN falls
+(`make crossings` of 2026-12-24).
 
 The Verilog-A model (`model/lna.va`) is fitted at each corner by the model bench
 (`tcoil_lna/model_bench.py`, a command bench of the sign-off) to the transistors of the same corner.

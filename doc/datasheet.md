@@ -38,8 +38,8 @@ on the gate) and takes its DC level from VBP through R_B (10 kohm). The stage th
 g_m1 + g_mP at the current of M1 alone. R_F (about 560 ohm) from OUT to IN sets the input resistance
 and the gain. R_PU (about 8 kohm) into IN drives a small current through R_F, so OUT sits a little
 under IN, which is M1's V_GS. This gives OUT more room to swing up at 1.08 V. R_PU's top end is the
-line VPU from bias_cgm, which is VDD while EN is high and a midpoint near 0.4 VDD while EN is low
-(section Enable).
+line VPU from bias_cgm, which is VDD while EN is high and is joined to a midpoint near 0.4 VDD while
+EN is low, a level it reaches some hundreds of microseconds after EN falls (section Enable).
 
 The follower sf_buffer takes OUT through C_I (3.7 pF). Its M5 (9 RF cells) sits in the kit's
 isolbox with its body and the box's n-well tied to its source, so it has no body effect, and its
@@ -63,10 +63,10 @@ for the C_D of the drawn diodes (1.329 pF at tt).
 
 | pin | direction | description |
 |---|---|---|
-| RFIN | input | pad, at the DC level of M1's gate (0.64 V at tt, 0.69 V at ss_cold) while on and near 0.4 VDD while off, so the source must be AC-coupled |
+| RFIN | input | pad, at the DC level of M1's gate (0.64 V at tt, 0.69 V at ss_cold) while on and, while off, falling towards a park near 0.4 VDD, which it reaches some hundreds of microseconds after EN falls (section Enable), so the source must be AC-coupled |
 | RFOUT | output | pad, AC-coupled on chip through C_O (10 pF at bcs), for a 50 ohm load, with gated diodes to VDD and VSS on the pad side |
 | VDD | supply | 1.08 to 1.32 V |
-| VSS | ground | reference of every figure below, returned to the board through its own bond wires |
+| VSS | ground | reference of every figure below, returned to the board ground through at most 0.3 nH and 0.1 ohm (Operating conditions) |
 | EN | input | enable, high for on, a CMOS level on the IP's own supply from the radio's control logic (not a pad); with EN low the IP draws its off current |
 
 The DC levels are those of the centre tap in the testbench cd of the sign-off run (extracted IP),
@@ -82,7 +82,8 @@ which the coil ties to RFIN and IN at DC.
 | DC block at RFIN | external, 100 pF in the testbenches |
 | pad capacitance at RFIN | outside the IP, 40 fF estimated in the testbenches (the kit's bondpad model is empty) |
 | supply feed | 1 nH and 0.2 ohm of bond wire in the testbenches |
-| ground return | 0.3 nH and 0.1 ohm of bond wires (several in parallel) from VSS to the board ground, where the source, the load and the supply return, in every testbench of the IP |
+| ground return | at most 0.3 nH and 0.1 ohm from VSS to the board ground, where the source, the load and the supply return: the return of every testbench of the IP, and the largest with which K over 1 was shown. K over 1 was not shown with more, and a single 1 nH wire makes the IP unstable: K falls to -0.05 at ff_cold (section Enable) |
+| supply ramp | 10 us or slower, as in the start-up testbench tran: the rail clamp's RC trigger (1 us, with its gate coupled to the rail) can turn on during a faster ramp and then draws a large current from the supply. No testbench of the project ramps faster |
 
 The figures are given at four corners, each a MOS corner paired with the passives that make it
 worse.
@@ -124,8 +125,8 @@ which are rows of the project's own. The worst value is the worst of the four co
 | lossless coil and the measured C_D into 50 ohm, 1 to 4 GHz | <= -30 dB | -152.5 dB | -151.8 dB (ss_cold) | extracted | met |
 | IIP3 at 2.4 GHz | >= -12 dBm | -8.11 dBm | -9.89 dBm (ss_cold) | model fitted to the extracted IP | met |
 | \|S21 of the model - S21 of the transistors\| at 2.4 GHz | <= 0.5 dB | 0.000 dB | 0.004 dB (ss_hot) | model and extracted IP | met |
-| supply current with EN low (own row) | <= 1 uA | 0.230 uA | 0.406 uA (ss_hot) | extracted | met |
-| turn-on after EN rises, after a 6 us and a 100 ns low (own row) | <= 1 us | 0.413 us | 0.515 us (ss_cold) | extracted | met |
+| supply current 6 us after EN falls, before VPU has settled to the park (own row) | <= 1 uA | 0.230 uA | 0.406 uA (ss_hot) | extracted | met |
+| turn-on after EN rises, after a 6 us and a 100 ns low, each before VPU has settled to the park (own row) | <= 1 us | 0.413 us | 0.515 us (ss_cold) | extracted | met |
 | largest thin-oxide \|V_GS\| or \|V_GD\| through the EN sequence, 0 dBm at RFIN in both states (own row) | <= 1.32 V | 1.252 V | 1.306 V (ff_cold) | extracted | met |
 | largest \|V_GS\| or \|V_GD\| of M5 and M6 under +/-0.3 A into RFOUT, unpowered (own row) | <= 2.5 V | 2.03 V | 2.23 V (ss_cold) | extracted | not measured at ss_hot, pending |
 | largest voltage across C_O in the same pulses (own row) | <= 15 V | 7.22 V | 7.36 V (ss_cold) | extracted | not measured at ss_hot, pending |
@@ -133,8 +134,14 @@ which are rows of the project's own. The worst value is the worst of the four co
 Every row of the specification is met on the extracted IP. The two stretch rows are printed by
 sign-off and gate nothing. The yield row's samples combine the process corner with a fixed-seed
 mismatch draw at 1.08 V, with the bias drawn, and its figure is the count that passes at 2.4 GHz.
-The last two rows come from the model bench of the same run, which fits the Verilog-A model to the
-transistors at each corner (section Linearity).
+The iip3 and model_s21 rows come from the model bench of the same run, which fits the Verilog-A
+model to the transistors at each corner (section Linearity).
+
+The off current and the turn-on are read 6 us after EN falls. VPU, IN and RFIN reach the park only
+some hundreds of microseconds after EN falls, because the external DC block (100 pF in the
+testbenches) discharges through R_PU into the stack's midpoint, which is held from about 1 Mohm (a
+time constant near 100 us), and the off current still rises while they settle. Neither figure was
+read in the settled off state, so they stand for an off time of about 6 us (section Enable).
 
 The tran bench takes its references from a run in which the supply is steady and the bias is
 released from a forced stop, and it reads the power and the tone only once the IP's supply current
@@ -168,7 +175,7 @@ The same runs give these figures by corner.
 | start-up, reference after the ramp, after a forced stop, and whole IP | 0, 0.14 and 0.45 us | 0.30, 0.29 and 0.71 us | 0.18, 2.18 and 0.65 us | 0, 0.07 and 0.24 us |
 | supply power once settled | 13.79 mW | 9.98 mW | 8.33 mW | 18.00 mW |
 | C_D at the centre tap (testbench cd) | 1.309 pF | 1.371 pF | 1.341 pF | 1.261 pF |
-| supply current with EN low | 0.230 uA | 0.406 uA | 0.084 uA | 0.292 uA |
+| supply current 6 us after EN falls | 0.230 uA | 0.406 uA | 0.084 uA | 0.292 uA |
 | turn-on after EN rises, after the long and the 100 ns low | 0.413 and 0.385 us | 0.495 and 0.439 us | 0.515 and 0.471 us | 0.361 and 0.347 us |
 
 The power limit is stated at tt alone, and ff_cold draws 18.00 mW at 1.32 V. The transient gain lies
@@ -176,9 +183,9 @@ The power limit is stated at tt alone, and ff_cold draws 18.00 mW at 1.32 V. The
 
 The ground return costs gain in the middle of the band and adds it at the top. Against the run
 before VSS had its bond wires (ideal VSS, no R_D, no RFOUT diodes, the same date), S21 at 2.4 GHz is
-1.4 to 1.7 dB lower, the least S21 at ss_hot fell from 10.02 to 9.56 dB, S11 at ss_hot went from
+1.4 to 1.9 dB lower, the least S21 at ss_hot fell from 10.02 to 9.56 dB, S11 at ss_hot went from
 -9.99 to -9.67 dB, NF at ss_hot rose from 3.63 to 3.99 dB (about 0.35 dB of it R_D's own noise) and
-IIP3 rose by 1.8 to 2.2 dB. K had fallen to 0.28 at ff_cold near 6.6 GHz before R_D was added
+IIP3 rose by 1.7 to 2.6 dB. K had fallen to 0.28 at ff_cold near 6.6 GHz before R_D was added
 (design notes, section K fell under 1 with VSS on its bond wires). A single 1 nH ground wire is
 recorded by `make crossings` (section Enable gives its date).
 
@@ -250,8 +257,10 @@ the two coupling nodes follow.
 While EN is low, no current flows through the stage, and R_PU holds IN, OUT (through R_F) and RFIN
 (through the coil) at VPU. A thick-oxide pass gate then joins VPU to the midpoint of a diode-connected
 thin-oxide stack (a 0.15 x 8 um PMOS over a 0.15 x 16 um NMOS), which sits near 0.4 VDD and draws
-0.15 uA at tt and 0.34 uA at ff_cold. The input is then unterminated, so a tone at the pad swings IN
-by about the source's open-circuit voltage, and the park leaves room for that swing on both sides:
+0.15 uA at tt and 0.34 uA at ff_cold. VPU, and IN, OUT and RFIN with it, come down from VDD to that
+park only some hundreds of microseconds after EN falls, because the external DC block discharges
+through R_PU into the midpoint, which is held from about 1 Mohm. The input is then unterminated, so
+a tone at the pad swings IN by about the source's open-circuit voltage, and the park leaves room for that swing on both sides:
 IN must stay under 1.32 V for M1, and OUT must stay high enough that MP's gate, which sits at VDD
 and follows IN through C_C, keeps within 1.32 V of it. With EN high a thick-oxide PMOS of 80 um
 holds VPU at VDD, with 26 mV of drop at ss_hot. M5's gate sits at VDD while off. RFOUT stays at VSS
@@ -269,12 +278,12 @@ holds EN low for 6 us at 10 ns steps.
 | figure (extracted IP) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | supply current, on | | 11.52 mA | 9.25 mA | 7.72 mA | 13.66 mA |
-| supply current with EN low (i_off, bench off) | <= 1 uA | 0.230 uA | 0.406 uA | 0.084 uA | 0.292 uA |
+| supply current 6 us after EN falls (i_off, bench off) | <= 1 uA | 0.230 uA | 0.406 uA | 0.084 uA | 0.292 uA |
 | turn-on after the 6 us low | | 0.413 us | 0.495 us | 0.515 us | 0.361 us |
 | turn-on after the 100 ns low | | 0.385 us | 0.439 us | 0.471 us | 0.347 us |
 | t_on, the later of the two | <= 1 us | 0.413 us | 0.495 us | 0.515 us | 0.361 us |
 | gain 1 us after EN rises, against the on-state window | within 0.5 dB | 0.0005 dB | 0.0006 dB | 0.0003 dB | 0.0003 dB |
-| largest thin-oxide \|V_GS\| or \|V_GD\|, EN low (overdrive) | <= 1.32 V | 1.252 V (M1) | 1.269 V (M1) | 1.287 V (M1) | 1.306 V (stack NMOS) |
+| largest thin-oxide \|V_GS\| or \|V_GD\|, EN low, through the 6 us low and its burst (overdrive) | <= 1.32 V | 1.252 V (M1) | 1.269 V (M1) | 1.287 V (M1) | 1.306 V (stack NMOS) |
 | the same, EN high (overdrive) | <= 1.32 V | 1.231 V (MP) | 1.277 V (MP) | 1.285 V (MP) | 1.168 V (MP) |
 | largest thick-oxide \|V_GS\| or \|V_GD\| of the parking | | 1.204 V | 1.085 V | 1.085 V | 1.325 V |
 | on-chip supply, largest, EN high | | 1.215 V | 1.092 V | 1.091 V | 1.337 V |
@@ -310,10 +319,13 @@ holds at the four corners. Which devices leak there was not run apart. t_on read
 0.554 us (ff_cold_wcs) and the largest thin-oxide voltage 1.231 to 1.310 V (ff_cold_wcs) at the
 crossings. The same target runs the sp and noise testbenches with a single 1 nH wire from VSS to the
 board in place of 0.3 nH: K falls to -0.05 at ff_cold and 0.37 at ss_hot (mu 0.30 and 0.56), and
-S11 reaches -7.76 dB at ss_hot, so the IP needs VSS bonded with several wires (listed in
-`signoff/pending`).
+S11 reaches -7.76 dB at ss_hot (listed in `signoff/pending`). VSS must therefore return to the
+board ground through at most 0.3 nH and 0.1 ohm, the largest return with which K over 1 was shown:
+K over 1 was not shown with more, and a single 1 nH wire makes the IP unstable.
 
-i_off is the mean supply current over the last 0.5 us of a 6 us low in the off bench. t_on runs from
+i_off is the mean supply current over the last 0.5 us of a 6 us low in the off bench. Both i_off
+and t_on are therefore read before VPU has settled to the park, while the off current still rises,
+and no testbench holds EN low long enough to reach the settled off state. t_on runs from
 EN's 50 % point until the supply current is within 3 % of its on-state value and the four nodes are
 within 10 mV of theirs. The gain is read in a 5 ns window 1 us after EN rises and in the same window
 of the on-state part. The planted start-up fault, which drives the start-up's cut-off switch from EN,
@@ -337,7 +349,7 @@ windows at tt lie on top of each other. Under the 0 dBm tone IN swings between a
 | quantity | rating | shown by |
 |---|---|---|
 | supply VDD to VSS | 1.32 V at the pins | the corners' range; the on-chip supply rises to 1.337 V under a 0 dBm on-state tone at ff_cold |
-| available power at RFIN, EN low | 0 dBm at 2.4 GHz for the 30 ns simulated: thin-oxide devices at most 1.306 V | enable bench, every corner |
+| available power at RFIN, EN low | 0 dBm at 2.4 GHz for the 30 ns simulated, at the end of a 6 us low, before VPU has settled to the park: thin-oxide devices at most 1.306 V | enable bench, every corner |
 | available power at RFIN, EN high | 0 dBm at 2.4 GHz: thin-oxide devices at most 1.285 V | enable bench, every corner |
 | pulse into RFIN, unpowered | +/-0.3 A, 100 ns, 2 ns rise: M1 and MP at most 2.29 V | esd bench, every corner |
 | pulse into RFOUT, unpowered | +/-0.3 A, 100 ns, 2 ns rise: M5 and M6 at most 2.23 V, C_O at most 7.36 V | esd_out bench at tt, ss_cold and ff_cold; at ss_hot the negative pulse did not finish |
@@ -353,45 +365,48 @@ IIP3 is judged on the Verilog-A model. At each corner the model bench first runs
 (the extracted IP) in a two-tone transient at 2.4 and 2.5 GHz, -40 dBm
 a tone, and sets the model's cubic term g3 from the larger of the two IM3 products. The model alone
 then runs 100 ns records at six levels from -45 to -20 dBm a tone, and its IIP3 is where lines of
-slope 1 and 3 through the three lowest levels (-45 to -35 dBm) cross. Above -30 dBm the model's
-fundamental compresses (at tt by 0.9 dB at -25 dBm and 3.3 dB at -20 dBm), so those levels are
-drawn but left out of the intercept. The figures below are from the model bench of the sign-off run.
+slope 1 and 3 through the three lowest levels (-45 to -35 dBm) cross. From -30 dBm on the model's
+fundamental compresses (at tt by 0.16 dB at -30 dBm, 0.54 dB at -25 dBm and 1.86 dB at -20 dBm,
+against its gain at -45 dBm), so those levels are drawn but left out of the intercept. The figures
+below are from the model bench run alone at the four corners, `signoff sim signoff/tcoil_lna.toml
+model` of 2026-12-25 on this tree (extracted IP, VSS on its bond wires), whose iip3 and model_s21
+figures equal those of the sign-off run in the Performance table.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| IIP3, model (iip3 row) | -10.31 dBm | -10.96 dBm | -11.68 dBm | -9.81 dBm |
-| IIP3, transistors at -40 dBm a tone | -10.26 dBm | -10.96 dBm | -11.68 dBm | -9.75 dBm |
-| S21 at 2.4 GHz, transistors and model | 14.95 dB | 13.34 dB | 14.07 dB | 15.58 dB |
-| largest S21 difference, 1 to 4 GHz | 1.80 dB | 2.19 dB | 2.24 dB | 1.21 dB |
-| NF at 2.4 GHz, transistors and model | 2.70 dB | 3.62 dB | 2.48 dB | 2.00 dB |
-| compression of the model's fundamental at -25 dBm | 0.92 dB | 1.08 dB | 1.28 dB | 0.81 dB |
+| IIP3, model (iip3 row) | -8.11 dBm | -9.26 dBm | -9.89 dBm | -7.22 dBm |
+| IIP3, transistors at -40 dBm a tone | -8.09 dBm | -9.24 dBm | -9.87 dBm | -7.20 dBm |
+| S21 at 2.4 GHz, transistors | 13.25 dB | 11.92 dB | 12.50 dB | 13.72 dB |
+| largest \|S21 of the model - S21 of the transistors\|, 1 to 4 GHz | 1.84 dB | 1.98 dB | 1.99 dB | 1.68 dB |
+| NF at 2.4 GHz, transistors | 2.99 dB | 3.99 dB | 2.77 dB | 2.24 dB |
+| compression of the model's fundamental at -25 dBm | 0.54 dB | 0.71 dB | 0.83 dB | 0.44 dB |
 
-The model's S21 and NF at 2.4 GHz agree with the transistors' within 0.003 dB at every corner. At
-every corner the IM3 phase against its fundamentals lies 170 to 180 degrees away from in-phase, so
-the cubic term compresses (g3 has the opposite sign to g1). The margin to the row is 0.32 dB at
-ss_cold, where the follower adds about as much IM3 as the stage and the top of OUT's window is
-close (design notes, section IIP3 at ss_cold is set by the follower and the top of OUT's window).
+The model's S21 and NF at 2.4 GHz agree with the transistors' within 0.004 dB at every corner. At
+every corner the IM3 phase against its fundamentals lies 163 to 176 degrees away from in-phase, so
+the cubic term compresses (g3 has the opposite sign to g1). The least margin to the row is 2.11 dB,
+at ss_cold.
 
 ![Two-tone output and IM3 power against input power, model and transistors, tt](linearity.png)
 
 Output power per tone of the fundamental and of IM3 against input power per tone at tt, from the
-model bench of the sign-off run. Circles and squares are the model's six levels, and the diamond
-and triangle are the transistors' run at -40 dBm, which lands on the model's points. The dotted
-lines of slope 1 and 3 through the three lowest levels cross at the IIP3 of -10.31 dBm, and the
-dashed line marks the -12 dBm limit. From -25 dBm on the fundamental falls under its line.
+model bench run of 2026-12-25 above. Circles and squares are the model's six levels, and the
+diamond and triangle are the transistors' run at -40 dBm, which lands within 0.2 dB of the model's
+points. The dotted lines of slope 1 and 3 through the three lowest levels cross at the IIP3 of
+-8.11 dBm, and the dashed line marks the -12 dBm limit. From -25 dBm on the fundamental falls
+visibly under its line.
 
-The transistors' own compression comes from `make compression` of 2026-12-24 on the extracted IP,
-a 2.4 GHz tone stepped from -40 to 0 dBm in 2.5 dB steps.
+The transistors' own compression comes from `make compression` of 2026-12-25 on the extracted IP
+with VSS on its bond wires, a 2.4 GHz tone stepped from -40 to 0 dBm in 2.5 dB steps.
 
 | figure (extracted IP) | tt | ss_cold |
 |---|---|---|
-| small-signal transient gain | 14.93 dB | 14.05 dB |
-| gain lost at -30 dBm | 0.09 dB | 0.12 dB |
-| input 1 dB compression point | -19.9 dBm | -21.7 dBm |
-| OUT's swing at -20 dBm, amplitude | 0.27 V | 0.26 V |
+| small-signal transient gain | 13.24 dB | 12.49 dB |
+| gain lost at -30 dBm | 0.05 dB | 0.08 dB |
+| input 1 dB compression point | -17.8 dBm | -19.7 dBm |
+| OUT's swing at -20 dBm, amplitude | 0.24 V | 0.23 V |
 
-The usual 9.6 dB between the two intercepts of a cubic puts IIP3 near -10.3 and -12.1 dBm, close to
-the model's -10.31 and -11.68 dBm.
+The usual 9.6 dB between the two intercepts of a cubic puts IIP3 near -8.2 and -10.1 dBm, close to
+the model's -8.11 and -9.89 dBm.
 
 ## Protection
 
@@ -543,13 +558,16 @@ as its parameter cd, which the top reads from `spice/tcoil_cd.spice` (1329f), an
 as q.
 
 The testbenches under `benches/` share one fixture, which we recommend for any simulation of the
-IP:
+IP. VSS returns to the board ground, node 0, through 0.3 nH and 0.1 ohm, the largest return with
+which K over 1 was shown (Operating conditions), as in every testbench of the IP:
 
 ```
 vsupply supply 0 {vdd}
 lbond supply bond 1n
 rbond bond vdd_ip 0.2
-xdut rfin rfout vdd_ip 0 vdd_ip tcoil_lna
+lgnd vss_ip gnd_bond 0.3n
+rgnd gnd_bond 0 0.1
+xdut rfin rfout vdd_ip vss_ip vdd_ip tcoil_lna
 xpad rfin 0 cparasitic c=40f
 cblock port1 rfin 100p
 v1 port1 0 dc 0 ac 1 portnum 1 z0 50
@@ -573,10 +591,11 @@ since a negative capacitance would make the model unstable in a transient. The n
 input-referred source that reproduces the transistors' NF at 2.4 GHz from a 50 ohm source, so noise
 at other source impedances is not modelled.
 
-Away from 2.4 GHz the model's S21 is flatter than the transistors'. It reads up to 1.0 dB low below
-2.4 GHz and up to 2.3 dB high at 4 GHz (table in section Linearity), so it should not be used for
-the band edges. DC levels are not modelled and the model's pins sit at 0 V, so it stands for the IP
-behind the same external DC block. `make model` compiles it with OpenVAF to `build/model/lna.osdi`,
+Away from 2.4 GHz the model's S21 is flatter than the transistors'. It reads up to 2.0 dB low at
+1 GHz and up to 1.2 dB high at 4 GHz (the model bench run of section Linearity, 1.7 to 2.0 dB low
+and 0.4 to 1.2 dB high over the four corners), so it should not be used for the band edges. DC
+levels are not modelled and the model's pins sit at 0 V, so it stands for the IP behind the same
+external DC block. `make model` compiles it with OpenVAF to `build/model/lna.osdi`,
 and ngspice loads it with `pre_osdi build/model/lna.osdi` in the `.control` section. The model bench
 writes its parameters for each corner as one `.param` line into
 `build/signoff/tcoil_lna/spec/model/CORNER/lna_model.param`.
