@@ -637,8 +637,8 @@ not found, so both RFOUT rows read no value at ss_hot and stand in `signoff/pend
 keeps RFIN in 50 ohm without the DC block, the last termination tried.
 
 ### The follower-tail fault slipped under the iip3 row at ff_cold
-With VSS on its bond wires and R_D, S21 at 2.4 GHz fell by 1.4 to 1.7 dB and the model's IIP3 rose
-by 1.8 to 2.2 dB. The planted fault (22 of 90 tail fingers) then reads -12.43, -12.92, -14.48 and
+With VSS on its bond wires and R_D, S21 at 2.4 GHz fell by 1.4 to 1.9 dB and the model's IIP3 rose
+by 1.7 to 2.6 dB. The planted fault (22 of 90 tail fingers) then reads -12.43, -12.92, -14.48 and
 -11.91 dBm at tt, ss_hot, ss_cold and ff_cold (`make signoff` of 2026-12-24), so the row catches it
 at three corners only. Sign-off still counts the fault as caught. The design is not made weaker to
 catch it at ff_cold, and the item stands in `signoff/pending`.
